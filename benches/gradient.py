@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Gradient bench: every stack device's threshold shifted by its position, lanes read at the operating point."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kurib import deck, lanes, netlist  # noqa: E402
+
+TOP = deck.ROOT / "cells" / "kurib.spice"
+
+
+def device_path(core_instance, device):
+    return f"@n.xdut.{core_instance}.{device}.n{netlist.NMOS}[delvto]"
+
+
+def main():
+    header, cells, folder = deck.signoff_inputs()
+    gradient_mv = float(os.environ["SIGNOFF_GRADIENT_MV"])
+    core = netlist.read_file(cells).get("kurib_core")
+    if core is None:
+        raise deck.DeckError(f"{cells} holds no kurib_core")
+    stacks = netlist.find_stacks(core)
+    if len(stacks) != 10:
+        raise deck.DeckError(f"found {len(stacks)} stacks in kurib_core, not 10")
+    top = netlist.read_file(TOP)["kurib"]
+    core_instance = netlist.instance_of(top, "kurib_core").name
+    shifts = netlist.gradient_shifts(stacks, gradient_mv)
+
+    body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k", ".control"]
+    body += [f"alter {device_path(core_instance, name)} = {value:.9g}" for name, value in sorted(shifts.items())]
+    body += ["op"] + [f"let lane = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&lane\"" for k in range(8)]
+    body += ["let spread = 1000 * (v(xdut.gb) - v(xdut.ga))", "echo \"reference_spread_mv = $&spread\"", ".endc"]
+    log = deck.run(folder, "gradient", deck.compose("Kurib gradient", header, cells, TOP, "\n".join(body)))
+
+    currents = [deck.figure(log, f"lane{k}_ua") for k in range(8)]
+    worst, lane = lanes.worst_deviation_pct(currents)
+    for k, value in enumerate(currents):
+        print(f"lane{k}_ua = {value:.5f}")
+    print(f"worst_dev_pct = {worst:.5f}")
+    print(f"worst_lane = {lane}")
+    print(f"devices_shifted = {len(shifts)}")
+    # GB - GA follows the applied end-to-end shift, which shows that the alter lines took hold
+    print(f"reference_spread_mv = {deck.figure(log, 'reference_spread_mv'):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, KeyError, RuntimeError) as error:
+        print(f"gradient.py: {error}", file=sys.stderr)
+        sys.exit(1)

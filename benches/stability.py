@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Stability bench: each buffer's loop gain in the whole circuit by double injection at its INN."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kurib import deck, loop, probe, waves  # noqa: E402
+
+TOP = deck.ROOT / "cells" / "kurib.spice"
+SWEEP = "ac dec 40 10 1g"
+
+
+def main():
+    header, cells, folder = deck.signoff_inputs()
+    text, probes = probe.insert_probes(TOP.read_text())
+    top = folder / "kurib_probed.spice"
+    top.write_text(text)
+
+    body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k",
+            ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for instance, inn, node, voltage, current in probes:
+        source_v, source_i = f"@v.xdut.{voltage}[acmag]", f"@i.xdut.{current}[acmag]"
+        body += [f"alter {source_v} = 1", SWEEP,
+                 f"wrdata {instance}_voltage.txt real(v(xdut.{node})) imag(v(xdut.{node})) real(v(xdut.{inn})) imag(v(xdut.{inn}))",
+                 f"alter {source_v} = 0", f"alter {source_i} = 1", SWEEP,
+                 f"wrdata {instance}_current.txt real(i(v.xdut.{voltage})) imag(i(v.xdut.{voltage}))",
+                 f"alter {source_i} = 0"]
+    body.append(".endc")
+    deck.run(folder, "stability", deck.compose("Kurib stability", header, cells, top, "\n".join(body)))
+
+    margins, crossovers = [], []
+    for instance, inn, node, voltage, current in probes:
+        v = waves.read_wrdata(folder / f"{instance}_voltage.txt")
+        i = waves.read_wrdata(folder / f"{instance}_current.txt")
+        frequency = v["frequency"]
+        if not np.array_equal(frequency, i["frequency"]):
+            raise deck.DeckError(f"{instance}: the two injections were swept at different points")
+        driver = v[f"real(v(xdut.{node}))"] + 1j * v[f"imag(v(xdut.{node}))"]
+        load = v[f"real(v(xdut.{inn}))"] + 1j * v[f"imag(v(xdut.{inn}))"]
+        # i(vinject) runs from INN through the source to the probe node, against the current into the load
+        into_load = -(i[f"real(i(v.xdut.{voltage}))"] + 1j * i[f"imag(i(v.xdut.{voltage}))"])
+        gain = loop.double_injection(driver, load, into_load)
+        crossover, phase_margin = loop.margin(frequency, gain)
+        name = instance.removeprefix("x")
+        print(f"{name}_dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
+        print(f"{name}_unity_mhz = {crossover / 1e6:.4f}")
+        print(f"{name}_phase_margin_deg = {phase_margin:.3f}")
+        margins.append(phase_margin)
+        crossovers.append(crossover)
+    print(f"phase_margin_deg = {min(margins):.3f}")
+    print(f"unity_mhz = {min(crossovers) / 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, KeyError, RuntimeError) as error:
+        print(f"stability.py: {error}", file=sys.stderr)
+        sys.exit(1)

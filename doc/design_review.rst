@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation only, and a
+second reading of the plan and the specification added R11. The table keeps each failing case,
+how much it matters, what was changed, and which test or run now covers it. "Not built yet" means
+the covering part stands on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply ripple at ff_1v32_105. A PMOS-output Miller OTA passes about f/fu of VDD to its
+       output, and the ladder's attenuation at that corner is only 0.56 of nominal, so lane 0
+       would move 15 to 50 uA/V against 20 uA/V.
+     - high
+     - Indirect compensation in kurib_buffer, buffer supply gain bounded at 0.05 V/V at 1 MHz at
+       ff_1v32_105. The string segment is 100 kOhm (see R12), which passes about twice the
+       ripple of 200 kOhm and is still inside the budget.
+     - ripple row at every corner, which also prints each buffer's output ripple and VCAS;
+       buffer_supply bench and row at ff_1v32_105
+   * - R2
+     - Reference stack headroom at ff_1v32_105. With a low GA the low-voltage cascode of the
+       reference stack leaves saturation and the lanes run 1 to 3% high.
+     - medium
+     - Sink main device at gm/ID 7 (W 32 um, L 4 um), VCAS from a replica branch. The fallback
+       is a regulated reference, after its own review.
+     - function bench prints ref_cascode_margin_mv and main_margin_mv at every corner; the
+       crossing run at ff, 1.08 V, 105 C is on the pending list
+   * - R3
+     - Plain Miller compensation with a weak-inversion pair puts the right-half-plane zero near
+       crossover, leaving 45 to 49 degrees.
+     - medium
+     - Indirect compensation, unity-gain frequency at least 3 MHz.
+     - stability row at every corner (double injection at each buffer's input in the whole
+       circuit), printing unity_mhz
+   * - R4
+     - Noise at ff_1v32_105 with a 100 kOhm, 10 pF string: 11.8 to 14.2 pA/rtHz.
+     - medium
+     - Tap capacitor fixed at 20 pF. The segment went to 100 kOhm for R12, which lowers the
+       string's own noise further.
+     - noise row at every corner; the noise bench prints rhigh_noise_ratio, one segment's
+       noise against 4kT/R
+   * - R5
+     - One 20 pF cap_cmim per tap cannot be drawn (MIM.g, 5625 um2 a device).
+     - medium
+     - Three repeated 6.7 pF cap_cmim per tap (66.8 um square), stacked in the lane column.
+     - kurib_core netlist; DRC of the drawn core is not built yet
+   * - R6
+     - The disabled current looks like a missing unit prefix, and a WHEN measure can miss a
+       monotone 1% settling point.
+     - medium
+     - disabled_lane_ua listed in as_printed. Settling found by benches/settle.py from the saved
+       lane currents.
+     - function and startup benches at every corner; tests/test_settle.py (known answer, slowest
+       lane in both orders, never-settling and garbled input)
+   * - R7
+     - A 1 MOhm shunt on the bench's IREF source takes 0.45 to 0.9% of the reference.
+     - low
+     - Host sink modelled as 100 uA with 100 MOhm and 0.5 pF.
+     - function bench prints iref_pin_ua
+   * - R8
+     - With EN low, GA, GB and the second-stage gates float, so the EN-low operating point rests
+       on gmin.
+     - low
+     - GA and GB clamped to VSS, second-stage gates pulled to VDD with EN low.
+     - function and startup benches start from the EN-low operating point at every corner
+   * - R9
+     - Buffer input devices of 100 um2 give 0.94% lane sigma, near the design bound.
+     - low
+     - Input devices of at least 150 um2.
+     - mismatch rows, 30 fixed seeds at tt
+   * - R10
+     - The slowest ladder mode (about 8.3 R C) makes the middle lanes settle later than first
+       estimated.
+     - low
+     - R C bounded at 5 us; with 100 kOhm and 20 pF it is 2 us.
+     - startup row at every corner
+   * - R11
+     - The reference current and the buffer's gate sensing shared one core pin, so the drop of
+       100 uA along the wire to the far buffer (80 Ohm for 900 um) read as 8 mV of gate error,
+       about 2.2% on the worst lane with no gradient, and no row saw wire resistance.
+     - high
+     - kurib_core has separate drain (DA, DB) and gate (GA, GB) pins per reference stack. They
+       are joined outside the core, and each buffer senses the gate pin, whose wire carries no
+       direct current. Each buffer is placed beside its own reference stack.
+     - sense row of the project's configuration: the function bench prints sense_error_uv, the
+       largest difference between a buffer input and its reference gate
+   * - R12
+     - Gate leakage of the sink main devices (about 0.17 nA at tt and 1.2 nA at ff, 105 C for
+       W L = 128 um2 in the kit's model) flows through the string. With 200 kOhm segments the
+       middle taps sag about 1.5 mV at ff_1v32_105, near 1% on the middle lanes, against the
+       0.1 mV budget.
+     - high
+     - String segments of 100 kOhm (two 50 kOhm rhigh units).
+     - gradient row at every corner

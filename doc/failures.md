@@ -1,0 +1,80 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
+schematic simulations in ngspice with the kit's models.
+
+## String sag from sink gate leakage
+The kit's PSP model gives a 32 um x 4 um sink main device about 0.17 nA of gate current at
+0.46 V and 27 C, and 1.2 nA at ff and 105 C. That current flows from the taps through the
+string, so with 200 kOhm segments (125 kOhm at res bcs) the middle taps sag about 1.5 mV at
+ff_1v32_105, which is near 1% on the middle lanes. The budget of the architecture allowed
+0.1 mV. The segment was cut to 100 kOhm (two 50 kOhm units), which halves the sag. Ripple
+filtering of the ladder drops by about two, which the ripple budget still covers. The string
+budget in the architecture (9 x 200 kOhm) is wrong for this kit.
+
+## Kit wire resistor not read by sign-off
+The sign-off netlist reader takes cparasitic as the kit's wire load but stops at Rparasitic
+("the schematic of kurib_core has no .subckt Rparasitic"). Rparasitic is a plain resistor
+scaled by res_rpara, which is 1 at every corner, with TC1 = 3.53e-3. The wire and rail
+resistances are written as plain R elements with that TC1, and a pending row starting with
+'tool:' keeps the gap open.
+
+## gm/ID sweep stalled on tight tolerances
+The first gm/ID sweep used reltol = 1e-6 and abstol = 1e-15, and the PMOS DC sweep at
+L = 1 um and 8 um took 20 to 30 s instead of 0.2 s. reltol = 1e-5 and abstol = 1e-14 give
+the same curves well within the table's resolution.
+
+## Buffer: split-length load passed the supply to the output
+The first buffer returned Cc to the middle of a split-length PMOS load. That node is tied to VDD
+through the load's triode half, so VDD reached OUT at about f/fu: 0.094 V/V at 1 MHz at tt with
+4 pF, and 0.048 V/V only at 2 pF, where the phase margin fell to 13 degrees. Cc now returns to
+the middle of the split INP-side input device, a node referred to VSS.
+
+## Buffer: equal halves of the split input device
+With the lower and upper halves of each input device alike, the phase margin ranged from
+-26 to 29 degrees with at most 3 dB of gain margin. The cascode half carried the pair's current
+at the pair's gm, so the loop gain flattened near 0 dB above the Cc zero, under a high-Q pole
+pair. The lower half is now long (gm/ID 14, W 30 um, L 5 um) and the upper half short and wide
+(gm/ID 28, W 60 um, L 1 um), with Cc at 5.4 pF and a PMOS gate capacitor on the first-stage
+output.
+
+## Buffer: tail out of saturation at low GA
+With the lower input halves at W 20 um and L 7 um, the tail's VDS fell to 0.09 to 0.10 V and
+the offset reached -0.36 mV at ff, 1.08 V and 105 C. W 30 um and L 5 um lift the tail to
+0.14 V there.
+
+## Buffer: systematic offset from the second-stage sink
+The second-stage sink copied 4.17 times the bias current instead of 4, because its VDS (0.46 V)
+is above the diode's (0.33 V), which gave -0.09 to -0.15 mV of offset. The PMOS drive device
+is 8% wider than four load units to balance it.
+
+## Bias: IRA ripple through the PMOS cascode bias
+The first PMOS cascode bias (VCP) moved 40 mV per volt of VDD because its sink and feed changed
+current with their drain voltage, and the feed's drain junction coupled VDD onto the sink gate.
+IRA moved 5 uA/V at 1 MHz. A self-cascoded sink at 20 uA with an RC filter on its gate, and a
+45 mV source-drain margin on the mirror mains, bring IRA to about 2.2 uA/V.
+
+## Bias: host capacitance on IREF
+The host's 0.5 pF on IREF alone made every 1:1 copy move about 3.1 uA/V at 1 MHz, because the
+pin lags VDD. The copy gates are fed from IREF through a 100 kOhm rhigh filter and decoupled to
+VDD.
+
+## Bias: gate leakage across the gate filter
+A 200 kOhm gate filter with a PMOS gate-capacitor decap dropped 2 to 7 nA of gate leakage, a
+copy error of 0.5% at tt and 0.8% at ff. The filter is 100 kOhm and the decap smaller, so the
+drop is under 0.24 mV and the copy error 0.13%.
+
+## Bias: enable overshoot
+At EN rising the input cascode had no VCP yet, so the host pulled IREF and, through the
+filter, every mirror gate near VSS. The copies overshot to 780 uA and recovered slowly. The
+VCP feed now takes its gate from IREF ahead of the filter, and the rise is monotonic (IRA within
+1% in 10.8 us at ss_1v08_m40).
+
+## Bias: leaky reference clamps
+A W 1 um, L 2 um clamp on IRA leaked 10.7 nA at ff and 105 C, where its threshold is near
+0.1 V. Two stacked short devices leak 0.22 nA.
+
+## Bias: VCAS replica that did not track
+A VCAS branch with a triode-only main replica set the main devices' drain between 0.25 and
+0.40 V over the corners, because mobility dominates its drift. A main-length diode in
+parallel with a main-length triode device, whose drifts cancel, holds it at 0.29 to 0.31 V.
