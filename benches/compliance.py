@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import lanes, waves  # noqa: E402
+from kurib import deck, lanes, waves  # noqa: E402
 
 LANES = [f"i(vlane{k})" for k in range(8)]
 
@@ -27,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, KeyError) as error:
-        print(f"compliance.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.entry(main, "compliance.py")

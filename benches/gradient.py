@@ -47,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, KeyError, RuntimeError) as error:
-        print(f"gradient.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.entry(main, "gradient.py")

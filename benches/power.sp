@@ -10,10 +10,9 @@ ren en_source en 1k
 
 .control
 tran 0.2u 200u 0 1u
-meas tran supply avg i(vsupply) from=180u to=200u
-meas tran reference avg i(vsense_iref) from=180u to=200u
+let last = length(time) - 1
 * The lanes return to their own sources, so only the host's reference current leaves VDD besides the macro's own.
-let overhead_ma = 1000 * (-supply - reference)
+let overhead_ma = 1000 * (-i(vsupply)[last] - i(vsense_iref)[last])
 echo "overhead_ma = $&overhead_ma"
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import settle, waves  # noqa: E402
+from kurib import deck, settle, waves  # noqa: E402
 
 LANES = [f"i(vlane{k})" for k in range(8)]
 
@@ -23,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, KeyError) as error:
-        print(f"settle.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.entry(main, "settle.py")

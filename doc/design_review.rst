@@ -31,8 +31,9 @@ the covering part stands on the pending list (signoff/pending).
      - medium
      - Sink main device at gm/ID 7 (W 32 um, L 4 um), VCAS from a replica branch. The fallback
        is a regulated reference, after its own review.
-     - function bench prints ref_cascode_margin_mv and main_margin_mv at every corner; the
-       crossing run at ff, 1.08 V, 105 C is on the pending list
+     - function bench prints ref_cascode_margin_mv and main_margin_mv at every corner, and
+       make crossings ran it at ff, 1.08 V, 105 C (doc/crossings.txt). The margins of the plan
+       are not met at ff (pending, see doc/failures.md) while the lane rows are
    * - R3
      - Plain Miller compensation with a weak-inversion pair puts the right-half-plane zero near
        crossover, leaving 45 to 49 degrees.

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,3 +60,12 @@ def figure(log, name):
         return float(found[0])
     except ValueError as error:
         raise DeckError(f"{name} = {found[0]} is not a number") from error
+
+
+def entry(main, name):
+    """Run a bench script's main; a failed measurement prints its reason and exits non-zero."""
+    try:
+        sys.exit(main())
+    except (ValueError, KeyError, RuntimeError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -41,7 +41,7 @@ current, so wire resistance in the reference current's path does not reach the b
 | Cell | File | Contents |
 |---|---|---|
 | kurib_core | cells/kurib_core.spice | ten identical cascoded stacks (main W 32 um L 4 um, cascode W 40 um L 0.5 um), 9 x 100 kOhm rhigh string of 50 kOhm units, three 6.7 pF cap_cmim per lane tap, TopMetal2 VSS rail |
-| kurib_buffer | cells/kurib_buffer.spice | two-stage OTA with NMOS input pair, PMOS second stage and indirect compensation to the middle of the split input device, 70 uA |
+| kurib_buffer | cells/kurib_buffer.spice | two-stage OTA with NMOS input pair, PMOS second stage and indirect compensation to the middle of the split input device |
 | kurib_bias | cells/kurib_bias.spice | low-voltage cascode PMOS mirror from IREF (1:1 to IRA and IRB, 1:10 to the buffers), VCAS and VCP replica branches, EN inverters and clamps |
 | kurib | cells/kurib.spice | the top level: the three blocks, two buffers and estimated wire loads |
 
@@ -50,7 +50,7 @@ current, so wire resistance in the reference current's path does not reach the b
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | sink sources and tap capacitors return here |
 | EN | input | active high, CMOS level; low turns every lane off |
-| IREF | input | the host draws 100 uA out of this pin, which sits 0.39 to 0.55 V below VDD |
+| IREF | input | the host draws 100 uA out of this pin (a PMOS diode input) |
 | OUT0 to OUT7 | output | lane sinks, 100 uA each, 0.4 V to VDD compliance |
 
 ## Results
@@ -73,6 +73,19 @@ gradient signs is given for the gradient row.
 | Lane change from 0.6 V to 0.4 V (compliance) | 1% at ss | | 0.26% | |
 | Supply current beyond lanes and IREF (power) | 0.8 mA at tt | 0.39 mA | | |
 | Model against transistors (model) | 1 uA | not built yet | | |
+
+The function bench also prints the operating points that the limits rest on, in the same run.
+
+| Figure | tt | ss_1v08_m40 | ff_1v32_105 |
+|---|---|---|---|
+| VDD less V(IREF) | 0.48 V | 0.55 V | 0.39 V |
+| Reference gate GA | 0.464 V | 0.495 V | 0.435 V |
+| Reference cascode VDS less vdss | 25 mV | 100 mV | -31 mV |
+| Reference main device VDS less vdss | 48 mV | 76 mV | -14 mV |
+
+At ff_1v32_105 the reference stack runs below PSP's vdss on both devices. The plan asked for
+30 and 50 mV of margin there, which this kit's thresholds do not leave room for (see
+doc/failures.md). The lane rows are met all the same, and the item stays on the pending list.
 
 What is not built yet (the Verilog-A model, the drawn core and its extracted rerun, the
 remaining planted faults) and the budget of the plan that is not met are listed in

@@ -12,6 +12,18 @@ ff_1v32_105, which is near 1% on the middle lanes. The budget of the architectur
 filtering of the ladder drops by about two, which the ripple budget still covers. The string
 budget in the architecture (9 x 200 kOhm) is wrong for this kit.
 
+## Reference headroom budget out of reach at ff
+The plan asks for the main device's VDS to be at least vdss + 50 mV and the reference cascode's
+VDS at least vdss + 30 mV, with vdss read from the PSP devices. In the reference stack both must
+fit under GA, which takes GA >= vdss(main) + vdss(cascode) + 80 mV. At ff_1v32_105 that is
+0.57 V against a GA of 0.435 V, so the function bench reads -31 mV on the cascode and -14 mV on
+the main device. Three attempts were made. The VCAS branch was set to split the shortfall
+evenly between the two devices. A scan of the main device (W 16 to 32 um, L 4 to 8 um) raised
+the margin sum from -62 mV to at most +22 mV, at W 20 um and L 5 um, because a lower gm/ID lifts
+vdss almost as fast as GA. A cascode twice as wide (W 80 um) gained 6 mV. The lane rows hold with
+the present core (0.27% lane error and 0.11% gradient deviation at ff), so the budget is kept
+open on the pending list and the regulated-reference fallback waits for its own review.
+
 ## Kit wire resistor not read by sign-off
 The sign-off netlist reader takes cparasitic as the kit's wire load but stops at Rparasitic
 ("the schematic of kurib_core has no .subckt Rparasitic"). Rparasitic is a plain resistor
