@@ -32,8 +32,10 @@ xload_p stage1 mirror VDD VDD sg13_lv_pmos w=24u l=2u ng=2
 xdrive OUT stage1 VDD VDD sg13_lv_pmos w=104u l=2u ng=8
 
 * compensation
-* 5.4 pF from OUT to the cascode source
-xcomp OUT comp cap_cmim w=60u l=60u
+* 6.1 pF from OUT to the cascode source. MIM tracks the cap corner, so the size is set at ss
+* devices with cap bcs, where Cc is 10% low and the margin least, and ff with cap wcs, where the
+* unity-gain frequency is least.
+xcomp OUT comp cap_cmim w=64u l=64u
 * PMOS gate capacitor on stage1 damps the pole pair of the second-stage loop through Cc, which
 * lifts the gain margin from about 6 dB to 8 dB at tt
 xdamp VDD stage1 VDD VDD sg13_lv_pmos w=40u l=10u ng=1

@@ -103,8 +103,11 @@ make run      # the whole circuit at the typical corner; prints the eight lane c
 make check    # installs the Python packages, runs the tests and the whole sign-off run
 ```
 
-Other targets: `make gmid` sweeps the gm/ID tables, and `make crossings` runs the shortest
-benches once at ff with 1.08 V and ss with 105 C (doc/crossings.txt).
+Other targets: `make gmid` sweeps the gm/ID tables, and `make crossings` runs six benches of the
+whole circuit once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V,
+ss at 105 C, and ss and ff with the passive corners opposite to the transistors
+(scripts/crossings.toml, results in doc/crossings.txt). Every row was met there, with 64.7
+degrees of phase margin at ss devices with bcs passives as the closest.
 
 ## Layout of the repository
 

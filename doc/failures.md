@@ -18,9 +18,10 @@ VDS at least vdss + 30 mV, with vdss read from the PSP devices. In the reference
 fit under GA, which takes GA >= vdss(main) + vdss(cascode) + 80 mV. At ff_1v32_105 that is
 0.57 V against a GA of 0.435 V, so the function bench reads -31 mV on the cascode and -14 mV on
 the main device. Three attempts were made. The VCAS branch was set to split the shortfall
-evenly between the two devices. A scan of the main device (W 16 to 32 um, L 4 to 8 um) raised
-the margin sum from -62 mV to at most +22 mV, at W 20 um and L 5 um, because a lower gm/ID lifts
-vdss almost as fast as GA. A cascode twice as wide (W 80 um) gained 6 mV. The lane rows hold with
+evenly between the two devices. A scan of the stack alone (scripts/headroom_scan.py, main W 16
+to 32 um and L 4 to 8 um) raised the headroom GA - vdss(main) - vdss(cascode) at ff from -62 mV
+to at most +22 mV (W 20 um, L 5 um), against the 80 mV needed, because a lower gm/ID lifts vdss
+almost as fast as GA. A cascode twice as wide (W 80 um) gained 5 mV. The lane rows hold with
 the present core (0.27% lane error and 0.11% gradient deviation at ff), so the budget is kept
 open on the pending list and the regulated-reference fallback waits for its own review.
 
@@ -59,6 +60,13 @@ the offset reached -0.36 mV at ff, 1.08 V and 105 C. W 30 um and L 5 um lift the
 The second-stage sink copied 4.17 times the bias current instead of 4, because its VDS (0.46 V)
 is above the diode's (0.33 V), which gave -0.09 to -0.15 mV of offset. The PMOS drive device
 is 8% wider than four load units to balance it.
+
+## Buffer: phase margin at ss devices with cap bcs
+With Cc at 5.4 pF the buffers kept 67 degrees at the three locked corners, but the crossing of
+ss devices with bcs passives (make crossings) read 60.04 degrees. Cc is a cap_cmim, so at cap
+bcs it is 10% smaller and the unity-gain frequency rises to 6.7 MHz. Cc is now 6.1 pF (64 um
+square), which keeps at least 64.7 degrees at that crossing and 3.2 MHz at ff with wcs passives,
+the slowest case.
 
 ## Bias: IRA ripple through the PMOS cascode bias
 The first PMOS cascode bias (VCP) moved 40 mV per volt of VDD because its sink and feed changed
