@@ -63,13 +63,13 @@ gradient signs is given for the gradient row.
 |---|---|---|---|---|
 | Worst lane error from 100 uA (function) | 2% at tt, 5% | 0.050% | 0.054% | 0.27% |
 | Lane current with EN low (function_disabled) | 1 uA | 0.0053 uA | 0.00002 uA | 0.23 uA |
-| Settling after EN rises (startup) | 500 us | 106 us | 175 us | 57 us |
-| Buffer phase margin (stability) | 60 deg | 67.3 deg | 66.9 deg | 66.9 deg |
-| Buffer unity-gain frequency | | 4.9 MHz | 5.6 MHz | 4.3 MHz |
+| Settling after EN rises (startup) | 500 us | 105 us | 175 us | 57 us |
+| Buffer phase margin (stability) | 60 deg | 71.5 deg | 71.2 deg | 71.0 deg |
+| Buffer unity-gain frequency | | 4.4 MHz | 5.0 MHz | 3.8 MHz |
 | Worst deviation from lane mean, 22 mV gradient (gradient) | 1% (stretch 0.3%) | 0.050% | 0.029% | 0.11% |
 | Lane current sigma/mean, 30 seeds (mismatch) | 1.5% | 0.45 to 0.58% | | |
 | Lane current noise at 1 MHz (noise) | 15 pA/rtHz (stretch 10) | 4.5 | 4.1 | 5.2 |
-| Lane change per volt of 1 MHz ripple (ripple) | 20 uA/V | 0.61 uA/V | 0.48 uA/V | 0.94 uA/V |
+| Lane change per volt of 1 MHz ripple (ripple) | 20 uA/V | 0.65 uA/V | 0.51 uA/V | 0.99 uA/V |
 | Lane change from 0.6 V to 0.4 V (compliance) | 1% at ss | | 0.26% | |
 | Supply current beyond lanes and IREF (power) | 0.8 mA at tt | 0.39 mA | | |
 | Model against transistors (model) | 1 uA | not built yet | | |
