@@ -2,7 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand calculation only, and a
-second reading of the plan and the specification added R11. The table keeps each failing case,
+second reading of the plan and the specification added R11. The figures of R1 to R11 are those
+hand calculations. R11 was then shown on the schematic: with buffer B reading its reference at
+the bias end of the 40 Ohm drain wire, the function bench at tt gave lane 7 at 102.56 uA and a
+4.0 mV sense error (the planted fault buffer_b_senses_drain_wire). R12 was found in scratch
+simulations of the kit's sink device while the core was written. The table keeps each failing case,
 how much it matters, what was changed, and which test or run now covers it. "Not built yet" means
 the covering part stands on the pending list (signoff/pending).
 

@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic simulations in ngspice with the kit's models.
+Each entry is a failure met while designing, with its cause and the fix. The figures come from
+schematic simulations in ngspice with the kit's models, made in scratch benches of single blocks
+while designing (not kept in the repository), unless an entry names a committed bench or script.
 
 ## String sag from sink gate leakage
 The kit's PSP model gives a 32 um x 4 um sink main device about 0.17 nA of gate current at
