@@ -28,7 +28,8 @@ the covering part stands on the pending list (signoff/pending).
        ff_1v32_105. The string segment is 100 kOhm (see R12), which passes about twice the
        ripple of 200 kOhm and is still inside the budget.
      - ripple row at every corner, which also prints each buffer's output ripple and VCAS;
-       buffer_supply bench and row at ff_1v32_105
+       buffer_supply row at ff_1v32_105 from the same bench (each buffer's output less its
+       input at 1 MHz)
    * - R2
      - Reference stack headroom at ff_1v32_105. With a low GA the low-voltage cascode of the
        reference stack leaves saturation and the lanes run 1 to 3% high.
