@@ -37,7 +37,7 @@ xdrive OUT stage1 VDD VDD sg13_lv_pmos w=104u l=2u ng=8
 * unity-gain frequency is least.
 xcomp OUT comp cap_cmim w=64u l=64u
 * PMOS gate capacitor on stage1 damps the pole pair of the second-stage loop through Cc, which
-* lifts the gain margin from about 6 dB to 8 dB at tt
+* lifts the gain margin (from about 6 dB to 8 dB at tt, measured with Cc at 5.4 pF)
 xdamp VDD stage1 VDD VDD sg13_lv_pmos w=40u l=10u ng=1
 
 * disable
