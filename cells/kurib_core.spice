@@ -1,4 +1,4 @@
-* kurib_core: ten cascoded stacks, interpolation string, tap capacitors and VSS rail
+* kurib_core: ten cascoded stacks, interpolation string and tap capacitors
 .subckt kurib_core OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DA GA DB GB VA VB VCAS VSS
 
 * Stack sizes are shared by all ten stacks, so reference and lanes see the same density and VDS.
@@ -6,44 +6,44 @@
 * cascode: W 40 um, L 0.5 um, gm/ID 16 (tables tt, L 0.5 um), Vdsat near 0.1 V
 
 * reference A, x = 0 um
-xcas_ra DA VCAS mid_ra rail0 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_ra mid_ra GA rail0 rail0 sg13_lv_nmos w=32u l=4u ng=4
+xcas_ra DA VCAS mid_ra VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_ra mid_ra GA VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 0, x = 100 um
-xcas_0 OUT0 VCAS mid_0 rail1 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_0 mid_0 tap0 rail1 rail1 sg13_lv_nmos w=32u l=4u ng=4
+xcas_0 OUT0 VCAS mid_0 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_0 mid_0 tap0 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 1, x = 200 um
-xcas_1 OUT1 VCAS mid_1 rail2 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_1 mid_1 tap1 rail2 rail2 sg13_lv_nmos w=32u l=4u ng=4
+xcas_1 OUT1 VCAS mid_1 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_1 mid_1 tap1 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 2, x = 300 um
-xcas_2 OUT2 VCAS mid_2 rail3 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_2 mid_2 tap2 rail3 rail3 sg13_lv_nmos w=32u l=4u ng=4
+xcas_2 OUT2 VCAS mid_2 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_2 mid_2 tap2 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 3, x = 400 um
-xcas_3 OUT3 VCAS mid_3 rail4 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_3 mid_3 tap3 rail4 rail4 sg13_lv_nmos w=32u l=4u ng=4
+xcas_3 OUT3 VCAS mid_3 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_3 mid_3 tap3 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 4, x = 500 um
-xcas_4 OUT4 VCAS mid_4 rail5 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_4 mid_4 tap4 rail5 rail5 sg13_lv_nmos w=32u l=4u ng=4
+xcas_4 OUT4 VCAS mid_4 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_4 mid_4 tap4 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 5, x = 600 um
-xcas_5 OUT5 VCAS mid_5 rail6 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_5 mid_5 tap5 rail6 rail6 sg13_lv_nmos w=32u l=4u ng=4
+xcas_5 OUT5 VCAS mid_5 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_5 mid_5 tap5 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 6, x = 700 um
-xcas_6 OUT6 VCAS mid_6 rail7 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_6 mid_6 tap6 rail7 rail7 sg13_lv_nmos w=32u l=4u ng=4
+xcas_6 OUT6 VCAS mid_6 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_6 mid_6 tap6 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 7, x = 800 um
-xcas_7 OUT7 VCAS mid_7 rail8 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_7 mid_7 tap7 rail8 rail8 sg13_lv_nmos w=32u l=4u ng=4
+xcas_7 OUT7 VCAS mid_7 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_7 mid_7 tap7 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * reference B, x = 900 um
-xcas_rb DB VCAS mid_rb rail9 sg13_lv_nmos w=40u l=0.5u ng=4
-xmain_rb mid_rb GB rail9 rail9 sg13_lv_nmos w=32u l=4u ng=4
+xcas_rb DB VCAS mid_rb VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xmain_rb mid_rb GB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * Interpolation string, 9 x 100 kOhm, each segment two identical 50 kOhm rhigh units (w 1 um, l 33.7 um).
 * 100 kOhm, not 200 kOhm, because each sink gate leaks about 1.2 nA at ff and 105 C and the string
@@ -68,45 +68,32 @@ xr8_0 tap7 str8 VSS rhigh w=1u l=33.7u
 xr8_1 str8 VB VSS rhigh w=1u l=33.7u
 
 * Tap capacitors, 3 x 6.7 pF cap_cmim per lane (MIM.g caps one device at 5625 um2), none at the string ends
-xc0_0 tap0 rail1 cap_cmim w=66.8u l=66.8u
-xc0_1 tap0 rail1 cap_cmim w=66.8u l=66.8u
-xc0_2 tap0 rail1 cap_cmim w=66.8u l=66.8u
-xc1_0 tap1 rail2 cap_cmim w=66.8u l=66.8u
-xc1_1 tap1 rail2 cap_cmim w=66.8u l=66.8u
-xc1_2 tap1 rail2 cap_cmim w=66.8u l=66.8u
-xc2_0 tap2 rail3 cap_cmim w=66.8u l=66.8u
-xc2_1 tap2 rail3 cap_cmim w=66.8u l=66.8u
-xc2_2 tap2 rail3 cap_cmim w=66.8u l=66.8u
-xc3_0 tap3 rail4 cap_cmim w=66.8u l=66.8u
-xc3_1 tap3 rail4 cap_cmim w=66.8u l=66.8u
-xc3_2 tap3 rail4 cap_cmim w=66.8u l=66.8u
-xc4_0 tap4 rail5 cap_cmim w=66.8u l=66.8u
-xc4_1 tap4 rail5 cap_cmim w=66.8u l=66.8u
-xc4_2 tap4 rail5 cap_cmim w=66.8u l=66.8u
-xc5_0 tap5 rail6 cap_cmim w=66.8u l=66.8u
-xc5_1 tap5 rail6 cap_cmim w=66.8u l=66.8u
-xc5_2 tap5 rail6 cap_cmim w=66.8u l=66.8u
-xc6_0 tap6 rail7 cap_cmim w=66.8u l=66.8u
-xc6_1 tap6 rail7 cap_cmim w=66.8u l=66.8u
-xc6_2 tap6 rail7 cap_cmim w=66.8u l=66.8u
-xc7_0 tap7 rail8 cap_cmim w=66.8u l=66.8u
-xc7_1 tap7 rail8 cap_cmim w=66.8u l=66.8u
-xc7_2 tap7 rail8 cap_cmim w=66.8u l=66.8u
+xc0_0 tap0 VSS cap_cmim w=66.8u l=66.8u
+xc0_1 tap0 VSS cap_cmim w=66.8u l=66.8u
+xc0_2 tap0 VSS cap_cmim w=66.8u l=66.8u
+xc1_0 tap1 VSS cap_cmim w=66.8u l=66.8u
+xc1_1 tap1 VSS cap_cmim w=66.8u l=66.8u
+xc1_2 tap1 VSS cap_cmim w=66.8u l=66.8u
+xc2_0 tap2 VSS cap_cmim w=66.8u l=66.8u
+xc2_1 tap2 VSS cap_cmim w=66.8u l=66.8u
+xc2_2 tap2 VSS cap_cmim w=66.8u l=66.8u
+xc3_0 tap3 VSS cap_cmim w=66.8u l=66.8u
+xc3_1 tap3 VSS cap_cmim w=66.8u l=66.8u
+xc3_2 tap3 VSS cap_cmim w=66.8u l=66.8u
+xc4_0 tap4 VSS cap_cmim w=66.8u l=66.8u
+xc4_1 tap4 VSS cap_cmim w=66.8u l=66.8u
+xc4_2 tap4 VSS cap_cmim w=66.8u l=66.8u
+xc5_0 tap5 VSS cap_cmim w=66.8u l=66.8u
+xc5_1 tap5 VSS cap_cmim w=66.8u l=66.8u
+xc5_2 tap5 VSS cap_cmim w=66.8u l=66.8u
+xc6_0 tap6 VSS cap_cmim w=66.8u l=66.8u
+xc6_1 tap6 VSS cap_cmim w=66.8u l=66.8u
+xc6_2 tap6 VSS cap_cmim w=66.8u l=66.8u
+xc7_0 tap7 VSS cap_cmim w=66.8u l=66.8u
+xc7_1 tap7 VSS cap_cmim w=66.8u l=66.8u
+xc7_2 tap7 VSS cap_cmim w=66.8u l=66.8u
 
-* VSS rail on TopMetal2, 20 um wide: 5 squares a 100 um pitch at 14.5 mOhm/sq (process maximum),
-* as plain R with the kit's Rparasitic TC1
-rrail0 rail0 rail1 0.0725 tc1=3.53e-3
-rrail1 rail1 rail2 0.0725 tc1=3.53e-3
-rrail2 rail2 rail3 0.0725 tc1=3.53e-3
-rrail3 rail3 rail4 0.0725 tc1=3.53e-3
-rrail4 rail4 rail5 0.0725 tc1=3.53e-3
-rrail5 rail5 rail6 0.0725 tc1=3.53e-3
-rrail6 rail6 rail7 0.0725 tc1=3.53e-3
-rrail7 rail7 rail8 0.0725 tc1=3.53e-3
-rrail8 rail8 rail9 0.0725 tc1=3.53e-3
-* rail fed from the VSS pin at both ends and in the middle
-rfeed_a rail0 VSS 0.02 tc1=3.53e-3
-rfeed_m rail5 VSS 0.02 tc1=3.53e-3
-rfeed_b rail9 VSS 0.02 tc1=3.53e-3
+* The VSS rail is drawn in the layout, where its drop is worked out beside it. Extraction is
+* capacitance only, so the rail has no resistors here.
 
 .ends kurib_core

@@ -3,6 +3,9 @@ import re
 
 from kurib import netlist
 
+# a plain R card, or the kit's wire resistor
+WIRES = ("", "rparasitic")
+
 
 def insert_probes(text, top="kurib", buffer="kurib_buffer"):
     """The top-level text with a series voltage and a shunt current injection in each buffer loop.
@@ -25,7 +28,7 @@ def insert_probes(text, top="kurib", buffer="kurib_buffer"):
         if len(instance.nodes) != 7:
             raise netlist.NetlistError(f"{instance.name} has {len(instance.nodes)} nodes, not 7")
         inn, out = instance.nodes[5], instance.nodes[6]
-        wires = [i for i in circuit.instances if i.model == "" and set(i.nodes) == {inn, out}]
+        wires = [i for i in circuit.instances if i.model in WIRES and set(i.nodes) == {inn, out}]
         if len(wires) != 1:
             raise netlist.NetlistError(f"{len(wires)} resistors join {out} to {inn}, not one")
         wire = wires[0]

@@ -12,9 +12,9 @@ def test_probes_break_each_buffer_loop_at_its_input():
     text, probes = probe.insert_probes((ROOT / "cells" / "kurib.spice").read_text())
     assert [(name, inn) for name, inn, *_ in probes] == [("xbuffer_a", "va"), ("xbuffer_b", "vb")]
     top = netlist.read_subcircuits(text)["kurib"]
-    wires = {i.name: i.nodes for i in top.instances if i.model == ""}
-    assert wires["rwire_va"] == ["va_out", "probe_0"]
-    assert wires["rwire_vb"] == ["vb_out", "probe_1"]
+    wires = {i.name: i.nodes for i in top.instances if i.model in probe.WIRES}
+    assert wires["xwire_va"] == ["va_out", "probe_0"]
+    assert wires["xwire_vb"] == ["vb_out", "probe_1"]
     assert "vinject_0 va probe_0 dc 0 ac 0" in text
     assert "iinject_1 0 probe_1 dc 0 ac 0" in text
     assert text.index("vinject_0") < text.lower().index(".ends kurib")

@@ -26,12 +26,12 @@ almost as fast as GA. A cascode twice as wide (W 80 um) gained 5 mV. The lane ro
 the present core (0.27% lane error and 0.11% gradient deviation at ff), so the budget is kept
 open on the pending list and the regulated-reference fallback waits for its own review.
 
-## Kit wire resistor not read by sign-off
-The sign-off netlist reader takes cparasitic as the kit's wire load but stops at Rparasitic
-("the schematic of kurib_core has no .subckt Rparasitic"). Rparasitic is a plain resistor
-scaled by res_rpara, which is 1 at every corner, with TC1 = 3.53e-3. The wire and rail
-resistances are written as plain R elements with that TC1, and a pending row starting with
-'tool:' keeps the gap open.
+## Kit wire resistor refused inside a listed cell
+The sign-off netlist reader takes cparasitic as the kit's wire load, but stops at Rparasitic
+inside a listed cell ("the schematic of kurib_core has no .subckt Rparasitic"). The first cut
+wrote every wire and rail resistance as a plain R element with Rparasitic's TC1. Once the core
+was drawn its rail resistors went away (extraction is capacitance only), and the top level,
+which is not a listed cell, now uses Rparasitic itself.
 
 ## gm/ID sweep stalled on tight tolerances
 The first gm/ID sweep used reltol = 1e-6 and abstol = 1e-15, and the PMOS DC sweep at
