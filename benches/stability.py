@@ -31,7 +31,7 @@ def main():
     body.append(".endc")
     deck.run(folder, "stability", deck.compose("Kurib stability", header, cells, top, "\n".join(body)))
 
-    margins, crossovers = [], []
+    margins, gain_margins, crossovers = [], [], []
     for instance, inn, node, voltage, current in probes:
         v = waves.read_wrdata(folder / f"{instance}_voltage.txt")
         i = waves.read_wrdata(folder / f"{instance}_current.txt")
@@ -44,14 +44,19 @@ def main():
         into_load = -(i[f"real(i(v.xdut.{voltage}))"] + 1j * i[f"imag(i(v.xdut.{voltage}))"])
         gain = loop.double_injection(driver, load, into_load)
         crossover, phase_margin = loop.margin(frequency, gain)
+        gain_margin, phase_crossover = loop.gain_margin(frequency, gain)
         name = instance.removeprefix("x")
         print(f"{name}_dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
         print(f"{name}_unity_mhz = {crossover / 1e6:.4f}")
         print(f"{name}_phase_margin_deg = {phase_margin:.3f}")
+        print(f"{name}_gain_margin_db = {gain_margin:.3f}")
+        print(f"{name}_phase_crossover_mhz = {phase_crossover / 1e6:.4f}")
         margins.append(phase_margin)
+        gain_margins.append(gain_margin)
         crossovers.append(crossover)
     print(f"phase_margin_deg = {min(margins):.3f}")
     print(f"unity_mhz = {min(crossovers) / 1e6:.4f}")
+    print(f"gain_margin_db = {min(gain_margins):.3f}")
     return 0
 
 

@@ -13,32 +13,35 @@ xsink OUT IBIAS VSS VSS sg13_lv_nmos w=48u l=4u ng=8
 * Each input device is split into a long lower half and a short wide upper half.
 * The upper half of the INP device acts as the cascode that Cc is returned to, so the compensation
 * node is referred to VSS rather than VDD and supply ripple does not reach OUT through Cc.
-* lower halves: gm/ID 15 (tables tt, between L 4 and 8 um), WL 150 um2 for offset
-* upper halves: weak inversion near the peak of the L 1 um curve (gm/ID above 24), so the cascode
-* gm is about twice the pair's (gm/ID 28 against 14 at tt), which sets the gain margin
-xinput_na input_mid INN tail VSS sg13_lv_nmos w=30u l=5u ng=4
+* Above the Cc zero the loop gain flattens at about gm(lower half) / gm(upper half), so that
+* ratio sets the gain margin. The lower halves run nearer strong inversion (gm/ID about 10,
+* W/L 1.5, WL 150 um2 for offset) and the upper halves in weak inversion (gm/ID 28, tables tt,
+* L 1 um), which leaves the flat part near -9 dB.
+xinput_na input_mid INN tail VSS sg13_lv_nmos w=15u l=10u ng=4
 xinput_nb mirror INN input_mid VSS sg13_lv_nmos w=60u l=1u ng=4
-xinput_pa comp INP tail VSS sg13_lv_nmos w=30u l=5u ng=4
+xinput_pa comp INP tail VSS sg13_lv_nmos w=15u l=10u ng=4
 xinput_pb stage1 INP comp VSS sg13_lv_nmos w=60u l=1u ng=4
 
 * mirror load
-* 10 uA, gm/ID 12 (tables tt, L 2 um)
-xload_n mirror mirror VDD VDD sg13_lv_pmos w=24u l=2u ng=2
-xload_p stage1 mirror VDD VDD sg13_lv_pmos w=24u l=2u ng=2
+* 10 uA, L 1 um. The mirror pole sits near the phase crossover, and at a fixed gm/ID it moves
+* with 1/(W L), so the load is 12 um2. That costs load matching, which the mismatch rows hold.
+xload_n mirror mirror VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+xload_p stage1 mirror VDD VDD sg13_lv_pmos w=12u l=1u ng=2
 
 * second stage
-* Four load units plus 8%, because the sink runs 4 to 5% above four bias units (its VDS is higher
-* than the diode's) and the wider device keeps stage1 at the mirror voltage, which nulls the offset.
-xdrive OUT stage1 VDD VDD sg13_lv_pmos w=104u l=2u ng=8
+* Width set by simulation for zero systematic offset (within 30 uV at the three corners): the
+* sink runs above four bias units because its VDS is higher than the diode's, and at L 1 um the
+* drive's VSG at 40 uA must still equal the load's at 10 uA.
+xdrive OUT stage1 VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
 * compensation
-* 6.1 pF from OUT to the cascode source. MIM tracks the cap corner, so the size is set at ss
-* devices with cap bcs, where Cc is 10% low and the margin least, and ff with cap wcs, where the
-* unity-gain frequency is least.
-xcomp OUT comp cap_cmim w=64u l=64u
-* PMOS gate capacitor on stage1 damps the pole pair of the second-stage loop through Cc, which
-* lifts the gain margin (from about 6 dB to 8 dB at tt, measured with Cc at 5.4 pF)
-xdamp VDD stage1 VDD VDD sg13_lv_pmos w=40u l=10u ng=1
+* 2.9 pF from OUT to the cascode source. MIM tracks the cap corner, so the size is set at ss
+* devices with cap bcs, where Cc is 10% low and the phase margin least, and ff with cap wcs,
+* where the unity-gain frequency is least (3.0 MHz).
+xcomp OUT comp cap_cmim w=44u l=44u
+* PMOS gate capacitor on stage1 lowers the Q of the pole pair of the second-stage loop through
+* Cc, which buys gain margin at some cost in phase margin
+xdamp VDD stage1 VDD VDD sg13_lv_pmos w=60u l=10u ng=1
 
 * disable
 xenable_p enable ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u

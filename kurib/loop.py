@@ -48,3 +48,40 @@ def margin(frequency, gain):
     phase = np.unwrap(np.angle(gain))
     phase_at = float(np.interp(np.log(crossover), np.log(frequency), phase))
     return crossover, 180.0 + np.degrees(phase_at)
+
+
+def gain_margin(frequency, gain):
+    """Gain margin in dB of a loop gain T, and the frequency where it is taken.
+
+    Every point where the unwrapped phase passes -180 degrees (or -540, ...) counts, and the one
+    with the largest |T| sets the margin. A loop whose phase never gets there within the sweep has
+    no measured margin, which is refused rather than read as infinite.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise LoopError("frequency and gain records do not fit")
+    if np.any(np.diff(frequency) <= 0):
+        raise LoopError("frequency does not rise")
+    if np.any(gain == 0) or not np.all(np.isfinite(gain)):
+        raise LoopError("the loop gain has a zero or a value that is not finite")
+    if np.real(gain[0]) <= 0:
+        raise LoopError("the loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # phase measured from the nearest -180 + k 360 below it
+    turns = np.floor((phase + 180.0) / 360.0)
+    crossings = np.flatnonzero(np.diff(turns) != 0)
+    if crossings.size == 0:
+        raise LoopError("the phase never reaches -180 degrees within the sweep")
+    worst_db, worst_frequency = None, None
+    log_f = np.log(frequency)
+    log_m = np.log(np.abs(gain))
+    for k in crossings:
+        level = -180.0 + 360.0 * max(turns[k], turns[k + 1])
+        fraction = (level - phase[k]) / (phase[k + 1] - phase[k])
+        at = np.exp(log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+        magnitude = np.exp(log_m[k] + fraction * (log_m[k + 1] - log_m[k]))
+        margin_db = -20.0 * np.log10(magnitude)
+        if worst_db is None or margin_db < worst_db:
+            worst_db, worst_frequency = float(margin_db), float(at)
+    return worst_db, worst_frequency

@@ -52,3 +52,57 @@ def test_gain_that_never_crosses_fails():
 def test_mismatched_records_fail():
     with pytest.raises(loop.LoopError):
         loop.double_injection([1, 2], [1, 2, 3], [1, 2])
+
+
+def three_pole(frequency, gain, poles):
+    s = 1j * frequency
+    result = gain * np.ones_like(s)
+    for pole in poles:
+        result = result / (1 + s / pole)
+    return result
+
+
+def test_three_pole_gain_margin_known_answer():
+    frequency = np.logspace(0, 10, 4000)
+    gain = three_pole(frequency, 1000.0, (1e3, 1e6, 1e7))
+    margin_db, at = loop.gain_margin(frequency, gain)
+    # the phase reaches -180 degrees at sqrt(1e6 * 1e7), where |T| = 1000 / (3162 * sqrt(11) * sqrt(1.1))
+    assert at == pytest.approx(np.sqrt(1e13), rel=2e-3)
+    assert margin_db == pytest.approx(-20 * np.log10(1000 / (np.sqrt(1e13) / 1e3 * np.sqrt(11) * np.sqrt(1.1))), abs=0.05)
+
+
+def phase_record(frequency, crossings):
+    """A loop gain whose phase dips through -180 degrees at each (frequency, |T|) given."""
+    phase = np.zeros_like(frequency)
+    magnitude = np.full_like(frequency, 10.0)
+    for at, level in crossings:
+        dip = np.exp(-np.log(frequency / at) ** 2 / 0.02)
+        phase -= 200.0 * dip
+        magnitude = np.where(dip > 0.5, level, magnitude)
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+def test_gain_margin_takes_the_worst_crossing_in_either_order():
+    frequency = np.logspace(5, 9, 8000)
+    early_worse = loop.gain_margin(frequency, phase_record(frequency, [(1e6, 0.5), (1e8, 0.1)]))
+    late_worse = loop.gain_margin(frequency, phase_record(frequency, [(1e6, 0.1), (1e8, 0.5)]))
+    assert early_worse[0] == pytest.approx(6.02, abs=0.05)
+    assert early_worse[1] == pytest.approx(1e6, rel=0.15)
+    assert late_worse[0] == pytest.approx(6.02, abs=0.05)
+    assert late_worse[1] == pytest.approx(1e8, rel=0.15)
+
+
+def test_gain_margin_without_a_phase_crossing_fails():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(loop.LoopError, match="never reaches -180"):
+        loop.gain_margin(frequency, two_pole(frequency, 1000.0, 1e3, 2e6))
+
+
+def test_gain_margin_of_a_garbled_record_fails():
+    frequency = np.logspace(0, 9, 200)
+    gain = three_pole(frequency, 1000.0, (1e3, 1e6, 1e7))
+    gain[50] = np.nan
+    with pytest.raises(loop.LoopError, match="not finite"):
+        loop.gain_margin(frequency, gain)
+    with pytest.raises(loop.LoopError, match="do not fit"):
+        loop.gain_margin(frequency[:-1], gain)

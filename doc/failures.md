@@ -99,3 +99,24 @@ A W 1 um, L 2 um clamp on IRA leaked 10.7 nA at ff and 105 C, where its threshol
 A VCAS branch with a triode-only main replica set the main devices' drain between 0.25 and
 0.40 V over the corners, because mobility dominates its drift. A main-length diode in
 parallel with a main-length triode device, whose drifts cancel, holds it at 0.29 to 0.31 V.
+
+## Buffer: gain margin of 7.6 dB
+The first buffer kept 71 degrees of phase margin but only 7.6 to 7.9 dB of gain margin at the
+three corners (stability bench, schematic). Above the Cc zero (gm of the cascode half over Cc,
+about 7 MHz) the loop gain flattens near gm(lower input half) / gm(cascode half), which was
+-6 dB, and the pole pair of the second-stage loop through Cc then turns the phase through
+-180 degrees at 20 to 27 MHz while |T| is still about -8 dB. Four attempts were recorded, each
+run with the stability bench at tt on the whole circuit:
+- Cc from 6.1 to 8.7 pF lowered the unity-gain frequency to 2.8 MHz and left 7.8 dB, because the
+  zero and the flat part move with it.
+- 5.4 pF from the tail to VSS gave 9.2 dB, and a series RC snubber on stage1 (1 to 2.4 pF,
+  7 to 27 kOhm) at most 8.4 dB.
+- Lower halves of W 15 um and L 10 um (same area, gm/ID near 10) with Cc at 3.75 pF gave
+  10.3 to 10.8 dB, but only 2.8 MHz at ff_1v32_105.
+- With the mirror load and the drive at L 1 um as well (load W 12 um), Cc at 2.9 pF and the
+  stage1 damping capacitor at 60 um, the buffers keep 11.0 to 11.05 dB and 68.8 to 71.7 degrees
+  at the three corners, 10.8 dB and 66.2 degrees at ss devices with bcs passives, and 3.0 MHz
+  at ff devices with wcs passives.
+The smaller load costs matching: the mismatch rows read 0.58 to 0.92% against 0.45 to 0.58%
+before (30 seeds at tt, schematic), inside the 1.1% design bound. The drive width was reset by
+simulation for zero systematic offset (within 30 uV at the three corners).
