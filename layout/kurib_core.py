@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+"""Layout of kurib_core: ten cascoded stacks in a row, the rhigh interpolation string and the tap capacitors."""
+import argparse
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
+    "Metal3": 30, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
+}
+PIN, TEXT = 2, 25
+
+PITCH = 100.0
+STACKS = 10
+LANES = 8
+GRID = 0.005
+
+# heights (um); the stack cell's origin is at y = 0
+CAP_TOP = -45.0         # upper edge of the first MIM in each lane column
+CAP_STEP = 72.0         # 66.8 um MIM, 0.6 um Metal5 margin each side, 4 um between plates
+STRING_Y = -30.0        # 26.9 um below the rings, so more than 20 um from every stack
+RAIL = (0.0, 20.0)      # TopMetal2 VSS rail over the stack row
+VCAS_Y = 20.1
+TOP_EDGE = 28.0
+
+# The rail and the VCAS line run 23.9 um past the end rings, so that the reference stacks
+# see the same wires within 20 um as the lanes do.
+ENDS = (-35.0, 935.0)
+
+# kit PCells, each made once
+DEVICES = [
+    ("cascode", "nmos", {"w": "40u", "l": "0.5u", "ng": 4}),
+    ("main", "nmos", {"w": "32u", "l": "4u", "ng": 4}),
+    ("unit", "rhigh", {"w": "1u", "l": "33.7u"}),
+    ("cap", "cmim", {"w": "66.8u", "l": "66.8u"}),
+    ("main_gate", "via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 50, "vn_rows": 1}),
+    ("cascode_gate", "via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 9, "vn_rows": 1}),
+    ("via_m1_m2", "via_stack", {"b_layer": "Metal1", "t_layer": "Metal2"}),
+    ("via_m1_m3", "via_stack", {"b_layer": "Metal1", "t_layer": "Metal3"}),
+    ("via_m2_m3", "via_stack", {"b_layer": "Metal2", "t_layer": "Metal3"}),
+    ("via_m1_tm1", "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}),
+    ("via_m2_tm2", "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal2"}),
+    ("via_m5_tm2", "via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal2"}),
+]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1, datatype=0):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=LAYERS[layer], datatype=datatype))
+
+
+def cuts(cell, layer, size, space, x0, y0, x1, y1):
+    """Fill a box with square cuts, centred, at the minimum pitch."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * pitch, bottom + j * pitch
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def place(parent, child, x, y, rotation=0.0):
+    parent.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation))
+
+
+def pin(cell, layer, name, x0, y0, x1, y1):
+    box(cell, layer, x0, y0, x1, y1, datatype=PIN)
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=LAYERS[layer], texttype=TEXT))
+
+
+def kit_devices(library):
+    """Make every PCell through the klayout module, write them to GDS and read them back into gdstk."""
+    import klayout.db as pya
+
+    # the kit's PCell code imports pya, which the standalone module does not provide
+    sys.modules["pya"] = pya
+    python = KIT / "libs.tech" / "klayout" / "python"
+    sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    for name, pcell, parameters in DEVICES:
+        proxy = layout.create_cell(pcell, "SG13_dev", parameters)
+        if proxy is None:
+            raise SystemExit(f"kit PCell {pcell} {parameters} was not made")
+        # a static copy under our own name, because the GDS writer names PCell variants alike
+        layout.create_cell(f"kurib_core_{name}").copy_tree(proxy)
+        layout.delete_cell(proxy.cell_index())
+
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    with tempfile.TemporaryDirectory() as scratch:
+        path = os.path.join(scratch, "devices.gds")
+        layout.write(path, options)
+        devices = gdstk.read_gds(path)
+
+    made = {}
+    for cell in devices.cells:
+        made[cell.name.removeprefix("kurib_core_")] = cell
+        library.add(cell)
+    missing = {name for name, _, _ in DEVICES} - set(made)
+    if missing:
+        raise SystemExit(f"kit PCells missing from the device GDS: {sorted(missing)}")
+    return made
+
+
+def ring(cell, x0, y0, x1, y1, width=0.6):
+    """Plain substrate contacts around the stack: p+ Activ, pSD, Cont and Metal1 (no Substrate marker)."""
+    sides = [
+        (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+        (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width),
+    ]
+    for left, bottom, right, top in sides:
+        box(cell, "Activ", left, bottom, right, top)
+        box(cell, "Metal1", left, bottom, right, top)
+        box(cell, "pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+    # contacts every 0.36 um, which keeps Activ within 6 um of a contact (LU.d1)
+    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + width - 0.1)
+    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y1 - width + 0.1, x1 - 0.1, y1 - 0.1)
+    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + width + 0.1, x0 + width - 0.1, y1 - width - 0.1)
+    cuts(cell, "Cont", 0.16, 0.2, x1 - width + 0.1, y0 + width + 0.1, x1 - 0.1, y1 - width - 0.1)
+
+
+def stack_cell(devices):
+    """Cascode over main, mid joined inside, main source and ring on VSS, gate contacts along both bars.
+
+    Origin at the bottom centre of the main device. The main gate lands on Metal2 at (0, -0.7),
+    the drain leaves on Metal2 above (0, 21.5), VCAS on Metal3 at y = 20.1, VSS on TopMetal2 at y = 4.
+    """
+    cell = gdstk.Cell("kurib_core_stack")
+
+    # main: W 32 um in four 8 um fingers, L 4 um; strips at 4.38 um pitch, sources outside and centre
+    place(cell, devices["main"], -8.91, 0.0)
+    main_sources = [-8.76, 0.0, 8.76]
+    main_drains = [-4.38, 4.38]
+
+    # cascode: W 40 um in four 10 um fingers, L 0.5 um; strips at 0.88 um pitch
+    cascode_y = 9.4
+    place(cell, devices["cascode"], -1.91, cascode_y)
+    cascode_sources = [-1.76, 0.0, 1.76]
+    cascode_drains = [-0.88, 0.88]
+
+    # main gate: poly bar below the fingers, contacts along it, Metal2 landing
+    box(cell, "GatPoly", -8.57, -0.85, 8.57, -0.18)
+    place(cell, devices["main_gate"], 0.0, -0.7)
+    place(cell, devices["via_m1_m2"], 0.0, -0.7)
+
+    # cascode gate: poly bar above the fingers, Metal1 bar out to the VCAS vias
+    box(cell, "GatPoly", -1.57, cascode_y + 10.18, 1.57, VCAS_Y + 0.15)
+    place(cell, devices["cascode_gate"], 0.0, VCAS_Y)
+    box(cell, "Metal1", -3.75, VCAS_Y - 0.12, 3.75, VCAS_Y + 0.12)
+    for x in (-3.4, 3.4):
+        place(cell, devices["via_m1_m3"], x, VCAS_Y)
+
+    # mid: main drains up, cascode sources down, to one Metal1 bar between the devices
+    for x in main_drains:
+        box(cell, "Metal1", x - 0.15, 0.0, x + 0.15, 8.9)
+    for x in cascode_sources:
+        box(cell, "Metal1", x - 0.15, 8.4, x + 0.15, cascode_y + 0.5)
+    box(cell, "Metal1", -4.53, 8.4, 4.53, 8.9)
+
+    # drain: Via1 along the cascode drain strips, Metal2 strips joined above the gate bar
+    for x in cascode_drains:
+        box(cell, "Metal1", x - 0.15, cascode_y, x + 0.15, cascode_y + 10.0)
+        cuts(cell, "Via1", 0.19, 0.22, x - 0.1, cascode_y + 0.2, x + 0.1, cascode_y + 9.8)
+        box(cell, "Metal2", x - 0.15, cascode_y + 0.1, x + 0.15, 21.5)
+    box(cell, "Metal2", -1.03, 20.9, 1.03, 21.5)
+
+    # ring, 1.59 um clear of the main's Activ
+    x0, y0, x1, y1 = -11.1, -2.6, 11.1, 22.8
+    ring(cell, x0, y0, x1, y1)
+
+    # VSS: Via1 along the main sources and the ring's sides, one Metal2 plate, three stacks to TopMetal2
+    for x in main_sources:
+        box(cell, "Metal1", x - 0.15, 0.0, x + 0.15, 8.0)
+        cuts(cell, "Via1", 0.19, 0.22, x - 0.1, 0.6, x + 0.1, 7.4)
+    for x in (x0 + 0.3, x1 - 0.3):
+        cuts(cell, "Via1", 0.19, 0.22, x - 0.1, 0.6, x + 0.1, 7.4)
+    box(cell, "Metal2", x0, 0.5, x1, 7.5)
+    for x in (-5.0, 0.0, 5.0):
+        place(cell, devices["via_m2_tm2"], x, 4.0)
+    return cell
+
+
+def string(top, devices):
+    """18 equal rhigh units along the row, two a segment, lying along +x (rotated 90 degrees clockwise)."""
+    unit = devices["unit"]
+    half = 16.85            # half the 33.7 um body
+    head = 17.0             # body centre to the inner edge of either Metal1 head
+    track = (STRING_Y - 0.48, STRING_Y + 0.48)   # the heads' Metal1 is 0.96 um wide
+    for segment in range(STACKS - 1):
+        for centre in (PITCH * segment + 25.0, PITCH * segment + 75.0):
+            place(top, unit, centre - half, STRING_Y + 0.5, rotation=-math.pi / 2)
+        # inner node of the segment
+        box(top, "Metal1", PITCH * segment + 25.0 + head, track[0], PITCH * segment + 75.0 - head, track[1])
+
+    # taps, each joining two units at its lane's x
+    for lane in range(LANES):
+        x = PITCH * (lane + 1)
+        box(top, "Metal1", x - 25.0 + head, track[0], x + 25.0 - head, track[1])
+        place(top, devices["via_m1_tm1"], x, STRING_Y)
+
+    # string ends, which the level above drives
+    box(top, "Metal1", -1.0, track[0], 25.0 - head, track[1])
+    box(top, "Metal1", 875.0 + head, track[0], 901.0, track[1])
+    pin(top, "Metal1", "VA", -1.0, track[0], 1.0, track[1])
+    pin(top, "Metal1", "VB", 899.0, track[0], 901.0, track[1])
+
+
+def columns(top, devices):
+    """Per stack column: the gate wire down to the string and the drain wire up to the top edge."""
+    for index in range(STACKS):
+        x = PITCH * index
+        box(top, "Metal2", x - 0.3, STRING_Y, x + 0.3, -0.7)
+        box(top, "Metal2", x - 0.3, 20.9, x + 0.3, TOP_EDGE)
+
+    # reference gates stop at the string's height on a pad of the tap via's size, not joined to VA or VB
+    for x, name in ((0.0, "GA"), (PITCH * (STACKS - 1), "GB")):
+        box(top, "Metal2", x - 0.35, STRING_Y - 0.305, x + 0.35, STRING_Y + 0.305)
+        pin(top, "Metal2", name, x - 0.3, STRING_Y + 1.0, x + 0.3, STRING_Y + 2.0)
+
+    drains = ["DA"] + [f"OUT{lane}" for lane in range(LANES)] + ["DB"]
+    for index, name in enumerate(drains):
+        x = PITCH * index
+        pin(top, "Metal2", name, x - 0.3, TOP_EDGE - 1.0, x + 0.3, TOP_EDGE)
+
+
+def capacitors(top, devices):
+    """Three cap_cmim a lane, stacked down the lane column; TopMetal1 to the tap, Metal5 tabs to VSS risers."""
+    cap = devices["cap"]
+    size = 66.8
+    bottoms = [CAP_TOP - size - CAP_STEP * i for i in range(3)]
+    for lane in range(LANES):
+        x = PITCH * (lane + 1)
+        for bottom in bottoms:
+            place(top, cap, x - size / 2, bottom)
+            middle = bottom + size / 2
+            # tabs reach the Metal5 risers halfway between columns
+            box(top, "Metal5", x - 50.0, middle - 3.0, x - 33.0, middle + 3.0)
+            box(top, "Metal5", x + 33.0, middle - 3.0, x + 50.0, middle + 3.0)
+        # top plates: from the tap via down the column
+        box(top, "TopMetal1", x - 1.5, CAP_TOP - 1.0, x + 1.5, STRING_Y)
+        for upper, lower in zip(bottoms, bottoms[1:]):
+            box(top, "TopMetal1", x - 1.5, lower + size - 0.5, x + 1.5, upper + 0.5)
+
+    # VSS risers between columns, from the last tab up to the rail
+    for index in range(STACKS - 1):
+        x = PITCH * index + 50.0
+        box(top, "Metal5", x - 3.0, bottoms[-1] + size / 2 - 3.0, x + 3.0, 11.0)
+        place(top, devices["via_m5_tm2"], x, 10.0)
+
+
+def rail(top, devices):
+    """VSS rail, VCAS line and their pins."""
+    # Rail drop. TopMetal2 20 um wide at 14.5 mOhm/sq at most is 0.725 mOhm per um. The chip's
+    # VSS feeds both ends (x = -35 and 935 um) and the middle (450 um), so each half is a line of
+    # 485 um (0.35 Ohm) carrying five stacks of 100 uA. A line loaded evenly and held at both
+    # ends sags I R / 8 at its middle: 0.5 mA x 0.35 Ohm / 8 = 22 uV. The path from each
+    # stack's sources up to the rail is the same cell, so no two stacks differ by more than
+    # 22 uV, against 0.1 mV.
+    box(top, "TopMetal2", ENDS[0], RAIL[0], ENDS[1], RAIL[1])
+    pin(top, "TopMetal2", "VSS", ENDS[0], RAIL[0], ENDS[0] + 3.0, RAIL[1])
+    pin(top, "TopMetal2", "VSS", ENDS[1] - 3.0, RAIL[0], ENDS[1], RAIL[1])
+    pin(top, "TopMetal2", "VSS", 445.0, RAIL[0], 455.0, RAIL[1])
+
+    box(top, "Metal3", ENDS[0], VCAS_Y - 0.5, ENDS[1], VCAS_Y + 0.5)
+    for x in (ENDS[0] + 1.5, ENDS[1] - 1.5):
+        place(top, devices["via_m2_m3"], x, VCAS_Y)
+        pin(top, "Metal2", "VCAS", x - 0.35, VCAS_Y - 0.3, x + 0.35, VCAS_Y + 0.3)
+
+
+def build(path):
+    library = gdstk.Library("kurib_core", unit=1e-6, precision=1e-9)
+    devices = kit_devices(library)
+    stack = stack_cell(devices)
+    library.add(stack)
+
+    top = gdstk.Cell("kurib_core")
+    library.add(top)
+    for index in range(STACKS):
+        place(top, stack, PITCH * index, 0.0)
+    columns(top, devices)
+    string(top, devices)
+    capacitors(top, devices)
+    rail(top, devices)
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{path}: kurib_core {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "kurib_core.gds")
+    build(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    main()
