@@ -218,26 +218,18 @@ def string(top, devices):
     # string ends, which the level above drives
     box(top, "Metal1", -1.0, track[0], 25.0 - head, track[1])
     box(top, "Metal1", 875.0 + head, track[0], 901.0, track[1])
-    pin(top, "Metal1", "VA", -1.0, track[0], 1.0, track[1])
-    pin(top, "Metal1", "VB", 899.0, track[0], 901.0, track[1])
 
 
 def columns(top, devices):
-    """Per stack column: the gate wire down to the string and the drain wire up to the top edge."""
+    """Each stack's gate wire down to the string and its drain wire up to the top edge."""
     for index in range(STACKS):
         x = PITCH * index
         box(top, "Metal2", x - 0.3, STRING_Y, x + 0.3, -0.7)
         box(top, "Metal2", x - 0.3, 20.9, x + 0.3, TOP_EDGE)
 
     # reference gates stop at the string's height on a pad of the tap via's size, not joined to VA or VB
-    for x, name in ((0.0, "GA"), (PITCH * (STACKS - 1), "GB")):
+    for x in (0.0, PITCH * (STACKS - 1)):
         box(top, "Metal2", x - 0.35, STRING_Y - 0.305, x + 0.35, STRING_Y + 0.305)
-        pin(top, "Metal2", name, x - 0.3, STRING_Y + 1.0, x + 0.3, STRING_Y + 2.0)
-
-    drains = ["DA"] + [f"OUT{lane}" for lane in range(LANES)] + ["DB"]
-    for index, name in enumerate(drains):
-        x = PITCH * index
-        pin(top, "Metal2", name, x - 0.3, TOP_EDGE - 1.0, x + 0.3, TOP_EDGE)
 
 
 def capacitors(top, devices):
@@ -266,7 +258,7 @@ def capacitors(top, devices):
 
 
 def rail(top, devices):
-    """VSS rail, VCAS line and their pins."""
+    """VSS rail along the row and the VCAS line that joins every cascode gate."""
     # Rail drop. TopMetal2 20 um wide at 14.5 mOhm/sq at most is 0.725 mOhm per um. The chip's
     # VSS feeds both ends (x = -35 and 935 um) and the middle (450 um), so each half is a line of
     # 485 um (0.35 Ohm) carrying five stacks of 100 uA. A line loaded evenly and held at both
@@ -274,14 +266,30 @@ def rail(top, devices):
     # stack's sources up to the rail is the same cell, so no two stacks differ by more than
     # 22 uV, against 0.1 mV.
     box(top, "TopMetal2", ENDS[0], RAIL[0], ENDS[1], RAIL[1])
-    pin(top, "TopMetal2", "VSS", ENDS[0], RAIL[0], ENDS[0] + 3.0, RAIL[1])
-    pin(top, "TopMetal2", "VSS", ENDS[1] - 3.0, RAIL[0], ENDS[1], RAIL[1])
-    pin(top, "TopMetal2", "VSS", 445.0, RAIL[0], 455.0, RAIL[1])
 
+    # VCAS on Metal3, brought down to Metal2 at both ends for its pins
     box(top, "Metal3", ENDS[0], VCAS_Y - 0.5, ENDS[1], VCAS_Y + 0.5)
     for x in (ENDS[0] + 1.5, ENDS[1] - 1.5):
         place(top, devices["via_m2_m3"], x, VCAS_Y)
+
+
+def pins(top):
+    """Ports on Metal1, Metal2 and TopMetal2, the layers whose text the kit's KLayout LVS reads."""
+    drains = ["DA"] + [f"OUT{lane}" for lane in range(LANES)] + ["DB"]
+    for index, name in enumerate(drains):
+        x = PITCH * index
+        pin(top, "Metal2", name, x - 0.3, TOP_EDGE - 1.0, x + 0.3, TOP_EDGE)
+
+    end = PITCH * (STACKS - 1)
+    pin(top, "Metal2", "GA", -0.3, STRING_Y + 1.0, 0.3, STRING_Y + 2.0)
+    pin(top, "Metal2", "GB", end - 0.3, STRING_Y + 1.0, end + 0.3, STRING_Y + 2.0)
+    pin(top, "Metal1", "VA", -1.0, STRING_Y - 0.48, 1.0, STRING_Y + 0.48)
+    pin(top, "Metal1", "VB", end - 1.0, STRING_Y - 0.48, end + 1.0, STRING_Y + 0.48)
+
+    for x in (ENDS[0] + 1.5, ENDS[1] - 1.5):
         pin(top, "Metal2", "VCAS", x - 0.35, VCAS_Y - 0.3, x + 0.35, VCAS_Y + 0.3)
+    for x0, x1 in ((ENDS[0], ENDS[0] + 3.0), (445.0, 455.0), (ENDS[1] - 3.0, ENDS[1])):
+        pin(top, "TopMetal2", "VSS", x0, RAIL[0], x1, RAIL[1])
 
 
 def build(path):
@@ -298,6 +306,7 @@ def build(path):
     string(top, devices)
     capacitors(top, devices)
     rail(top, devices)
+    pins(top)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
