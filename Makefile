@@ -1,26 +1,48 @@
 PYTHON ?= python3
-CONFIG := signoff/kurib.toml
+CONFIGS := signoff/kurib_core.toml signoff/kurib.toml
+GDS := build/gds/kurib_core.gds
+EXTRACTED := build/extracted/kurib_core.spice
 
-.PHONY: all run check setup test signoff gmid gmid-check crossings clean
+.PHONY: all run check setup test signoff layout extract lvs-klayout rules layout-png gmid gmid-check crossings vcas-shift clean
 
 all: check
 
 # whole circuit at the typical corner, lane currents printed
-run:
-	signoff sim $(CONFIG) function --corner tt
+run: setup layout
+	signoff sim signoff/kurib.toml function --corner tt
 
-check: test gmid-check signoff
+check: test gmid-check lvs-klayout rules signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-test: setup
+# the extracted core is an input of the stack finder's tests
+test: setup extract
 	$(PYTHON) -m pytest -q
 
-signoff:
+layout: $(GDS)
+
+$(GDS): layout/kurib_core.py | setup
+	$(PYTHON) layout/kurib_core.py --out $@
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) cells/kurib_core.spice
+	signoff extract signoff/kurib_core.toml
+
+lvs-klayout: layout
+	scripts/lvs_klayout.sh
+
+rules: layout
+	$(PYTHON) -m kurib.rules $(GDS) --top kurib_core
+
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py
+
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 gmid: setup
 	$(PYTHON) gmid/sweep.py --out gmid/tables
@@ -30,9 +52,13 @@ gmid-check: setup
 	$(PYTHON) gmid/sweep.py --out build/gmid
 	diff -r gmid/tables build/gmid
 
-# once outside CI: ff at 1.08 V and ss at 105 C
-crossings:
+# once outside CI: the crossings of the specification's ranges
+crossings: layout
 	scripts/crossings.sh
+
+# once outside CI: VCAS moved 30 mV up and down at ff_1v32_105
+vcas-shift: layout
+	scripts/vcas_shift.sh
 
 clean:
 	rm -rf build .pytest_cache
