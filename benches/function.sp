@@ -1,4 +1,4 @@
-Kurib function: lane currents, reference headroom and disabled current, EN low then high
+Kurib function: lane currents, IREF pin and disabled current, EN low then high
 .include cells/kurib.spice
 
 .include benches/host.spice
@@ -10,9 +10,7 @@ ven en_source 0 pwl(0 0 20u 0 20.001u {vdd})
 ren en_source en 1k
 
 .save i(vlane0) i(vlane1) i(vlane2) i(vlane3) i(vlane4) i(vlane5) i(vlane6) i(vlane7) i(vsupply)
-.save i(vsense_iref) v(iref) v(vdd) v(xdut.da) v(xdut.ga) v(xdut.inp_a) v(xdut.gb) v(xdut.inp_b) v(xdut.xcore.mid_ra) v(xdut.db) v(xdut.xcore.mid_rb)
-.save @n.xdut.xcore.xcas_ra.nsg13_lv_nmos[vdss] @n.xdut.xcore.xcas_rb.nsg13_lv_nmos[vdss]
-.save @n.xdut.xcore.xmain_ra.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmain_rb.nsg13_lv_nmos[vdss]
+.save i(vsense_iref) v(iref) v(vdd) v(xdut.ga) v(xdut.inp_a) v(xdut.gb) v(xdut.inp_b)
 
 .control
 tran 0.2u 1000u 0 1u
@@ -40,12 +38,6 @@ let off[7] = 1e6 * abs(i(vlane7)[0])
 let lane_error_pct = vecmax(abs(lane - 100))
 let disabled_lane_ua = vecmax(off)
 
-* reference stacks: VDS - vdss of the cascode and the main device
-let cascode = vector(2)
-let cascode[0] = v(xdut.da)[last] - v(xdut.xcore.mid_ra)[last] - @n.xdut.xcore.xcas_ra.nsg13_lv_nmos[vdss][last]
-let cascode[1] = v(xdut.db)[last] - v(xdut.xcore.mid_rb)[last] - @n.xdut.xcore.xcas_rb.nsg13_lv_nmos[vdss][last]
-let ref_cascode_margin_mv = 1000 * vecmin(cascode)
-let main_margin_mv = 1000 * (v(xdut.xcore.mid_ra)[last] - @n.xdut.xcore.xmain_ra.nsg13_lv_nmos[vdss][last])
 let ga_v = v(xdut.ga)[last]
 
 * host pin and buffer sensing
@@ -76,8 +68,6 @@ echo "lane_error_pct = $&lane_error_pct"
 echo "disabled_lane_ua = $&disabled_lane_ua"
 echo "iref_pin_ua = $&iref_pin_ua"
 echo "iref_headroom_v = $&iref_headroom_v"
-echo "ref_cascode_margin_mv = $&ref_cascode_margin_mv"
-echo "main_margin_mv = $&main_margin_mv"
 echo "ga_v = $&ga_v"
 echo "sense_error_uv = $&sense_error_uv"
 .endc

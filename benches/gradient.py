@@ -1,35 +1,25 @@
 #!/usr/bin/env python3
-"""Gradient bench: every stack device's threshold shifted by its position, lanes read at the operating point."""
-import os
+"""Gradient bench: every stack finger's threshold shifted by its position, lanes read at the operating point."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, lanes, netlist  # noqa: E402
+from kurib import deck, gradient, lanes, netlist  # noqa: E402
 
 TOP = deck.ROOT / "cells" / "kurib.spice"
 
 
-def device_path(core_instance, device):
-    return f"@n.xdut.{core_instance}.{device}.n{netlist.NMOS}[delvto]"
-
-
 def main():
     header, cells, folder = deck.signoff_inputs()
-    gradient_mv = float(os.environ["SIGNOFF_GRADIENT_MV"])
-    core = netlist.read_file(cells).get("kurib_core")
-    if core is None:
-        raise deck.DeckError(f"{cells} holds no kurib_core")
-    stacks = netlist.find_stacks(core)
-    if len(stacks) != 10:
-        raise deck.DeckError(f"found {len(stacks)} stacks in kurib_core, not 10")
+    shift_mv = gradient.gradient_mv()
+    stacks = gradient.core_stacks(cells)
     top = netlist.read_file(TOP)["kurib"]
-    core_instance = netlist.instance_of(top, "kurib_core").name
-    shifts = netlist.gradient_shifts(stacks, gradient_mv)
+    core_instance = netlist.instance_of(top, gradient.CORE).name
+    alters = gradient.alter_lines(stacks, f"xdut.{core_instance}", shift_mv)
 
     body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k", ".control"]
-    body += [f"alter {device_path(core_instance, name)} = {value:.9g}" for name, value in sorted(shifts.items())]
+    body += alters
     body += ["op"] + [f"let lane = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&lane\"" for k in range(8)]
     body += ["let spread = 1000 * (v(xdut.gb) - v(xdut.ga))", "echo \"reference_spread_mv = $&spread\"", ".endc"]
     log = deck.run(folder, "gradient", deck.compose("Kurib gradient", header, cells, TOP, "\n".join(body)))
@@ -40,7 +30,7 @@ def main():
         print(f"lane{k}_ua = {value:.5f}")
     print(f"worst_dev_pct = {worst:.5f}")
     print(f"worst_lane = {lane}")
-    print(f"devices_shifted = {len(shifts)}")
+    print(f"fingers_shifted = {len(alters)}")
     # GB - GA follows the applied end-to-end shift, which shows that the alter lines took hold
     print(f"reference_spread_mv = {deck.figure(log, 'reference_spread_mv'):.3f}")
     return 0

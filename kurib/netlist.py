@@ -1,5 +1,6 @@
 """SPICE netlist reading and the search for the interpolation stacks by connectivity."""
 import re
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -83,49 +84,113 @@ def number(text):
 
 
 @dataclass
+class Device:
+    """Fingers on one gate net and one unordered pair of diffusion nets, taken as one device."""
+    gate: str
+    diffusions: frozenset
+    fingers: list = field(default_factory=list)
+    width: float = 0.0
+
+
+@dataclass
 class Stack:
-    """One cascoded stack: its main and cascode device and its position along the row."""
-    main: str
-    cascode: str
+    """One cascoded stack: its main and cascode device, the net that the cascode drains and its position."""
+    main: Device
+    cascode: Device
+    drain: str
     x_um: float
 
 
 NMOS = "sg13_lv_nmos"
 STRING_RESISTOR = "rhigh"
+GROUND = "vss"
 
 
-def find_stacks(core, row_um=900.0):
-    """The stacks of the core, found by connectivity.
+def find_devices(core):
+    """The core's NMOS fingers grouped by gate net and by the unordered pair of diffusion nets."""
+    devices = {}
+    for finger in core.instances:
+        if finger.model != NMOS:
+            continue
+        if len(finger.nodes) != 4:
+            raise NetlistError(f"{finger.name} has {len(finger.nodes)} nodes, not drain, gate, source and body")
+        drain, gate, source = finger.nodes[:3]
+        try:
+            width = number(finger.params["w"]) * number(finger.params.get("m", "1"))
+        except KeyError:
+            raise NetlistError(f"{finger.name} has no w") from None
+        except NetlistError as error:
+            raise NetlistError(f"{finger.name}: {error}") from error
+        key = (gate, frozenset((drain, source)))
+        device = devices.setdefault(key, Device(gate, key[1]))
+        device.fingers.append(finger.name)
+        device.width += width
+    return list(devices.values())
 
-    A cascode is an NMOS whose gate is the VCAS port; the main device is the NMOS whose drain is the
-    cascode's source. A main device's position comes from where its gate sits on the rhigh string
-    between VA (x = 0) and VB (x = row_um), as a fraction of the string's resistance; the gates on
-    the GA and GB ports sit at the two ends.
+
+def find_stacks(core, count=10, row_um=900.0):
+    """The stacks of the core, found by connectivity, in order along the row.
+
+    A cascode is a device whose gate is the VCAS port, and its main device is the one that shares
+    a diffusion net with it (other than VSS). A stack's position comes from where the main gate sits
+    on the rhigh string between VA (x = 0) and VB (x = row_um), as a fraction of the string's
+    resistance. Gates on the GA and GB ports sit at the two ends.
     """
     ports = set(core.ports)
-    for needed in ("vcas", "va", "vb", "ga", "gb"):
+    for needed in ("vcas", "va", "vb", "ga", "gb", GROUND):
         if needed not in ports:
             raise NetlistError(f"{core.name} has no port {needed.upper()}")
-    nmos = [i for i in core.instances if i.model == NMOS]
-    cascodes = [i for i in nmos if i.nodes[1] == "vcas"]
-    by_drain = {}
-    for device in nmos:
-        if device.nodes[1] != "vcas":
-            by_drain.setdefault(device.nodes[0], []).append(device)
-    positions = _string_positions(core, row_um)
-    stacks = []
-    for cascode in cascodes:
-        mains = by_drain.get(cascode.nodes[2], [])
-        if len(mains) != 1:
-            raise NetlistError(f"cascode {cascode.name} sits on {len(mains)} main devices, not one")
-        main = mains[0]
-        gate = main.nodes[1]
-        if gate not in positions:
-            raise NetlistError(f"main device {main.name} has its gate on {gate}, which is not on the string")
-        stacks.append(Stack(main.name, cascode.name, positions[gate]))
-    if not stacks:
+    devices = find_devices(core)
+    cascodes = [d for d in devices if d.gate == "vcas"]
+    mains = [d for d in devices if d.gate != "vcas"]
+    if not cascodes:
         raise NetlistError(f"{core.name} has no cascode on VCAS")
-    return sorted(stacks, key=lambda stack: stack.x_um)
+
+    by_net = {}
+    for main in mains:
+        for net in main.diffusions - {GROUND}:
+            by_net.setdefault(net, []).append(main)
+    positions = _string_positions(core, row_um)
+
+    stacks, used = [], set()
+    for cascode in cascodes:
+        below = [(net, main) for net in sorted(cascode.diffusions - {GROUND}) for main in by_net.get(net, [])]
+        if not below:
+            raise NetlistError(f"cascode {_named(cascode)} has a source that reaches no main device")
+        if len(below) > 1:
+            raise NetlistError(f"cascode {_named(cascode)} sits on {len(below)} main devices, not one")
+        middle, main = below[0]
+        if id(main) in used:
+            raise NetlistError(f"main device {_named(main)} sits under more than one cascode")
+        used.add(id(main))
+        if main.gate not in positions:
+            raise NetlistError(f"main device {_named(main)} has its gate on {main.gate}, which is not on the string")
+        (drain,) = cascode.diffusions - {middle} or {middle}
+        stacks.append(Stack(main, cascode, drain, positions[main.gate]))
+
+    stray = [d for d in mains if id(d) not in used]
+    if stray:
+        raise NetlistError(f"{len(stray)} NMOS devices belong to no stack: {', '.join(_named(d) for d in stray)}")
+    if len(stacks) != count:
+        raise NetlistError(f"{core.name} has {len(stacks)} stacks, not {count}")
+    stacks.sort(key=lambda stack: stack.x_um)
+    for role in ("main", "cascode"):
+        _check_equal_widths(stacks, role)
+    return stacks
+
+
+def _named(device):
+    fingers = ", ".join(sorted(device.fingers))
+    return f"({fingers}) on gate {device.gate}"
+
+
+def _check_equal_widths(stacks, role):
+    widths_um = [round(getattr(stack, role).width * 1e6, 6) for stack in stacks]
+    if len(set(widths_um)) == 1:
+        return
+    usual = Counter(widths_um).most_common(1)[0][0]
+    odd = [f"{w:g} um at x = {s.x_um:g} um" for s, w in zip(stacks, widths_um) if w != usual]
+    raise NetlistError(f"{role} devices differ in total width: {usual:g} um in most stacks, {'; '.join(odd)}")
 
 
 def _string_positions(core, row_um):
@@ -173,13 +238,20 @@ def _rhigh_squares(resistor):
 
 
 def gradient_shifts(stacks, gradient_mv, row_um=900.0):
-    """delvto in volts for every stack device: g (x / row - 1/2)."""
+    """delvto in volts for every finger of every stack device: g (x / row - 1/2)."""
     shifts = {}
     for stack in stacks:
         value = gradient_mv / 1000.0 * (stack.x_um / row_um - 0.5)
-        shifts[stack.main] = value
-        shifts[stack.cascode] = value
+        for finger in stack.main.fingers + stack.cascode.fingers:
+            if finger in shifts:
+                raise NetlistError(f"{finger} belongs to two stacks")
+            shifts[finger] = value
     return shifts
+
+
+def device_parameter(instance_path, finger, parameter):
+    """The ngspice vector of one PSP parameter of a finger, e.g. @n.xdut.xcore.x3.nsg13_lv_nmos[vdss]."""
+    return f"@n.{instance_path}.{finger}.n{NMOS}[{parameter}]"
 
 
 def instance_of(circuit, model):
@@ -195,3 +267,24 @@ def read_file(path):
     if not path.is_file():
         raise NetlistError(f"no netlist at {path}")
     return read_subcircuits(path.read_text())
+
+
+def reference_stacks(stacks):
+    """The two reference stacks, A and B: main gate on GA or GB, cascode draining DA or DB."""
+    found = []
+    for gate, drain in (("ga", "da"), ("gb", "db")):
+        match = [s for s in stacks if s.main.gate == gate]
+        if len(match) != 1:
+            raise NetlistError(f"{len(match)} stacks have their main gate on {gate.upper()}, not one")
+        if match[0].drain != drain:
+            raise NetlistError(f"the stack on {gate.upper()} drains {match[0].drain}, not {drain.upper()}")
+        found.append(match[0])
+    return found
+
+
+def lane_stack(stacks, lane):
+    """The stack whose cascode drains OUT<lane>."""
+    match = [s for s in stacks if s.drain == f"out{lane}"]
+    if len(match) != 1:
+        raise NetlistError(f"{len(match)} stacks drain OUT{lane}, not one")
+    return match[0]

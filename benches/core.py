@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Core bench: kurib_core alone, reference currents from the supply, string ends on the reference gates."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kurib import deck, gradient, lanes  # noqa: E402
+
+# VCAS that kurib_bias gives at each corner, read as vcas_v at the whole circuit's operating point
+# (headroom bench on the schematic). A corner missing here stops the bench rather than guess.
+VCAS_V = {"tt": 0.663, "ss_1v08_m40": 0.722, "ff_1v32_105": 0.575}
+
+FIXTURE = """\
+vsupply vdd 0 {{vdd}}
+
+* reference currents into DA and DB from the supply, each with a host sink's 100 MOhm and 0.5 pF
+ira vdd ra 100u
+rra vdd ra 100meg
+cra vdd ra 0.5p
+vsense_a ra da 0
+ratie da ga 1
+irb vdd rb 100u
+rrb vdd rb 100meg
+crb vdd rb 0.5p
+vsense_b rb db 0
+rbtie db gb 1
+
+vcas_source vcas_in 0 {vcas}
+rvcas vcas_in vcas 1k
+
+xcore out0 out1 out2 out3 out4 out5 out6 out7 da ga db gb ga gb vcas 0 kurib_core
+.include {lanes}
+"""
+
+
+def main():
+    header, cells, folder = deck.signoff_inputs()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in VCAS_V:
+        raise deck.DeckError(f"no VCAS for corner {corner!r}")
+    shift_mv = gradient.gradient_mv()
+    stacks = gradient.core_stacks(cells)
+    alters = gradient.alter_lines(stacks, "xcore", shift_mv)
+
+    body = FIXTURE.format(vcas=VCAS_V[corner], lanes=deck.ROOT / "benches" / "lanes.spice").splitlines()
+    body += [".control"] + alters + ["op"]
+    body += [f"let value = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&value\"" for k in range(8)]
+    body += ["let value = 1e6 * i(vsense_a)", "echo \"ref_a_ua = $&value\"",
+             "let value = 1e6 * i(vsense_b)", "echo \"ref_b_ua = $&value\"",
+             "let value = v(ga)", "echo \"ga_v = $&value\"", "let value = v(gb)", "echo \"gb_v = $&value\"", ".endc"]
+    text = "\n".join(["Kurib core alone", f".include {header}", f".include {cells}"] + body) + "\n.end\n"
+    log = deck.run(folder, "core", text)
+
+    currents = [deck.figure(log, f"lane{k}_ua") for k in range(8)]
+    worst, lane = lanes.worst_deviation_pct(currents)
+    for k, value in enumerate(currents):
+        print(f"lane{k}_ua = {value:.5f}")
+    print(f"worst_dev_pct = {worst:.5f}")
+    print(f"worst_lane = {lane}")
+    for name in ("ga_v", "gb_v"):
+        print(f"{name} = {deck.figure(log, name):.5f}")
+    for name in ("ref_a_ua", "ref_b_ua"):
+        print(f"{name} = {deck.figure(log, name):.4f}")
+    print(f"fingers_shifted = {len(alters)}")
+    return 0
+
+
+if __name__ == "__main__":
+    deck.entry(main, "core.py")
