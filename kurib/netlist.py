@@ -165,7 +165,8 @@ def find_stacks(core, count=10, row_um=900.0):
         used.add(id(main))
         if main.gate not in positions:
             raise NetlistError(f"main device {_named(main)} has its gate on {main.gate}, which is not on the string")
-        (drain,) = cascode.diffusions - {middle} or {middle}
+        above = cascode.diffusions - {middle}
+        drain = next(iter(above)) if above else middle
         stacks.append(Stack(main, cascode, drain, positions[main.gate]))
 
     stray = [d for d in mains if id(d) not in used]
