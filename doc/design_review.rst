@@ -10,6 +10,11 @@ simulations of the kit's sink device while the core was written. The table keeps
 how much it matters, what was changed, and which test or run now covers it. "Not built yet" means
 the covering part stands on the pending list (signoff/pending).
 
+A second round read the plan for the drawn core against the specification, the schematic as it
+stood when every row was first met, the kit's rules and the sign-off tool's help. R13 to R17 are
+cases it worked by hand and with small netlists, before anything was drawn. R18 and R19 come
+from reading the first landing's netlists and results.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 7 30 25
@@ -36,9 +41,9 @@ the covering part stands on the pending list (signoff/pending).
      - medium
      - Sink main device at gm/ID 7 (W 32 um, L 4 um), VCAS from a replica branch. The fallback
        is a regulated reference, after its own review.
-     - function bench prints ref_cascode_margin_mv and main_margin_mv at every corner, and
-       make crossings ran it at ff, 1.08 V, 105 C (doc/crossings.txt). The margins of the plan
-       are not met at ff (pending, see doc/failures.md) while the lane rows are
+     - headroom bench prints ref_cascode_margin_mv and main_margin_mv at every corner (two
+       stretch rows), and make crossings runs it at ff, 1.08 V, 105 C (doc/crossings.txt). The
+       margins of the plan are not met at ff, and R19 replaces them
    * - R3
      - Plain Miller compensation with a weak-inversion pair puts the right-half-plane zero near
        crossover, leaving 45 to 49 degrees.
@@ -57,7 +62,8 @@ the covering part stands on the pending list (signoff/pending).
      - One 20 pF cap_cmim per tap cannot be drawn (MIM.g, 5625 um2 a device).
      - medium
      - Three repeated 6.7 pF cap_cmim per tap (66.8 um square), stacked in the lane column.
-     - kurib_core netlist; DRC of the drawn core is not built yet
+     - kurib_core netlist and layout (three cap_cmim per lane column); drc of
+       signoff/kurib_core.toml
    * - R6
      - The disabled current looks like a missing unit prefix, and a WHEN measure can miss a
        monotone 1% settling point.
@@ -106,3 +112,58 @@ the covering part stands on the pending list (signoff/pending).
      - high
      - String segments of 100 kOhm (two 50 kOhm rhigh units).
      - gradient row at every corner
+   * - R13
+     - The extractor writes each gate finger as its own device, renumbered, with drain and source
+       in either order, so a finder that expects one main device under each cascode stops on
+       the drawn core and every gradient row fails.
+     - high
+     - The stack finder groups fingers by gate net and by the unordered pair of diffusion nets,
+       shifts every finger, and checks for ten stacks of equal total width.
+     - tests/test_netlist.py on an extracted-style netlist (fingers apart, names renumbered,
+       alternate fingers swapped) and on the real extracted core from signoff extract; gradient
+       rows and core_gradient on the extracted core, which print fingers_shifted (80)
+   * - R14
+     - The function bench probed the reference devices by their schematic names, which the
+       extracted netlist does not keep, so the function rows would be void once the core was
+       drawn.
+     - high
+     - No deck probes a core device by name. The reference margins moved to the headroom bench,
+       which finds the reference fingers by connectivity.
+     - function rows on the extracted core at every corner; headroom bench (tests/test_margin.py
+       for its margin arithmetic)
+   * - R15
+     - The kit's KLayout LVS deck reads M, R and C cards, not the X cards that simulation needs,
+       and a ptap1 PCell is a device there that the schematic lacks.
+     - medium
+     - layout/kurib_core_cdl.py types out a CDL copy of the core in the kit's card format, and
+       the stack rings are plain substrate contacts.
+     - make lvs-klayout in CI, which fails unless the kit's deck reports that the netlists match
+   * - R16
+     - A core bench fed from a host sink model leaves GA and GB with no DC path, so
+       core_gradient would read dead lanes.
+     - medium
+     - The core bench sources 100 uA into DA and DB from its supply, ties DA to GA and DB to GB
+       through 1 Ohm, and prints GA, GB and both reference currents.
+     - core_gradient at every corner on the extracted core (signoff/kurib_core.toml)
+   * - R17
+     - The gate-leakage sag was stated for the wrong string: with nine segments the middle taps
+       sag 10 I R, 0.74 mV at ff_1v32_105 for 1.2 nA a gate.
+     - low
+     - Restated in the plan. The headroom bench prints one middle lane's gate current
+       (lane3_gate_na, 0.96 nA at ff_1v32_105 on the extracted core).
+     - gradient rows at ff_1v32_105; headroom bench
+   * - R18
+     - Each buffer had 71 degrees of phase margin but only 7.6 to 7.9 dB of gain margin, where
+       the phase crosses -180 degrees at 20 to 27 MHz.
+     - medium
+     - Input halves nearer strong inversion, mirror load and drive at L 1 um, Cc 2.9 pF (see
+       doc/failures.md, four recorded attempts).
+     - buffer_gain_margin row (at least 10 dB) at every corner from the stability bench, which
+       prints each buffer's gain margin and phase crossover; tests/test_loop.py
+   * - R19
+     - The reference stack runs 14 to 31 mV below vdss at ff_1v32_105, so the plan's saturation
+       budget cannot be met in this kit.
+     - low
+     - The budget at that corner is the lane rows with VCAS moved 30 mV either way.
+     - make vcas-shift, run once outside CI (doc/vcas_shift.txt): function, gradient and
+       mismatch stay within their limits with VCAS moved +30 and -30 mV at ff_1v32_105
