@@ -40,8 +40,13 @@ def _logical_lines(text):
     return lines
 
 
-def read_subcircuits(text):
-    """Every .subckt in the text, with its X, M and R instances; other cards are ignored."""
+def read_subcircuits(text, keep_case=False):
+    """Every .subckt in the text, with its X, M and R instances; other cards are ignored.
+
+    Names of circuits, ports and nets are lowered unless keep_case is set; models and parameter
+    names are always lowered.
+    """
+    case = (lambda name: name) if keep_case else str.lower
     circuits = {}
     current = None
     for line in _logical_lines(text):
@@ -51,7 +56,7 @@ def read_subcircuits(text):
             if current is not None:
                 raise NetlistError(f".subckt {words[1]} starts inside .subckt {current.name}")
             ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-            current = Subcircuit(words[1].lower(), [p.lower() for p in ports])
+            current = Subcircuit(case(words[1]), [case(p) for p in ports])
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(".ends with no .subckt open")
@@ -61,11 +66,11 @@ def read_subcircuits(text):
             plain = [w for w in words[1:] if "=" not in w]
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             if keyword[0] == "r" and len(plain) >= 3 and re.match(r"^[\d.]", plain[2]):
-                current.instances.append(Instance(words[0].lower(), [n.lower() for n in plain[:2]], "", {"r": plain[2], **params}))
+                current.instances.append(Instance(case(words[0]), [case(n) for n in plain[:2]], "", {"r": plain[2], **params}))
                 continue
             if len(plain) < 2:
                 raise NetlistError(f"instance with no model: {line!r}")
-            current.instances.append(Instance(words[0].lower(), [n.lower() for n in plain[:-1]], plain[-1].lower(),
+            current.instances.append(Instance(case(words[0]), [case(n) for n in plain[:-1]], plain[-1].lower(),
                                               {k.lower(): v for k, v in params.items()}))
     if current is not None:
         raise NetlistError(f".subckt {current.name} has no .ends")
@@ -190,8 +195,8 @@ def instance_of(circuit, model):
     return found[0]
 
 
-def read_file(path):
+def read_file(path, keep_case=False):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist at {path}")
-    return read_subcircuits(path.read_text())
+    return read_subcircuits(path.read_text(), keep_case)

@@ -56,3 +56,12 @@ def test_numbers_with_scale():
     assert netlist.number("2meg") == pytest.approx(2e6)
     with pytest.raises(netlist.NetlistError):
         netlist.number("w1u")
+
+
+def test_keep_case_keeps_names():
+    text = ".subckt Cell OUT Vss\nxm1 OUT G Vss Vss SG13_LV_NMOS W=1u l=1u\n.ends\n"
+    kept = netlist.read_subcircuits(text, keep_case=True)["Cell"]
+    assert kept.ports == ["OUT", "Vss"]
+    assert kept.instances[0].name == "xm1" and kept.instances[0].nodes == ["OUT", "G", "Vss", "Vss"]
+    assert kept.instances[0].model == "sg13_lv_nmos" and kept.instances[0].params["w"] == "1u"
+    assert netlist.read_subcircuits(text)["cell"].ports == ["out", "vss"]
