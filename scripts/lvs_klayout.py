@@ -100,8 +100,10 @@ def run_lvs(layout, netlist, top, run_dir, run_mode):
     if completed.returncode != 0:
         raise LvsFailure(f"run_lvs.py exited with status {completed.returncode}, see {run_dir / 'run_lvs.out'}")
 
-    # run_lvs.py exits with 0 on a mismatch too, so the verdict is read from KLayout's own log.
-    log = run_dir / f"{top}.log"
+    # run_lvs.py exits with 0 on a mismatch too, so the verdict is read from KLayout's own log,
+    # which it names after the layout file up to the first dot.
+    stem = layout.name.split(".")[0]
+    log = run_dir / f"{stem}.log"
     if not log.is_file():
         raise LvsFailure(f"no LVS log at {log}")
     text = log.read_text(errors="replace")
@@ -109,7 +111,7 @@ def run_lvs(layout, netlist, top, run_dir, run_mode):
         if MATCH in line or MISMATCH in line:
             print(line.strip())
     if MISMATCH in text or MATCH not in text:
-        lvsdb = run_dir / f"{top}.lvsdb"
+        lvsdb = run_dir / f"{stem}.lvsdb"
         try:
             print("\n".join(differences(lvsdb)))
         except Exception as error:  # noqa: BLE001
