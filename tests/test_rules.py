@@ -115,6 +115,7 @@ def test_missing_activ_fails(tmp_path):
     (0.23, 1.1, 0.23, 1),
     (0.25, 1.1, 0.25, 0),
     (0.23, 0.9, None, 0),
+    (0.25, 0.9, None, 0),
 ])
 def test_metal2_wide_space_and_run(tmp_path, gap, run, value, violations):
     result = spacing(tmp_path, layouts.wide_beside("Metal2", 0.5, gap, run), "M2.e")
