@@ -31,7 +31,7 @@ $(EXTRACTED): $(GDS) cells/kurib_core.spice
 	signoff extract signoff/kurib_core.toml
 
 lvs-klayout: layout
-	scripts/lvs_klayout.sh
+	$(PYTHON) scripts/lvs_klayout.py
 
 rules: layout
 	$(PYTHON) -m kurib.rules $(GDS) --top kurib_core
