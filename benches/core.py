@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, gradient, lanes  # noqa: E402
+from kurib import deck, gradient  # noqa: E402
 
 # VCAS that kurib_bias gives at each corner, read as vcas_v at the whole circuit's operating point
 # (headroom bench on the schematic). A corner missing here stops the bench rather than guess.
@@ -46,19 +46,14 @@ def main():
 
     body = FIXTURE.format(vcas=VCAS_V[corner], lanes=deck.ROOT / "benches" / "lanes.spice").splitlines()
     body += [".control"] + alters + ["op"]
-    body += [f"let value = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&value\"" for k in range(8)]
+    body += gradient.lane_reads()
     body += ["let value = 1e6 * i(vsense_a)", "echo \"ref_a_ua = $&value\"",
              "let value = 1e6 * i(vsense_b)", "echo \"ref_b_ua = $&value\"",
              "let value = v(ga)", "echo \"ga_v = $&value\"", "let value = v(gb)", "echo \"gb_v = $&value\"", ".endc"]
     text = "\n".join(["Kurib core alone", f".include {header}", f".include {cells}"] + body) + "\n.end\n"
     log = deck.run(folder, "core", text)
 
-    currents = [deck.figure(log, f"lane{k}_ua") for k in range(8)]
-    worst, lane = lanes.worst_deviation_pct(currents)
-    for k, value in enumerate(currents):
-        print(f"lane{k}_ua = {value:.5f}")
-    print(f"worst_dev_pct = {worst:.5f}")
-    print(f"worst_lane = {lane}")
+    gradient.print_deviation(log)
     for name in ("ga_v", "gb_v"):
         print(f"{name} = {deck.figure(log, name):.5f}")
     for name in ("ref_a_ua", "ref_b_ua"):

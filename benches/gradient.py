@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, gradient, lanes, netlist  # noqa: E402
+from kurib import deck, gradient, netlist  # noqa: E402
 
 TOP = deck.ROOT / "cells" / "kurib.spice"
 
@@ -20,16 +20,11 @@ def main():
 
     body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k", ".control"]
     body += alters
-    body += ["op"] + [f"let lane = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&lane\"" for k in range(8)]
+    body += ["op"] + gradient.lane_reads()
     body += ["let spread = 1000 * (v(xdut.gb) - v(xdut.ga))", "echo \"reference_spread_mv = $&spread\"", ".endc"]
     log = deck.run(folder, "gradient", deck.compose("Kurib gradient", header, cells, TOP, "\n".join(body)))
 
-    currents = [deck.figure(log, f"lane{k}_ua") for k in range(8)]
-    worst, lane = lanes.worst_deviation_pct(currents)
-    for k, value in enumerate(currents):
-        print(f"lane{k}_ua = {value:.5f}")
-    print(f"worst_dev_pct = {worst:.5f}")
-    print(f"worst_lane = {lane}")
+    gradient.print_deviation(log)
     print(f"fingers_shifted = {len(alters)}")
     # GB - GA follows the applied end-to-end shift, which shows that the alter lines took hold
     print(f"reference_spread_mv = {deck.figure(log, 'reference_spread_mv'):.3f}")

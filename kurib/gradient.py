@@ -1,7 +1,8 @@
 """Linear threshold gradient along the row, applied to every stack finger of the core with alter."""
 import os
 
-from kurib import netlist
+from kurib import deck, netlist
+from kurib import lanes as lane_figures
 
 CORE = "kurib_core"
 
@@ -26,3 +27,18 @@ def alter_lines(stacks, instance_path, gradient):
     shifts = netlist.gradient_shifts(stacks, gradient)
     return [f"alter {netlist.device_parameter(instance_path, finger, 'delvto')} = {value:.9g}"
             for finger, value in sorted(shifts.items())]
+
+
+def lane_reads(lanes=8):
+    """Control lines that print each lane's current in uA from its 0.6 V source."""
+    return [f"let value = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&value\"" for k in range(lanes)]
+
+
+def print_deviation(log, lanes=8):
+    """Print the lane currents of a log, the worst deviation from their mean and its lane."""
+    currents = [deck.figure(log, f"lane{k}_ua") for k in range(lanes)]
+    worst, lane = lane_figures.worst_deviation_pct(currents)
+    for k, value in enumerate(currents):
+        print(f"lane{k}_ua = {value:.5f}")
+    print(f"worst_dev_pct = {worst:.5f}")
+    print(f"worst_lane = {lane}")

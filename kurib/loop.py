@@ -25,14 +25,19 @@ def double_injection(voltage_driver, voltage_load, current_load):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def margin(frequency, gain):
-    """Unity-gain frequency and phase margin in degrees of a loop gain T (positive at DC)."""
+def _records(frequency, gain):
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
         raise LoopError("frequency and gain records do not fit")
     if np.any(np.diff(frequency) <= 0):
         raise LoopError("frequency does not rise")
+    return frequency, gain
+
+
+def margin(frequency, gain):
+    """Unity-gain frequency and phase margin in degrees of a loop gain T (positive at DC)."""
+    frequency, gain = _records(frequency, gain)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise LoopError("the loop gain is below 1 at the lowest frequency")
@@ -57,12 +62,7 @@ def gain_margin(frequency, gain):
     with the largest |T| sets the margin. A loop whose phase never gets there within the sweep has
     no measured margin, which is refused rather than read as infinite.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
-        raise LoopError("frequency and gain records do not fit")
-    if np.any(np.diff(frequency) <= 0):
-        raise LoopError("frequency does not rise")
+    frequency, gain = _records(frequency, gain)
     if np.any(gain == 0) or not np.all(np.isfinite(gain)):
         raise LoopError("the loop gain has a zero or a value that is not finite")
     if np.real(gain[0]) <= 0:
