@@ -23,16 +23,18 @@ xinput_pa comp INP tail VSS sg13_lv_nmos w=15u l=10u ng=4
 xinput_pb stage1 INP comp VSS sg13_lv_nmos w=60u l=1u ng=4
 
 * mirror load
-* 10 uA, L 1 um. The mirror pole sits near the phase crossover, and at a fixed gm/ID it moves
-* with 1/(W L), so the load is 12 um2. That costs load matching, which the mismatch rows hold.
-xload_n mirror mirror VDD VDD sg13_lv_pmos w=12u l=1u ng=2
-xload_p stage1 mirror VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+* 10 uA, W 6 um, L 1.5 um, near strong inversion (gm/ID about 8, tables tt). The mirror pole sits
+* near the phase crossover and moves with gm/(W L), while the load's share of the offset goes
+* with gm/sqrt(W L), so a low gm/ID buys both. A 12 um2 load at L 1 um and gm/ID 12 met the gain
+* margin too, with 0.92% against 0.78% worst lane sigma (30 seeds at tt, schematic core).
+xload_n mirror mirror VDD VDD sg13_lv_pmos w=6u l=1.5u ng=2
+xload_p stage1 mirror VDD VDD sg13_lv_pmos w=6u l=1.5u ng=2
 
 * second stage
-* Width set by simulation for zero systematic offset (within 30 uV at the three corners): the
-* sink runs above four bias units because its VDS is higher than the diode's, and at L 1 um the
-* drive's VSG at 40 uA must still equal the load's at 10 uA.
-xdrive OUT stage1 VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+* Width set by simulation for zero systematic offset (within 20 uV at the three corners): the
+* sink runs above four bias units because its VDS is higher than the diode's, and the drive's
+* VSG at 40 uA must still equal the load's at 10 uA.
+xdrive OUT stage1 VDD VDD sg13_lv_pmos w=33u l=1.5u ng=8
 
 * compensation
 * 2.9 pF from OUT to the cascode source. MIM tracks the cap corner, so the size is set at ss
@@ -41,7 +43,7 @@ xdrive OUT stage1 VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xcomp OUT comp cap_cmim w=44u l=44u
 * PMOS gate capacitor on stage1 lowers the Q of the pole pair of the second-stage loop through
 * Cc, which buys gain margin at some cost in phase margin
-xdamp VDD stage1 VDD VDD sg13_lv_pmos w=60u l=10u ng=1
+xdamp VDD stage1 VDD VDD sg13_lv_pmos w=30u l=10u ng=1
 
 * disable
 xenable_p enable ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -156,7 +156,7 @@ from reading the first landing's netlists and results.
      - Each buffer had 71 degrees of phase margin but only 7.6 to 7.9 dB of gain margin, where
        the phase crosses -180 degrees at 20 to 27 MHz.
      - medium
-     - Input halves nearer strong inversion, mirror load and drive at L 1 um, Cc 2.9 pF (see
+     - Input halves nearer strong inversion, mirror load and drive at L 1.5 um, Cc 2.9 pF (see
        doc/failures.md, four recorded attempts).
      - buffer_gain_margin row (at least 10 dB) at every corner from the stability bench, which
        prints each buffer's gain margin and phase crossover; tests/test_loop.py

@@ -121,9 +121,14 @@ run with the stability bench at tt on the whole circuit:
 - Lower halves of W 15 um and L 10 um (same area, gm/ID near 10) with Cc at 3.75 pF gave
   10.3 to 10.8 dB, but only 2.8 MHz at ff_1v32_105.
 - With the mirror load and the drive at L 1 um as well (load W 12 um), Cc at 2.9 pF and the
-  stage1 damping capacitor at 60 um, the buffers keep 11.0 to 11.05 dB and 68.8 to 71.7 degrees
-  at the three corners, 10.8 dB and 66.2 degrees at ss devices with bcs passives, and 3.0 MHz
-  at ff devices with wcs passives.
-The smaller load costs matching: the mismatch rows read 0.58 to 0.92% against 0.45 to 0.58%
-before (30 seeds at tt, schematic), inside the 1.1% design bound. The drive width was reset by
-simulation for zero systematic offset (within 30 uV at the three corners).
+  stage1 damping capacitor at 60 um, the buffers kept 11.0 dB, but the smaller load raised the
+  worst lane sigma from 0.58% to 0.92% (30 seeds at tt, schematic core).
+
+The load that went in is W 6 um and L 1.5 um, nearer strong inversion. Its mirror pole is about
+as high as the 12 um2 load's, while its share of the offset is smaller, because the pole goes
+with gm/(W L) and the offset with gm/sqrt(W L). With the drive at L 1.5 um and the damping
+capacitor at 30 um, the stability bench on the schematic core read 11.2 to 11.6 dB and 66.9 to
+68.3 degrees at the three corners, 11.3 dB and 62.5 degrees at ss devices with bcs passives,
+and 3.0 MHz at ff devices with wcs passives. The worst lane sigma was 0.78%, inside the 1.1%
+design bound but above the first cut's 0.58%. The drive width was reset by simulation for zero
+systematic offset (within 20 uV at the three corners).
