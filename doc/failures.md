@@ -28,8 +28,8 @@ the present core (0.27% lane error and 0.11% gradient deviation at ff).
 The budget was a means to equal VDS in the reference and the lanes, not an end, so the lane rows
 themselves now stand in its place at that corner. make vcas-shift ran the function, gradient and
 mismatch benches once at ff_1v32_105 on the extracted core with VCAS moved 30 mV up and down
-(doc/vcas_shift.txt). The worst lane error was 0.19% (+30 mV) and 0.48% (-30 mV), the gradient
-deviation 0.14% and 0.12%, and the largest lane sigma of 30 samples 0.87% and 0.81%, all within
+(doc/vcas_shift.txt). The worst lane error was 0.18% (+30 mV) and 0.48% (-30 mV), the gradient
+deviation 0.14% and 0.12%, and the largest lane sigma of 30 samples 0.72% and 0.66%, all within
 the specification's limits. The headroom bench still prints both margins in every sign-off run,
 as two stretch rows that gate nothing. A regulated reference remains later work.
 
