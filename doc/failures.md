@@ -132,3 +132,9 @@ capacitor at 30 um, the stability bench on the schematic core read 11.2 to 11.6 
 and 3.0 MHz at ff devices with wcs passives. The worst lane sigma was 0.78%, inside the 1.1%
 design bound but above the first cut's 0.58%. The drive width was reset by simulation for zero
 systematic offset (within 20 uV at the three corners).
+
+## Layout: kit cells read back under one name
+The layout script makes each device as a kit PCell in the klayout module and reads the written
+GDS into gdstk. The writer gave both nmos variants (main and cascode) the same cell name, so the
+read-back held one device twice and LVS failed. Each PCell is now copied into a static cell with
+its own name (kurib_core_main, kurib_core_cascode, ...) before the GDS is written.
