@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, gradient, netlist  # noqa: E402
+from kurib import deck, gradient  # noqa: E402
 
 TOP = deck.ROOT / "cells" / "kurib.spice"
 
@@ -14,9 +14,7 @@ def main():
     header, cells, folder = deck.signoff_inputs()
     shift_mv = gradient.gradient_mv()
     stacks = gradient.core_stacks(cells)
-    top = netlist.read_file(TOP)["kurib"]
-    core_instance = netlist.instance_of(top, gradient.CORE).name
-    alters = gradient.alter_lines(stacks, f"xdut.{core_instance}", shift_mv)
+    alters = gradient.alter_lines(stacks, gradient.core_path(TOP), shift_mv)
 
     body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k", ".control"]
     body += alters

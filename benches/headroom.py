@@ -16,8 +16,7 @@ def main():
     stacks = gradient.core_stacks(cells)
     references = netlist.reference_stacks(stacks)
     lane = netlist.lane_stack(stacks, GATE_LANE)
-    top = netlist.read_file(TOP)["kurib"]
-    path = f"xdut.{netlist.instance_of(top, gradient.CORE).name}"
+    path = gradient.core_path(TOP)
 
     # probes by position in these lists, since extracted finger names mean nothing to the reader
     groups = {"cascode": [f for s in references for f in s.cascode.fingers],

@@ -22,6 +22,14 @@ def core_stacks(cells):
     return netlist.find_stacks(core)
 
 
+def core_path(top_file, top="kurib"):
+    """Instance path of the core in the bench's DUT, e.g. xdut.xcore."""
+    circuit = netlist.read_file(top_file).get(top)
+    if circuit is None:
+        raise netlist.NetlistError(f"{top_file} holds no {top}")
+    return f"xdut.{netlist.instance_of(circuit, CORE).name}"
+
+
 def alter_lines(stacks, instance_path, gradient):
     """One alter line per finger, for the core instance at instance_path (e.g. xdut.xcore)."""
     shifts = netlist.gradient_shifts(stacks, gradient)

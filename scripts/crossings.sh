@@ -12,9 +12,12 @@ out=doc/crossings.txt
     for bench in function headroom startup stability gradient noise ripple; do
       if [ $# -eq 2 ]; then
         echo "## $bench at $1 with $2"
-        signoff sim "$config" "$bench" --corner "$1" --at "$2"
       else
         echo "## $bench at $1"
+      fi
+      if [ $# -eq 2 ]; then
+        signoff sim "$config" "$bench" --corner "$1" --at "$2"
+      else
         signoff sim "$config" "$bench" --corner "$1"
       fi 2>&1 | grep -E '^row |^[a-z]+ [a-z0-9_]+( [a-z_]+=[-0-9.]+)*: ' | cut -c1-400
     done
