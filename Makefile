@@ -2,13 +2,14 @@ PYTHON ?= python3
 CONFIGS := signoff/kurib_core.toml signoff/kurib.toml
 GDS := build/gds/kurib_core.gds
 EXTRACTED := build/extracted/kurib_core.spice
+MODEL := build/kurib.osdi
 
-.PHONY: all run check setup test signoff layout extract lvs-klayout rules layout-png gmid gmid-check crossings vcas-shift clean
+.PHONY: all run check setup test signoff model layout extract lvs-klayout rules layout-png gmid gmid-check crossings vcas-shift clean
 
 all: check
 
 # whole circuit at the typical corner, lane currents printed
-run: setup layout
+run: setup layout model
 	signoff sim signoff/kurib.toml function --corner tt
 
 check: test gmid-check lvs-klayout rules signoff
@@ -19,6 +20,12 @@ setup:
 # the extracted core is an input of the stack finder's tests
 test: setup extract
 	$(PYTHON) -m pytest -q
+
+model: $(MODEL)
+
+$(MODEL): model/kurib.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 layout: $(GDS)
 
@@ -39,7 +46,7 @@ rules: layout
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py
 
-signoff: layout
+signoff: layout model
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
