@@ -3,7 +3,7 @@ CONFIGS := signoff/kurib_core.toml signoff/kurib.toml
 GDS := build/gds/kurib_core.gds
 EXTRACTED := build/extracted/kurib_core.spice
 
-.PHONY: all run check setup test signoff layout extract lvs-klayout rules layout-png gmid gmid-check crossings vcas-shift clean
+.PHONY: all run check setup test signoff layout extract lvs-klayout rules layout-png plots gmid gmid-check crossings vcas-shift clean
 
 all: check
 
@@ -38,6 +38,11 @@ rules: layout
 
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py
+
+# once outside CI: the datasheet's plots and figures (doc/plots) from signoff sims at the three
+# sign-off corners on the extracted core, two cores at a time, and doc/layout.png redrawn
+plots: setup layout extract layout-png
+	$(PYTHON) scripts/plots.py --jobs 2
 
 signoff: layout
 	@echo "Open items (signoff/pending):"

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, loop, probe, waves  # noqa: E402
+from kurib import deck, loop, probe  # noqa: E402
 
 TOP = deck.ROOT / "cells" / "kurib.spice"
 SWEEP = "ac dec 40 10 1g"
@@ -33,16 +33,7 @@ def main():
 
     margins, gain_margins, crossovers = [], [], []
     for instance, inn, node, voltage, current in probes:
-        v = waves.read_wrdata(folder / f"{instance}_voltage.txt")
-        i = waves.read_wrdata(folder / f"{instance}_current.txt")
-        frequency = v["frequency"]
-        if not np.array_equal(frequency, i["frequency"]):
-            raise deck.DeckError(f"{instance}: the two injections were swept at different points")
-        driver = v[f"real(v(xdut.{node}))"] + 1j * v[f"imag(v(xdut.{node}))"]
-        load = v[f"real(v(xdut.{inn}))"] + 1j * v[f"imag(v(xdut.{inn}))"]
-        # i(vinject) runs from INN through the source to the probe node, against the current into the load
-        into_load = -(i[f"real(i(v.xdut.{voltage}))"] + 1j * i[f"imag(i(v.xdut.{voltage}))"])
-        gain = loop.double_injection(driver, load, into_load)
+        frequency, gain = loop.read_injection(folder, instance, inn, node, voltage)
         crossover, phase_margin = loop.margin(frequency, gain)
         gain_margin, phase_crossover = loop.gain_margin(frequency, gain)
         name = instance.removeprefix("x")

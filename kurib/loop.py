@@ -1,5 +1,9 @@
 """Loop gain from Middlebrook's double injection, and its crossover and phase margin."""
+from pathlib import Path
+
 import numpy as np
+
+from kurib import waves
 
 
 class LoopError(ValueError):
@@ -23,6 +27,31 @@ def double_injection(voltage_driver, voltage_load, current_load):
     tv = -vd / vl
     ti = (1.0 - il) / il
     return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def read_injection(folder, instance, inn, node, voltage):
+    """Frequency and loop gain T of one buffer from the two records that the stability bench writes.
+
+    INSTANCE_voltage.txt holds the probe node's and INN's voltages with the series injection, and
+    INSTANCE_current.txt the current of the series source VOLTAGE with the shunt injection (names
+    as kurib.probe.insert_probes gives them, under xdut).
+    """
+    folder = Path(folder)
+    driver_name, load_name = f"v(xdut.{node})", f"v(xdut.{inn})"
+    current_name = f"i(v.xdut.{voltage})"
+    v = waves.read_wrdata(folder / f"{instance}_voltage.txt",
+                          expect=["frequency", f"real({driver_name})", f"imag({driver_name})",
+                                  f"real({load_name})", f"imag({load_name})"])
+    i = waves.read_wrdata(folder / f"{instance}_current.txt",
+                          expect=["frequency", f"real({current_name})", f"imag({current_name})"])
+    frequency = v["frequency"]
+    if not np.array_equal(frequency, i["frequency"]):
+        raise LoopError(f"{instance}: the two injections were swept at different points")
+    driver = v[f"real({driver_name})"] + 1j * v[f"imag({driver_name})"]
+    load = v[f"real({load_name})"] + 1j * v[f"imag({load_name})"]
+    # i(vinject) runs from INN through the source to the probe node, against the current into the load
+    into_load = -(i[f"real({current_name})"] + 1j * i[f"imag({current_name})"])
+    return frequency, double_injection(driver, load, into_load)
 
 
 def _records(frequency, gain):

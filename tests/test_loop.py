@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kurib import loop
+from kurib import loop, waves
 
 
 def two_pole(frequency, gain, pole1, pole2):
@@ -106,3 +106,51 @@ def test_gain_margin_of_a_garbled_record_fails():
         loop.gain_margin(frequency, gain)
     with pytest.raises(loop.LoopError, match="do not fit"):
         loop.gain_margin(frequency[:-1], gain)
+
+
+def write_records(folder, frequency, driver, load, source_current, shift=0.0):
+    """The two wrdata records of the stability bench for buffer xbuf with probe_0 and vinject_0."""
+    def table(path, names, columns):
+        rows = [" ".join(names)] + [" ".join(f"{v:.12e}" for v in row) for row in np.column_stack(columns)]
+        path.write_text("\n".join(rows) + "\n")
+    table(folder / "xbuf_voltage.txt",
+          ["frequency", "real(v(xdut.probe_0))", "imag(v(xdut.probe_0))", "real(v(xdut.inn_a))", "imag(v(xdut.inn_a))"],
+          [frequency, driver.real, driver.imag, load.real, load.imag])
+    table(folder / "xbuf_current.txt", ["frequency", "real(i(v.xdut.vinject_0))", "imag(i(v.xdut.vinject_0))"],
+          [frequency + shift, source_current.real, source_current.imag])
+
+
+def injected(frequency):
+    amplifier = two_pole(frequency, 500.0, 1e4, 5e6)
+    output_resistance = 2e3
+    load = 1 / (1 / 100e3 + 1j * 2 * np.pi * frequency * 20e-12)
+    load_voltage = 1 / (1 + amplifier + output_resistance / load)
+    node = 1 / (1 / load + (1 + amplifier) / output_resistance)
+    expected = amplifier * load / (load + output_resistance)
+    return load_voltage - 1, load_voltage, node / load, expected
+
+
+def test_read_injection_recovers_the_loop_from_the_bench_records(tmp_path):
+    frequency = np.logspace(1, 9, 321)
+    driver, load, into_load, expected = injected(frequency)
+    # the series source's current runs against the current into the load
+    write_records(tmp_path, frequency, driver, load, -into_load)
+    read_frequency, gain = loop.read_injection(tmp_path, "xbuf", "inn_a", "probe_0", "vinject_0")
+    assert np.allclose(read_frequency, frequency, rtol=1e-11)
+    assert np.allclose(gain, expected, rtol=1e-9)
+    # with the current's sign swapped the loop comes out wrong, not the same
+    write_records(tmp_path, frequency, driver, load, into_load)
+    _, wrong = loop.read_injection(tmp_path, "xbuf", "inn_a", "probe_0", "vinject_0")
+    assert not np.allclose(wrong, expected, rtol=1e-2)
+
+
+def test_read_injection_refuses_bad_records(tmp_path):
+    frequency = np.logspace(1, 9, 41)
+    driver, load, into_load, _ = injected(frequency)
+    write_records(tmp_path, frequency, driver, load, -into_load, shift=1.0)
+    with pytest.raises(loop.LoopError, match="different points"):
+        loop.read_injection(tmp_path, "xbuf", "inn_a", "probe_0", "vinject_0")
+    with pytest.raises(waves.WaveError, match="no column"):
+        loop.read_injection(tmp_path, "xbuf", "inn_b", "probe_0", "vinject_0")
+    with pytest.raises(waves.WaveError, match="no data file"):
+        loop.read_injection(tmp_path, "xother", "inn_a", "probe_0", "vinject_0")

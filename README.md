@@ -156,6 +156,7 @@ Other targets:
 | `make lvs-klayout` | the kit's KLayout LVS of the drawn core against layout/kurib_core.cdl, which is first checked against its generator |
 | `make rules` | our own LU.b and wide-metal measurements on the GDS |
 | `make layout-png` | redraws doc/layout.png |
+| `make plots` | runs, outside CI, the gradient, startup, stability, output and noise_sweep benches with `signoff sim` at the three sign-off corners on the extracted core (two cores at a time, runs under build/plots), draws the datasheet's plots into doc/plots and writes the figures read off them to doc/plots/figures.txt; it also redraws doc/layout.png. `python3 scripts/plots.py --model-csv FILE` adds the Verilog-A model's lanes (columns gradient_mv,lane,current_ua) to the gradient plot |
 | `make gmid` | sweeps the gm/ID tables |
 | `make crossings` | runs seven benches once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V, ss at 105 C, and ss and ff with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt). Every binding row was met there. The closest were 62.5 degrees of phase margin at ss devices with bcs passives and 11.0 dB of gain margin at ff, 1.08 V |
 | `make vcas-shift` | runs the function, gradient and mismatch benches once, outside CI, at ff_1v32_105 with VCAS moved 30 mV up and down (doc/vcas_shift.txt) |
@@ -167,8 +168,8 @@ Other targets:
 | cells | the SPICE subcircuits |
 | layout | the core's layout script and the generated CDL copy for the kit's KLayout LVS |
 | benches | ngspice decks and the Python benches and post scripts of the sign-off run |
-| kurib | measurement code: stack finder, settling, worst-lane pickers, loop gain and margins, layout rules |
+| kurib | measurement code: stack finder, settling, worst-lane pickers, loop gain and margins, output resistance, noise density, layout rules |
 | gmid | the gm/ID sweep, its tables and a lookup script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest cases, their inputs in tests/cases and planted faults in tests/faults |
-| doc | design review table, design failures, crossing and VCAS shift runs, layout picture |
+| doc | design review table, design failures, crossing and VCAS shift runs, layout picture, the datasheet's plots and their figures (doc/plots, from `make plots`) |
