@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from signoff sims at the three sign-off corners, into doc/plots.
-
-Every plot comes from runs that this script starts with `signoff sim signoff/kurib.toml BENCH`, so
-kurib_core is simulated from its extracted layout as the sign-off run simulates it (each run's
-cells.spice is checked for that), and kurib_bias and kurib_buffer from their schematics. The runs
-stay under build/plots/BENCH. Any failed simulation, missing or garbled data file stops the script
-with a non-zero exit before a plot is drawn from it. The figures that the datasheet quotes go to
-doc/plots/figures.txt.
-"""
+"""The datasheet's plots and figures, from signoff sims of the extracted core at the three corners."""
 import argparse
 import re
 import shlex
@@ -26,7 +18,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from kurib import deck, lanecsv, lanes, loop, outres, probe, settle, spectrum, waves  # noqa: E402
+from kurib import deck, lanes, loop, outres, probe, settle, spectrum, waves  # noqa: E402
 
 CONFIG = "signoff/kurib.toml"
 LIMITS = ROOT / "signoff" / "kurib.limits.toml"
@@ -61,6 +53,8 @@ def corner_supplies():
 def _figures(text):
     """The name=number pairs of one summary line of signoff sim, or None if it is not only those."""
     pairs = {}
+    # signoff sim shortens a long line to its first figures and "and N more"
+    text = re.sub(r" and \d+ more$", "", text.strip())
     for item in text.split(", "):
         match = re.fullmatch(r"([A-Za-z_][\w]*)=(\S+)", item.strip())
         if not match:
@@ -175,14 +169,12 @@ def _figure(rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=SIZE_IN, dpi=DPI, layout="constrained", **options)
 
 
-def plot_gradient(currents, path, model_csv=None):
+def plot_gradient(currents, path, model=None):
     """Lane currents along the row, one panel per gradient, a line per corner.
 
-    currents maps (corner, gradient_mv) to the eight lane currents in uA. With model_csv, a CSV of
-    gradient_mv,lane,current_ua (the Verilog-A model's), its lanes are drawn as one more series in
-    each panel, and a gradient missing from it fails.
+    currents maps (corner, gradient_mv) to the eight lane currents in uA; model, if given, maps the
+    same keys to the Verilog-A model's lanes, drawn dashed in the corner's colour.
     """
-    model = lanecsv.read_lane_csv(model_csv, LANE_COUNT) if model_csv else None
     x = PITCH_UM * np.arange(1, LANE_COUNT + 1)
     figure, axes = _figure(1, len(GRADIENTS_MV), sharey=True)
     for axis, gradient in zip(np.atleast_1d(axes), GRADIENTS_MV):
@@ -192,9 +184,12 @@ def plot_gradient(currents, path, model_csv=None):
             _, y = _checked(x, currents[(corner, gradient)], f"gradient {corner} {gradient:g} mV")
             worst, _ = lanes.worst_deviation_pct(y)
             axis.plot(x, y, "o-", color=COLOURS[corner], ms=4, lw=1.2, label=f"{corner} ({worst:.3f}%)")
-        if model is not None:
-            _, y = _checked(x, lanecsv.series_at(model, gradient), f"model at {gradient:g} mV")
-            axis.plot(x, y, "x--", color="black", ms=5, lw=1.0, label="Verilog-A model")
+            if model is not None:
+                if (corner, gradient) not in model:
+                    raise PlotError(f"no model lane currents for {corner} at {gradient:g} mV")
+                _, y = _checked(x, model[(corner, gradient)], f"model {corner} {gradient:g} mV")
+                axis.plot(x, y, "x--", color=COLOURS[corner], ms=5, lw=0.8,
+                          label="Verilog-A model" if corner == CORNERS[-1] else None)
         axis.set_title(f"{gradient:+g} mV gradient", fontsize=10)
         axis.set_xlabel("lane position (um)")
         axis.set_xticks(x)
@@ -302,14 +297,14 @@ def plot_noise(spectra, points, path):
 
 # -- the plots from the runs --------------------------------------------------------------------
 
-def gradient_data(folders):
+def gradient_data(folders, name="lane{k}_ua"):
     currents = {}
     for (corner, gradient), folder in folders.items():
         log = (folder / "command.log")
         if not log.is_file():
             raise PlotError(f"no command log at {log}")
         text = log.read_text()
-        currents[(corner, gradient)] = np.array([deck.figure(text, f"lane{k}_ua") for k in range(LANE_COUNT)])
+        currents[(corner, gradient)] = np.array([deck.figure(text, name.format(k=k)) for k in range(LANE_COUNT)])
     return currents
 
 
@@ -406,14 +401,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     parser.add_argument("--jobs", type=int, default=2, help="cores for each signoff sim (default 2)")
-    parser.add_argument("--model-csv", type=Path,
-                        help="lane currents of the Verilog-A model (gradient_mv,lane,current_ua) to add to the gradient plot")
     parser.add_argument("--no-sim", action="store_true", help="plot from the runs already under build/plots")
     args = parser.parse_args(argv)
     out = args.out.resolve()
 
     supplies = corner_supplies()
-    runs = [Runs("gradient", args.jobs, GRADIENTS_MV), Runs("startup", args.jobs), Runs("stability", args.jobs),
+    runs = [Runs("gradient", args.jobs, GRADIENTS_MV), Runs("model", args.jobs, GRADIENTS_MV), Runs("startup", args.jobs), Runs("stability", args.jobs),
             Runs("output", args.jobs), Runs("noise_sweep", args.jobs)]
     if not args.no_sim:
         for run in runs:
@@ -422,12 +415,13 @@ def main(argv=None):
 
     # read and measure everything before drawing, so a bad file leaves no half-made set
     gradient = gradient_data(folders["gradient"])
+    modelled = gradient_data(folders["model"], "lane{k}_model_ua")
     records, settled = startup_data(folders["startup"], supplies)
     loops = loop_data(folders["stability"])
     sweeps, fits = output_data(folders["output"], supplies)
     spectra, points = noise_data(folders["noise_sweep"])
 
-    plot_gradient(gradient, out / "gradient.png", args.model_csv)
+    plot_gradient(gradient, out / "gradient.png", modelled)
     plot_startup(records, settled, out / "startup.png")
     plot_loop(loops, out / "loop_gain.png")
     plot_output(sweeps, fits, out / "output.png")

@@ -5,10 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurib import lanecsv
-
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots.py")
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
@@ -69,15 +66,17 @@ def gradient_currents():
 def test_gradient_plot_takes_the_model_series(tmp_path):
     from matplotlib import image
     path = tmp_path / "gradient.png"
-    plots.plot_gradient(gradient_currents(), path, CASES / "model_lanes.csv")
+    plots.plot_gradient(gradient_currents(), path, gradient_currents())
     assert path.stat().st_size < plots.MAX_BYTES
     assert image.imread(path).shape[:2] == (420, 640)
 
 
 def test_gradient_plot_refuses_missing_series(tmp_path):
     currents = gradient_currents()
-    with pytest.raises(lanecsv.LaneCsvError):
-        plots.plot_gradient(currents, tmp_path / "a.png", CASES / "model_lanes_missing_lane.csv")
+    model = gradient_currents()
+    del model[("tt", 22.0)]
+    with pytest.raises(plots.PlotError, match="no model lane currents for tt"):
+        plots.plot_gradient(currents, tmp_path / "a.png", model)
     del currents[("ff_1v32_105", -22.0)]
     with pytest.raises(plots.PlotError, match="no lane currents for ff_1v32_105"):
         plots.plot_gradient(currents, tmp_path / "b.png")
@@ -86,3 +85,8 @@ def test_gradient_plot_refuses_missing_series(tmp_path):
     with pytest.raises(plots.PlotError, match="no data"):
         plots.plot_gradient(currents, tmp_path / "c.png")
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_a_shortened_result_line_is_read():
+    assert plots._figures("lane0_ua=100.06, worst_lane=7 and 25 more") == {"lane0_ua": 100.06, "worst_lane": 7.0}
+    assert plots._figures("lane0_ua=100.06, ngspice failed and 25 more") is None
