@@ -1,0 +1,228 @@
+# Kurib datasheet
+
+Kurib is a bias-distribution macro for IHP SG13G2. It sinks eight matched 100 uA tail currents
+from lane front ends placed 100 um apart, and holds them within 1% of each other while a linear
+threshold gradient runs along the row. It does this with resistive interpolation biasing
+(Satyanarayana and Suyama, "Resistive Interpolation Biasing: A Technique for Compensating Linear
+Variation in an Array of MOS Current Sources", IEEE JSSC 1995, Section III). A reference stack at
+each end of the row carries a copy of the host's reference current, so its gate voltage carries
+the local threshold. A unity-gain buffer copies each end's gate voltage onto its end of an rhigh
+string, and each lane's gate is tapped off the string at its own position. A linear gradient is
+cancelled with no trimming, switching or calibration.
+
+## Block diagram
+
+```
+  VDD     IREF     EN
+   |        |       |
+ +--------------------------------------------------+
+ | bias: cascoded PMOS mirror of IREF (1:1 to each  |
+ | reference, 1:10 to each buffer), cascode biases, |
+ | EN inverters and disable clamps                  |
+ +--------------------------------------------------+
+      | 100 uA        | VCAS to all ten stacks   | 100 uA
+      v               |                          v
+  [ref A] --> [buffer A]                 [buffer B] <-- [ref B]
+   x = 0         |                          |          x = 900 um
+                 VA -R- T0 -R- T1 - .. - T7 -R- VB       (R = 100 kOhm)
+                         |      |         |
+                       20 pF  20 pF     20 pF  (to VSS)
+                         |      |         |
+                      [sink0][sink1] .. [sink7]   (x = 100 .. 800 um)
+                         |      |         |
+                       OUT0   OUT1      OUT7
+```
+
+Every stack (both references and all eight sinks) is the same cascoded sg13_lv NMOS pair (main
+W 32 um L 4 um, cascode W 40 um L 0.5 um), drawn by translation of one cell on a 100 um pitch, so
+each sees the same density and wiring. The core layout is shown in doc/layout.png.
+
+![kurib_core layout](layout.png)
+
+## Pins
+
+| Pin | Type | Function | Level or range |
+|---|---|---|---|
+| VDD | supply | bias, buffers and EN logic | 1.08 to 1.32 V |
+| VSS | ground | lane sink sources, tap capacitors and substrate | 0 V |
+| EN | digital input | high enables the lanes; low turns every lane off and clamps the bias | CMOS, 0 V to VDD (thresholds below) |
+| IREF | analog input | reference current; the host sinks 100 uA out of this pin, which is a PMOS diode to VDD | 0.53 to 0.93 V with EN high, about 80 mV below VDD with EN low |
+| OUT0 to OUT7 | analog output | lane k sinks 100 uA into OUTk | compliance floor (below) to VDD |
+
+The lane currents return to VSS only. Nothing of them is drawn from VDD.
+
+## Operating conditions
+
+The three corners are those of the specification. At ss_1v08_m40 the resistors and capacitors
+are at their wcs corner, at ff_1v32_105 at bcs.
+
+| Parameter | tt | ss_1v08_m40 | ff_1v32_105 | Unit |
+|---|---|---|---|---|
+| VDD | 1.20 | 1.08 | 1.32 | V |
+| Temperature | 27 | -40 | 105 | C |
+| Host sink current out of IREF | 100 | 100 | 100 | uA |
+| IREF pin voltage, EN high | 0.720 | 0.534 | 0.927 | V |
+| IREF pin voltage, EN low, host still sinking | 1.122 | 1.000 | 1.243 | V |
+| EN input low threshold (VIL) | 0.542 | 0.504 | 0.576 | V |
+| EN switching point | 0.617 | 0.546 | 0.684 | V |
+| EN input high threshold (VIH) | 0.692 | 0.591 | 0.792 | V |
+| EN input current, largest at 0 V or VDD | 34 | 4.9 | 343 | pA |
+| Output compliance floor | 0.326 | 0.293 | 0.390 | V |
+| Output compliance ceiling | 1.20 (VDD) | 1.08 (VDD) | 1.273 | V |
+
+All figures in this table except the first three rows come from the pins bench (run P below).
+
+**IREF.** The host must sink 100 uA from a node that sits one PMOS gate-source drop below VDD
+(0.39 to 0.55 V over the corners), so its sink must work from 0.53 V up to 1.24 V to cover both
+EN states at every corner. Every lane is a 1:1 copy of this current, so the host's own error
+appears in every lane unchanged. The figures in this datasheet were taken with the host sink
+modelled as 100 uA in parallel with 100 MOhm and 0.5 pF. With EN low a clamp holds IREF near VDD
+and carries the host's current from VDD, so the host should turn its sink off with EN if those
+100 uA matter.
+
+**EN.** EN drives the gates of one inverter and nothing else. VIL and VIH are the unity-gain
+points of that inverter's transfer, taken from a 1 ms ramp of EN in the whole circuit. Over the
+three corners EN reads low below 0.50 V and high above 0.80 V. It should be driven from a CMOS
+gate on the same VDD and not left between those levels.
+
+**Outputs.** The floor is the lowest output voltage down to which every lane stays within 1% of
+its current at 0.6 V, which is the band of the specification's compliance row. The ceiling is the
+same band above 0.6 V. At ff_1v32_105 the lanes' output resistance (0.41 MOhm) lets them rise
+1.04% by 1.32 V, so the band is left at 1.273 V there.
+
+## Electrical characteristics
+
+Runs:
+- **S**: the sign-off run (`signoff run signoff/kurib.toml`, as CI runs it) on a clean clone.
+  It ended SIGNOFF OPEN because the model row below has no bench yet; every other binding row was met.
+- **C**: the sign-off run of the drawn core (`signoff run signoff/kurib_core.toml`, as CI runs it),
+  which ended SIGNOFF PASS (DRC clean, LVS 62 devices and 16 ports matched).
+- **P**: `signoff sim signoff/kurib.toml pins --corner CORNER` for CORNER in tt, ss_1v08_m40 and
+  ff_1v32_105, on the same circuits as S. The pins bench (benches/pins.sp, with benches/pins.py
+  reading its sweeps) has no row, so `signoff run` skips it.
+
+Views:
+- **Mixed**: kurib_core from its extracted layout (capacitance only), with kurib_bias and the two
+  kurib_buffer instances from their schematics and the top level's estimated wire loads. signoff's
+  row lines call this netlist "the schematic".
+- **Core**: the extracted kurib_core alone, with no buffers. The bench feeds 100 uA into each
+  reference stack and ties each string end to its reference gate.
+
+Limits are maxima unless marked "at least". Gradient rows are the worse of +22 and -22 mV from
+end to end, which gave equal figures. Lane outputs are at 0.6 V unless a row says otherwise. The
+output resistance is a straight-line fit over 0.55 to 0.65 V.
+
+| Parameter | Limit | tt | ss_1v08_m40 | ff_1v32_105 | Unit | View | Run |
+|---|---|---|---|---|---|---|---|
+| Worst lane error from 100 uA | 2 at tt, 5 | 0.068 | 0.022 | 0.27 | % | Mixed | S |
+| Lane current with EN at 0 V | 1 | 0.0053 | 0.00002 | 0.23 | uA | Mixed | S |
+| EN rising to every lane within 1% of final | 500 | 106 | 176 | 57 | us | Mixed | S |
+| Buffer phase margin, worse buffer | at least 60 | 67.7 | 68.3 | 66.9 | deg | Mixed | S |
+| Buffer gain margin, worse buffer | at least 10 (design review) | 11.3 | 11.6 | 11.2 | dB | Mixed | S |
+| Buffer unity-gain frequency | | 4.0 | 4.6 | 3.5 | MHz | Mixed | S |
+| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.048 | 0.027 | 0.104 | % | Mixed | S |
+| The same, core alone | 1 | 0.067 | 0.039 | 0.142 | % | Core | C |
+| Lane current sigma/mean, 30 seeds | 1.5 | 0.62 to 0.85 | | | % | Mixed | S |
+| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.7 | 4.1 | 5.6 | pA/rtHz | Mixed | S |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 0.65 | 0.51 | 0.99 | uA/V | Mixed | S |
+| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.0092 | V/V | Mixed | S |
+| Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.26 | | % | Mixed | S |
+| Output resistance at 0.6 V, lowest lane | | 0.80 | 0.87 | 0.41 | MOhm | Mixed | P |
+| Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.385 | 0.384 | 0.386 | mA | Mixed | S at tt, P |
+| VDD current with EN low, beyond the host's 100 uA | | 0.009 | 0.0003 | 0.42 | uA | Mixed | P |
+| Buffer input less its reference gate | 10 (design review) | 0.0001 | 0.00003 | 0.0009 | uV | Mixed | S |
+| Reference cascode VDS less vdss | 30 (stretch) | 25 | 100 | -31 | mV | Mixed | S |
+| Reference main device VDS less vdss | 50 (stretch) | 48 | 76 | -14 | mV | Mixed | S |
+| Model against transistors, worst lane | 1 | see Model | see Model | see Model | uA | Model | |
+
+The mismatch row runs at tt only, lane 3 being the best and lane 1 the worst. The compliance row
+runs at ss_1v08_m40 only and the power row at tt only, as the specification asks. The VDD current
+with EN high is the supply current row plus the 100 uA that leaves through IREF (485 uA at tt).
+
+The two reference headroom rows are stretch rows and gate nothing. They are missed at
+ff_1v32_105, where this kit's thresholds leave no room for both margins under the reference gate
+(Kurib design failures, "Reference headroom budget out of reach at ff"). What they protect is
+equal VDS in the references and the lanes, and the lane rows hold with VCAS moved 30 mV up and
+down at that corner (`make vcas-shift`, doc/vcas_shift.txt, run once outside CI).
+
+Outside CI, seven benches were also run once at the crossings of the specification's ranges
+(ff at 1.08 V, ss at 105 C, and passives opposite to the transistors) on the mixed view
+(`make crossings`, doc/crossings.txt). Every binding row was met there. The closest were 62.5
+degrees of phase margin at ss devices with bcs passives and 11.0 dB of gain margin at ff, 1.08 V.
+
+## Model
+
+The Verilog-A model of the lane currents and its agreement row are not built yet. The row
+(model against transistors, worst lane, under the 22 mV gradient, at most 1 uA) stands open in
+run S, and the model curves in the plots below are not drawn yet.
+
+## MIM area
+
+Each lane tap carries three 6.7 pF cap_cmim (66.8 x 66.8 um), so the drawn core holds 24 of them,
+107,094 um2 of MIM. The SG13G2 Layout Rules (Section 6.11, MIM, rule MIM.gR) recommend at most
+174,800 um2 of MIM on a whole chip, and the core alone takes 61% of that. The blocks not drawn
+yet add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias) and a 44 um Cc in each
+buffer, which brings the macro to 115,428 um2, 66% of the recommendation. A chip that carries
+Kurib therefore has 59,372 um2 of MIM left for everything else, supply decoupling included,
+before it exceeds the recommended total. The tap capacitors set the lane noise (Kurib design review, R4) and
+the string's ripple filtering, so they cannot be cut without rerunning those rows.
+
+## What Kurib does not correct
+
+Interpolation cancels only the part of the threshold profile that is a straight line between the
+two reference stacks. Each reference gate carries the threshold at its own end, and the string
+gives each tap the straight line between those two voltages. At lane k the remaining gate error
+is the profile's departure from that line at the lane's position.
+
+For example, take the 22 mV gradient plus a bow of 1 mV at the middle of the row,
+dVth(x) = 22 mV (x/900 - 0.5) + 1 mV x 4 u (1 - u) with u = x/900. The bow is zero at both
+references, so the string delivers only the linear part and the whole bow stays at the lanes.
+With the sink main device at gm/ID of about 7 /V, a lane's current moves about 0.7% per mV.
+
+| Lane | x (um) | Bow at the lane (mV) | Bow less its lane mean (mV) | Lane deviation from the mean (%) |
+|---|---|---|---|---|
+| 0, 7 | 100, 800 | 0.395 | -0.346 | +0.24 |
+| 1, 6 | 200, 700 | 0.691 | -0.049 | +0.03 |
+| 2, 5 | 300, 600 | 0.889 | +0.148 | -0.10 |
+| 3, 4 | 400, 500 | 0.988 | +0.247 | -0.17 |
+
+A 1 mV bow costs 0.24% on the end lanes whatever the linear gradient, so a bow of about 4 mV
+would use up the whole 1% of the gradient row by itself. The string makes a small bow of its own.
+Sink gate leakage (0.96 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the string and sags the
+middle taps, which is why the function row at that corner reads 100.27 uA on lanes 0 and 7 and
+100.08 uA on lanes 3 and 4 (run S, mixed view). doc/plots/bow.png shows the model's lane
+deviations against the size of a bow.
+
+![Lane deviation against bow size](plots/bow.png)
+
+## Plots
+
+All plots are made by `make plots`.
+
+![Lane currents along the row at +22 and -22 mV, extracted core and model](plots/lanes_gradient.png)
+
+Lane currents along the row under both gradient signs, from the gradient bench on the mixed view
+and from the model.
+
+![Worst lane deviation against gradient, with and without interpolation](plots/gradient_sweep.png)
+
+Worst lane deviation against the end-to-end gradient from -50 to +50 mV, with and without
+interpolation (model).
+
+![Lane currents after EN rises](plots/startup.png)
+
+Lane currents after EN rises at the three corners (startup bench, mixed view).
+
+![Loop gain of each buffer](plots/loop_gain.png)
+
+Loop gain magnitude and phase of buffers A and B in the whole circuit at the three corners
+(stability bench, mixed view).
+
+![Lane current against output voltage](plots/compliance.png)
+
+Lane current against output voltage from 0.2 V to VDD at the three corners, with the output
+resistance at 0.6 V (mixed view).
+
+![Lane current noise against frequency](plots/noise.png)
+
+Lane current noise density against frequency at the three corners (noise bench, mixed view).
