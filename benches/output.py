@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""Post script of the output bench: every lane's output resistance over 0.4 V to VDD - 0.1 V."""
+"""Post script of the output bench: compliance window and output resistance about 0.6 V."""
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, outres  # noqa: E402
+from kurib import deck, lanes, outres  # noqa: E402
+
+OUTPUT_V = 0.6
+SPAN_V = 0.05
 
 
 def main():
@@ -15,14 +20,24 @@ def main():
     voltage, currents = outres.read_sweep(folder / "output.txt")
     if voltage[0] > 0.2 + 1e-9 or voltage[-1] < vdd - 1e-9:
         raise ValueError(f"the sweep runs from {voltage[0]} to {voltage[-1]} V, not 0.2 V to VDD ({vdd} V)")
-    low, high = outres.fit_range(vdd)
-    worst, lane, ohms = outres.output_resistance(voltage, currents, low, high)
-    for k, value in enumerate(ohms):
-        print(f"lane{k}_rout_mohm = {value / 1e6:.4f}")
-    print(f"rout_mohm = {worst / 1e6:.4f}")
+
+    floor, lane = lanes.compliance_floor(voltage, currents, reference=OUTPUT_V)
+    print(f"compliance_floor_v = {floor:.4f}")
+    print(f"compliance_floor_lane = {lane}")
+
+    ceiling, lane = lanes.compliance_ceiling(voltage, currents, reference=OUTPUT_V)
+    print(f"compliance_ceiling_v = {ceiling:.4f}")
+    if lane is not None:
+        print(f"compliance_ceiling_lane = {lane}")
+
+    base = np.array([np.interp(OUTPUT_V, voltage, currents[:, k]) for k in range(currents.shape[1])])
+    rise, lane = lanes.worst_change_pct(base, currents[voltage >= OUTPUT_V])
+    print(f"change_to_vdd_pct = {rise:.4f}")
+    print(f"change_to_vdd_lane = {lane}")
+
+    ohms, lane = lanes.output_resistance(voltage, currents, at=OUTPUT_V, span=SPAN_V)
+    print(f"rout_mohm = {ohms / 1e6:.4f}")
     print(f"rout_lane = {lane}")
-    print(f"fit_low_v = {low:.3f}")
-    print(f"fit_high_v = {high:.3f}")
     return 0
 
 

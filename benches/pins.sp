@@ -1,9 +1,8 @@
-Kurib pins: IREF voltage, supply current, EN transfer and output compliance, read by benches/pins.py
+Kurib pins: IREF voltage, supply current and EN transfer, read by benches/pins.py
 .include cells/kurib.spice
 .include benches/host.spice
 
-* EN low for 20 us, then high through 1 kOhm with a 1 ns edge. ven holds EN high in the output
-* sweep, where the step source reads 0 V.
+* EN low for 20 us, then high through 1 kOhm with a 1 ns edge
 ven_step en_step 0 pwl(0 0 20u 0 20.001u {vdd})
 ven en_source en_step 0
 ren en_source en 1k
@@ -47,7 +46,9 @@ echo "own_ua = $&own_ua"
 echo "own_disabled_ua = $&own_disabled_ua"
 
 let en_low_pa = 1e12 * abs(i(ven)[0])
+let en_high_pa = 1e12 * abs(i(ven)[last])
 echo "en_low_pa = $&en_low_pa"
+echo "en_high_pa = $&en_high_pa"
 
 * EN transfer to the first inverter's output, from a 1 ms ramp. A DC sweep of EN fails to
 * converge near the switching point at ss_1v08_m40, and ngspice's transient fallback then
@@ -56,11 +57,5 @@ alter @ven_step[pwl] = [ 0 0 1m $&supply_v ]
 tran 1u 1m 0 1u
 wrdata pins_enable.txt v(en) v(xdut.enb)
 
-* outputs swept from 0.2 V to VDD with EN high
-alter @ven[dc] = $&supply_v
-dc voutput 0.2 $&supply_v 5m
-let en_high_pa = 1e12 * vecmax(abs(i(ven)))
-echo "en_high_pa = $&en_high_pa"
-wrdata pins_output.txt v(en) i(vlane0) i(vlane1) i(vlane2) i(vlane3) i(vlane4) i(vlane5) i(vlane6) i(vlane7)
 .endc
 .end

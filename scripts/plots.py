@@ -33,6 +33,10 @@ SIZE_IN = (6.4, 4.2)
 DPI = 100
 MAX_BYTES = 100_000
 SWEEP_LOW_V = 0.2
+OUTPUT_V = 0.6
+OUTPUT_FIGURES = ("rout_mohm", "rout_lane", "compliance_floor_v", "compliance_ceiling_v", "change_to_vdd_pct")
+PINS_DECK = ("iref_v", "iref_disabled_v", "own_ua", "own_disabled_ua", "en_low_pa", "en_high_pa")
+PINS_POST = ("en_low_v", "en_switch_v", "en_high_v")
 
 
 class PlotError(RuntimeError):
@@ -244,33 +248,37 @@ def plot_loop(loops, path):
     _save(figure, path)
 
 
-def plot_output(sweeps, fits, path):
-    """Lane currents against output voltage, whole sweep and the fit range with each corner's line.
+def plot_output(sweeps, figures, path):
+    """Lane currents against output voltage, and the lowest-resistance lane against its 0.6 V current.
 
-    sweeps maps a corner to (voltage, currents (points, lanes) in A); fits maps it to
-    (ohms, lane, low, high) from kurib.outres.
+    sweeps maps a corner to (voltage, currents (points, lanes) in A); figures maps it to the output
+    bench's printed figures.
     """
-    figure, (whole, flat) = _figure(1, 2)
+    figure, (whole, band) = _figure(1, 2)
     for corner in CORNERS:
         voltage, currents = sweeps[corner]
-        ohms, lane, low, high = fits[corner]
         for k in range(currents.shape[1]):
             v, y = _checked(voltage, currents[:, k] * 1e6, f"output {corner} lane {k}")
             whole.plot(v, y, color=COLOURS[corner], lw=0.8, label=corner if k == 0 else None)
-        inside = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
-        v, y = voltage[inside], currents[inside, lane] * 1e6
-        line = np.polyval(np.polyfit(v, y, 1), v)
-        flat.plot(v, y, color=COLOURS[corner], lw=1.2,
-                  label=f"{corner} lane {lane}: {ohms / 1e6:.2f} MOhm, {low:.2f} to {high:.2f} V")
-        flat.plot(v, line, "--", color="black", lw=0.8)
+        found = figures[corner]
+        lane = int(found["rout_lane"])
+        change = 100 * (currents[:, lane] / np.interp(OUTPUT_V, voltage, currents[:, lane]) - 1)
+        v, y = _checked(voltage, change, f"output {corner} lane {lane}")
+        band.plot(v, y, color=COLOURS[corner], lw=1.2,
+                  label=f"{corner} lane {lane}: {found['rout_mohm']:.2f} MOhm, "
+                        f"{found['compliance_floor_v']:.2f} to {found['compliance_ceiling_v']:.2f} V")
+    for level in (-1, 1):
+        band.axhline(level, color="grey", ls=":", lw=1)
+    band.set_ylim(-3, 3)
     whole.set_title("0.2 V to VDD, all lanes", fontsize=9)
-    flat.set_title("fit range, lowest lane (dashed: fit)", fontsize=9)
-    for axis in (whole, flat):
+    band.set_title("lowest-Rout lane, change from 0.6 V", fontsize=9)
+    for axis in (whole, band):
         axis.set_xlabel("output voltage (V)")
         axis.grid(alpha=0.3)
     whole.set_ylabel("lane current (uA)")
+    band.set_ylabel("change (%)")
     whole.legend(fontsize=8, loc="lower right")
-    flat.legend(fontsize=6.5, loc="upper left")
+    band.legend(fontsize=6.5, loc="upper left", title="Rout at 0.6 V, 1% window", title_fontsize=6.5)
     figure.suptitle("Lane current against output voltage", fontsize=11)
     _save(figure, path)
 
@@ -331,18 +339,30 @@ def loop_data(folders):
     return loops
 
 
+def printed(folder, log, names):
+    """Figures that a bench's post script or command printed, by name."""
+    path = folder / log
+    if not path.is_file():
+        raise PlotError(f"no log at {path}")
+    text = path.read_text()
+    return {name: deck.figure(text, name) for name in names}
+
+
 def output_data(folders, supplies):
-    sweeps, fits = {}, {}
+    sweeps, figures = {}, {}
     for (corner, _), folder in folders.items():
         vdd = supplies[corner]
         voltage, currents = outres.read_sweep(folder / "output.txt")
         if voltage[0] > SWEEP_LOW_V + 1e-9 or voltage[-1] < vdd - 1e-9:
             raise PlotError(f"{folder}: the sweep runs from {voltage[0]} to {voltage[-1]} V, not {SWEEP_LOW_V} V to {vdd} V")
-        low, high = outres.fit_range(vdd)
-        ohms, lane, _ = outres.output_resistance(voltage, currents, low, high)
         sweeps[corner] = (voltage, currents)
-        fits[corner] = (ohms, lane, low, high)
-    return sweeps, fits
+        figures[corner] = printed(folder, "post.log", OUTPUT_FIGURES)
+    return sweeps, figures
+
+
+def pins_data(folders):
+    return {corner: printed(folder, "post.log", PINS_POST) | printed(folder, "run.log", PINS_DECK)
+            for (corner, _), folder in folders.items()}
 
 
 def noise_data(folders):
@@ -365,23 +385,21 @@ def source_line():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
-def write_figures(path, runs, supplies, fits, settled, points, loops):
+def write_figures(path, runs, outputs, pins, settled, points, loops):
     lines = [
         "# Figures for the datasheet, written by scripts/plots.py (make plots); do not edit.",
         f"# From {source_line()}: kurib_core from its extracted layout, kurib_bias and kurib_buffer",
         "# from their schematics, as the sign-off run simulates them. Runs, each left under build/plots/BENCH:",
     ]
     lines += [f"#   {shlex.join(r.command)}" for r in runs]
-    low = outres.LOW_V
-    lines += [
-        "",
-        f"# Output resistance: least-squares line of each lane's current from {low:g} V to VDD - "
-        f"{outres.BELOW_VDD_V:g} V (output bench), the lowest lane",
-    ]
-    for corner in CORNERS:
-        ohms, lane, low_v, high_v = fits[corner]
-        lines.append(f"output_resistance_mohm {corner} = {ohms / 1e6:.3f}  (lane {lane}, {low_v:.2f} to {high_v:.2f} V, "
-                     f"VDD {supplies[corner]:.2f} V)")
+    lines += ["", "# Output bench: Rout from a line over 0.55 to 0.65 V, the lowest lane; the output range that keeps",
+              "# every lane within 1% of its 0.6 V current; the largest rise from 0.6 V up to VDD"]
+    for name in OUTPUT_FIGURES:
+        lines += [f"{name} {corner} = {outputs[corner][name]:.4g}" for corner in CORNERS]
+    lines += ["", "# Pins bench: IREF pin voltage and VDD current beyond the host's (EN high, EN low), EN thresholds",
+              "# and EN input current"]
+    for name in PINS_DECK + PINS_POST:
+        lines += [f"{name} {corner} = {pins[corner][name]:.4g}" for corner in CORNERS]
     lines += ["", "# Start-up: EN through VDD/2 to every lane within 1% of its final current (startup bench)"]
     lines += [f"settle_us {corner} = {settled[corner] * 1e6:.1f}" for corner in CORNERS]
     lines += ["", "# Lane current noise density, worst lane (noise_sweep bench)"]
@@ -406,8 +424,8 @@ def main(argv=None):
     out = args.out.resolve()
 
     supplies = corner_supplies()
-    runs = [Runs("gradient", args.jobs, GRADIENTS_MV), Runs("model", args.jobs, GRADIENTS_MV), Runs("startup", args.jobs), Runs("stability", args.jobs),
-            Runs("output", args.jobs), Runs("noise_sweep", args.jobs)]
+    runs = [Runs("gradient", args.jobs, GRADIENTS_MV), Runs("model", args.jobs, GRADIENTS_MV)]
+    runs += [Runs(bench, args.jobs) for bench in ("startup", "stability", "output", "noise_sweep", "pins")]
     if not args.no_sim:
         for run in runs:
             run.simulate()
@@ -418,15 +436,16 @@ def main(argv=None):
     modelled = gradient_data(folders["model"], "lane{k}_model_ua")
     records, settled = startup_data(folders["startup"], supplies)
     loops = loop_data(folders["stability"])
-    sweeps, fits = output_data(folders["output"], supplies)
+    sweeps, outputs = output_data(folders["output"], supplies)
+    pins = pins_data(folders["pins"])
     spectra, points = noise_data(folders["noise_sweep"])
 
     plot_gradient(gradient, out / "gradient.png", modelled)
     plot_startup(records, settled, out / "startup.png")
     plot_loop(loops, out / "loop_gain.png")
-    plot_output(sweeps, fits, out / "output.png")
+    plot_output(sweeps, outputs, out / "output.png")
     plot_noise(spectra, points, out / "noise.png")
-    write_figures(out / "figures.txt", runs, supplies, fits, settled, points, loops)
+    write_figures(out / "figures.txt", runs, outputs, pins, settled, points, loops)
     return 0
 
 

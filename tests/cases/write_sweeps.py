@@ -26,6 +26,15 @@ def output_sweep():
     table(HERE / "output_sweep_seven_lanes.txt", names[:-1], [voltage] + lanes[:-1])
 
 
+def output_sweep_fine():
+    """0.2 V to 1.2 V in 5 mV steps: 2 MOhm sinks but lane 3 at 1.5 MOhm, 20%/V lower below 0.45 V."""
+    voltage = np.round(np.arange(0.2, 1.2001, 0.005), 10)
+    ohms = np.full(8, 2e6)
+    ohms[3] = 1.5e6
+    lanes = [-(100e-6 * (1 - 0.2 * np.clip(0.45 - voltage, 0, None)) + (voltage - 0.6) / r) for r in ohms]
+    table(HERE / "output_sweep_fine.txt", ["v-sweep"] + [f"i(vlane{k})" for k in range(8)], [voltage] + lanes)
+
+
 def noise():
     """A 1/sqrt(f) density of 10 pA/rtHz at 1 MHz, 20 points a decade from 1 kHz to 100 MHz."""
     frequency = np.logspace(3, 8, 101)
@@ -37,4 +46,5 @@ def noise():
 
 if __name__ == "__main__":
     output_sweep()
+    output_sweep_fine()
     noise()
