@@ -18,7 +18,7 @@ LANES = 8
 
 def simulate(name, bench, extra=()):
     """One bench through signoff sim at every corner of its rows; its value table and run folder."""
-    command = ["signoff", "sim", str(CONFIGURATIONS[name].relative_to(ROOT)), bench, *extra]
+    command = ["signoff", "sim", str(CONFIGURATIONS[name].relative_to(ROOT)), bench, "-j", "2", *extra]
     print("$", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
