@@ -4,7 +4,7 @@ GDS := build/gds/kurib_core.gds
 EXTRACTED := build/extracted/kurib_core.spice
 MODEL := build/kurib.osdi
 
-.PHONY: all run check setup test signoff model layout extract lvs-klayout rules layout-png plots views gmid gmid-check crossings vcas-shift clean
+.PHONY: all run check setup test signoff model layout extract lvs-klayout rules layout-png plots sweeps views gmid gmid-check crossings vcas-shift clean
 
 all: check
 
@@ -50,6 +50,10 @@ layout-png: layout
 # sign-off corners on the extracted core, two cores at a time, and doc/layout.png redrawn
 plots: setup layout extract model layout-png
 	$(PYTHON) scripts/plots.py --jobs 2
+
+# once outside CI: the model's long sweeps, results in doc/sweeps and plots in doc/plots
+sweeps: setup layout model
+	$(PYTHON) scripts/sweeps.py
 
 # once outside CI: every row's worst figure on the schematic, the extracted core and the model (doc/views.md)
 views: setup layout extract model

@@ -78,3 +78,27 @@ def worst(row, values):
 
 def met(row, value):
     return value <= row.limit if row.upper else value >= row.limit
+
+
+def model_sigmas(path, lanes=8):
+    """Each lane's model sigma/mean, as a fraction, from the lane table of the model's mismatch sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"no mismatch sweep at {path}")
+    lines = path.read_text().splitlines()
+    header = [k for k, line in enumerate(lines) if line.split()[:2] == ["lane", "model_sigma_pct"]]
+    if len(header) != 1:
+        raise ViewError(f"{path}: {len(header)} lane tables, not one")
+    sigmas = {}
+    for line in lines[header[0] + 1:header[0] + 1 + lanes]:
+        words = line.split()
+        try:
+            lane, value = int(words[0]), float(words[1])
+        except (IndexError, ValueError) as error:
+            raise ViewError(f"{path}: '{line}' is not a lane row") from error
+        if not (0 <= lane < lanes and math.isfinite(value) and value > 0) or lane in sigmas:
+            raise ViewError(f"{path}: '{line}' is not a lane row")
+        sigmas[lane] = value / 100.0
+    if sorted(sigmas) != list(range(lanes)):
+        raise ViewError(f"{path}: the lane table has {len(sigmas)} of {lanes} lanes")
+    return sigmas

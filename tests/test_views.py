@@ -47,3 +47,17 @@ def test_bad_value_table_fails(name):
 def test_bad_rows_fail(name):
     with pytest.raises(views.ViewError):
         views.read_rows(CASES / name)
+
+
+def test_model_sigmas_reads_the_lane_table():
+    sigmas = views.model_sigmas(CASES / "mismatch_lanes.txt")
+    assert sorted(sigmas) == list(range(8))
+    assert sigmas[0] == pytest.approx(0.007342)
+    assert sigmas[7] == pytest.approx(0.007454)
+
+
+@pytest.mark.parametrize("name", ["mismatch_lanes_short.txt", "mismatch_lanes_garbled.txt", "values_mixed.csv",
+                                  "mismatch_lanes_absent.txt"])
+def test_model_sigmas_bad_table_fails(name):
+    with pytest.raises(views.ViewError):
+        views.model_sigmas(CASES / name)
