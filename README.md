@@ -13,7 +13,12 @@ position, so a linear gradient is cancelled with no switching or calibration.
 Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, sized from gm/ID tables
 swept from the kit (`make gmid`, tables in gmid/tables). Supply is 1.08 to 1.32 V and the
 temperature range is -40 to 105 C. The core that carries the matching (kurib_core) is drawn by a
-gdstk script, and every row of the sign-off simulates its extracted layout.
+gdstk script, and every row of the sign-off simulates its extracted layout. A Verilog-A model
+(model/kurib.va) gives the lane currents against gradient, supply and corner, and carries the
+sweeps too long for CI. The datasheet for integrators is doc/datasheet.md.
+
+Kurib has no clocked logic. EN is decoded by two inverters in kurib_bias, so there is no
+synthesised block, no OpenROAD flow and no logic fault.
 
 ## Block diagram
 
@@ -52,7 +57,7 @@ current, so wire resistance in the reference current's path does not reach the b
 | VSS | ground | sink sources and tap capacitors return here |
 | EN | input | active high, CMOS level; low turns every lane off |
 | IREF | input | the host draws 100 uA out of this pin (a PMOS diode input) |
-| OUT0 to OUT7 | output | lane sinks, 100 uA each, 0.4 V to VDD compliance |
+| OUT0 to OUT7 | output | lane sinks, 100 uA each; within 1% of the 0.6 V current from 0.4 V to 1.27 V at every corner (doc/datasheet.md) |
 
 ## Layout
 
@@ -82,37 +87,75 @@ the hand calculation beside it in the script.
 The rule script (kurib/rules.py) measures the whole N+ area, because the kit's own LU.b check
 passes an area that merely touches the 20 um zone around a tie.
 
+## Model
+
+model/kurib.va (OpenVAF, `make model` writes build/kurib.osdi) has the macro's own pins, so it
+drops into any bench in place of the transistors. Its equations follow the circuit. The host
+current sets the IREF pin voltage and the two reference copies. Each reference gate follows the
+stack's gate law at its copy plus the local threshold shift, and each string end adds its
+buffer's offset. A tap is the straight line between the ends at the lane's string fraction, less
+the sag of the sinks' gate current, and a lane's current is the sink law at its tap less its own
+threshold shift. The threshold profile and the mismatch terms are instance parameters. Every other
+parameter is fitted by the model bench (benches/model.py) at its corner, from block simulations
+of the netlists that sign-off simulates: kurib_bias feeding both buffers, and kurib_core alone.
+The bench then runs the model and the whole circuit on transistors at +22 and -22 mV and prints
+the worst lane difference (the model row) and every fitted parameter. Its worst lane difference is
+0.010 uA at tt, 0.014 uA at ss_1v08_m40 and 0.049 uA at ff_1v32_105, against 1 uA.
+
+`make sweeps` runs the long sweeps on the model, with parameters from the model bench at each
+corner, into doc/sweeps (generated files that name their generator and the run behind them) and
+doc/plots. With interpolation the worst lane stays at 0.042% from -50 to +50 mV, while every lane
+on reference A alone (the single-reference mirror that interpolation replaces) passes 1% at
+3.7 mV. A bowed threshold profile is not corrected and takes the worst lane to 1% at about 4 mV
+of bow. From 1.08 to 1.32 V the lane mean moves by 0.046 uA. Ten thousand mismatch samples drawn
+from the kit's mismatch figures give 0.61 to 0.75% sigma/mean per lane, led by the buffers'
+offset of 0.99 mV sigma, against 0.62 to 0.85% from the 30 transistor samples and the
+specification's 1.5%.
+
+A planted circuit fault, string_ends_swapped (tests/faults), wires the core's string ends the
+wrong way round at the top level. No block changes, so the model's fitted parameters do not move,
+but under the gradient each tap takes the voltage meant for the mirror-image position, and the
+model row fails at every corner (10 to 16 uA).
+
 ## Results
 
-All figures come from the sign-off run of this commit, `signoff run` on signoff/kurib.toml and
-signoff/kurib_core.toml as CI runs them on a clean clone. kurib_core is simulated from its
-extracted layout (capacitance only), and kurib_bias and kurib_buffer from their schematics with
-estimated wire loads. signoff calls such a mixed netlist "the schematic" in its row lines. The
-worst value over the two gradient signs is given for the gradient rows.
+doc/views.md, written by `make views`, gives every row's worst figure over its corners in each
+view. The schematic column has every block from its schematic (`signoff sim --schematic`). The
+extracted column has kurib_core from its extracted layout, capacitance only, with kurib_bias and
+kurib_buffer from their schematics and estimated wire loads, as the sign-off run simulates them
+(signoff calls this mixed netlist "the schematic" in its row lines). The model column holds the
+rows that the model speaks to. The sign-off run of this commit on a clean clone, which CI makes,
+gives the same figures as the extracted column. Per-corner figures are in doc/datasheet.md.
 
-| Row | Limit | tt | ss_1v08_m40 | ff_1v32_105 |
+| Row | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| Worst lane error from 100 uA (function) | 2% at tt, 5% | 0.068% | 0.022% | 0.27% |
-| Lane current with EN low (function_disabled) | 1 uA | 0.0053 uA | 0.00002 uA | 0.23 uA |
-| Settling after EN rises (startup) | 500 us | 106 us | 176 us | 57 us |
-| Buffer phase margin (stability) | 60 deg | 67.7 deg | 68.3 deg | 66.9 deg |
-| Buffer unity-gain frequency | | 4.0 MHz | 4.6 MHz | 3.5 MHz |
-| Worst deviation from lane mean, 22 mV gradient (gradient) | 1% (stretch 0.3%) | 0.048% | 0.027% | 0.10% |
-| The same, core alone with its string ends on the reference gates (core_gradient) | 1% | 0.067% | 0.039% | 0.14% |
-| Lane current sigma/mean, 30 seeds (mismatch) | 1.5% | 0.62 to 0.85% | | |
-| Lane current noise at 1 MHz (noise) | 15 pA/rtHz (stretch 10) | 4.7 | 4.1 | 5.6 |
-| Lane change per volt of 1 MHz ripple (ripple) | 20 uA/V | 0.65 uA/V | 0.51 uA/V | 0.99 uA/V |
-| Lane change from 0.6 V to 0.4 V (compliance) | 1% at ss | | 0.26% | |
-| Supply current beyond lanes and IREF (power) | 0.8 mA at tt | 0.39 mA | | |
-| Model against transistors (model) | 1 uA | not built yet | | |
-
-The project's own rows, from its design review:
-
-| Row | Limit | tt | ss_1v08_m40 | ff_1v32_105 |
-|---|---|---|---|---|
-| Buffer input less its reference gate (sense) | 10 uV | 0.00015 uV | 0.00003 uV | 0.0009 uV |
-| Buffer supply gain at 1 MHz (buffer_supply) | 0.05 V/V at ff | | | 0.0092 V/V |
-| Buffer gain margin (buffer_gain_margin) | 10 dB | 11.3 dB | 11.6 dB | 11.2 dB |
+| function_typical | at most 2 % | 0.06836 at tt | 0.06849 at tt | 0.071 at tt gradient_mv=0.0 |
+| function | at most 5 % | 0.2734 at ff_1v32_105 | 0.2738 at ff_1v32_105 | 0.274 at ff_1v32_105 gradient_mv=0.0 |
+| function_disabled | at most 1 uA | 0.2345 at ff_1v32_105 | 0.2345 at ff_1v32_105 |  |
+| startup | at most 500 us | 174.6 at ss_1v08_m40 | 175.8 at ss_1v08_m40 |  |
+| stability | at least 60 deg | 66.88 at ff_1v32_105 | 66.87 at ff_1v32_105 |  |
+| gradient | at most 1 % | 0.1043 at ff_1v32_105 gradient_mv=22.0 | 0.1044 at ff_1v32_105 gradient_mv=22.0 | 0.1118 at ff_1v32_105 gradient_mv=-22.0 |
+| gradient_stretch | at most 0.3 % (stretch) | 0.1043 at ff_1v32_105 gradient_mv=22.0 | 0.1044 at ff_1v32_105 gradient_mv=22.0 | 0.1118 at ff_1v32_105 gradient_mv=-22.0 |
+| mismatch_lane0 | at most 0.015 | 0.007758 at tt, sigma/mean of 30 samples | 0.008373 at tt, sigma/mean of 30 samples | 0.007342 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1 | at most 0.015 | 0.00705 at tt, sigma/mean of 30 samples | 0.008517 at tt, sigma/mean of 30 samples | 0.006771 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2 | at most 0.015 | 0.006892 at tt, sigma/mean of 30 samples | 0.007192 at tt, sigma/mean of 30 samples | 0.006373 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3 | at most 0.015 | 0.005627 at tt, sigma/mean of 30 samples | 0.0062 at tt, sigma/mean of 30 samples | 0.006169 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4 | at most 0.015 | 0.005315 at tt, sigma/mean of 30 samples | 0.007164 at tt, sigma/mean of 30 samples | 0.006139 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5 | at most 0.015 | 0.005186 at tt, sigma/mean of 30 samples | 0.007322 at tt, sigma/mean of 30 samples | 0.006398 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6 | at most 0.015 | 0.005626 at tt, sigma/mean of 30 samples | 0.007639 at tt, sigma/mean of 30 samples | 0.006791 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7 | at most 0.015 | 0.006902 at tt, sigma/mean of 30 samples | 0.008149 at tt, sigma/mean of 30 samples | 0.007454 at tt, 10,000 samples (make sweeps) |
+| noise | at most 15 pA/rtHz | 5.598 at ff_1v32_105 | 5.587 at ff_1v32_105 |  |
+| noise_stretch | at most 10 pA/rtHz (stretch) | 5.598 at ff_1v32_105 | 5.587 at ff_1v32_105 |  |
+| ripple | at most 20 uA/V | 0.9912 at ff_1v32_105 | 0.9893 at ff_1v32_105 |  |
+| compliance | at most 1 % | 0.2633 at ss_1v08_m40 | 0.2633 at ss_1v08_m40 |  |
+| power | at most 0.8 mA | 0.3851 at tt | 0.3851 at tt |  |
+| model | at most 1 uA | 0.049 at ff_1v32_105 gradient_mv=22.0 | 0.049 at ff_1v32_105 gradient_mv=22.0 |  |
+| sense | at most 10 uV | 0.0009034 at ff_1v32_105 | 0.0009034 at ff_1v32_105 |  |
+| buffer_supply | at most 0.05 V/V | 0.009159 at ff_1v32_105 | 0.009159 at ff_1v32_105 |  |
+| buffer_gain_margin | at least 10 dB | 11.19 at ff_1v32_105 | 11.18 at ff_1v32_105 |  |
+| reference_cascode_headroom | at least 30 mV (stretch) | -30.58 at ff_1v32_105 (missed) | -30.58 at ff_1v32_105 (missed) |  |
+| reference_main_headroom | at least 50 mV (stretch) | -13.75 at ff_1v32_105 (missed) | -13.75 at ff_1v32_105 (missed) |  |
+| core_gradient | at most 1 % | 0.1429 at ff_1v32_105 gradient_mv=22.0 | 0.1421 at ff_1v32_105 gradient_mv=22.0 |  |
 
 The function and headroom benches also print the operating points that the limits rest on, in
 the same run.
@@ -132,19 +175,16 @@ two stretch rows that gate nothing. What they were meant to protect, equal VDS i
 and the lanes, is shown instead by the lane rows with VCAS moved 30 mV up and down at that
 corner (`make vcas-shift`, doc/vcas_shift.txt), which all stay within their limits.
 
-What is not built yet (the Verilog-A model and its row, the planted circuit fault that moves a
-model figure, and the datasheet) is listed in signoff/pending, which CI prints.
-
 ## Running it
 
 The design is signed off by `signoff`, the project's sign-off tool, which must be installed on
-the machine together with ngspice 45 and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last
-line is SIGNOFF PASS is signed off. While items stand in signoff/pending, a run ends in
-SIGNOFF OPEN.
+the machine together with ngspice 45, OpenVAF and the IHP SG13G2 kit under PDK_ROOT. Only a run
+whose last line is SIGNOFF PASS is signed off. An item in signoff/pending turns a missed row into
+SIGNOFF OPEN, and CI prints that list.
 
 ```
 make run      # the whole circuit at the typical corner; prints the eight lane currents
-make check    # installs the Python packages, draws the core, runs the tests, the layout checks and the whole sign-off run
+make check    # installs the Python packages, draws the core, builds the model, runs the tests, the layout checks and the whole sign-off run
 ```
 
 Other targets:
@@ -156,7 +196,10 @@ Other targets:
 | `make lvs-klayout` | the kit's KLayout LVS of the drawn core against layout/kurib_core.cdl, which is first checked against its generator |
 | `make rules` | our own LU.b and wide-metal measurements on the GDS |
 | `make layout-png` | redraws doc/layout.png |
-| `make plots` | runs, outside CI, the gradient, startup, stability, output and noise_sweep benches with `signoff sim` at the three sign-off corners on the extracted core (two cores at a time, runs under build/plots), draws the datasheet's plots into doc/plots and writes the figures read off them to doc/plots/figures.txt; it also redraws doc/layout.png. `python3 scripts/plots.py --model-csv FILE` adds the Verilog-A model's lanes (columns gradient_mv,lane,current_ua) to the gradient plot |
+| `make model` | compiles model/kurib.va into build/kurib.osdi, which every sign-off simulation loads |
+| `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws doc/layout.png (about a minute) |
+| `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (about a minute) |
+| `make views` | runs, outside CI, every bench of the specification's rows on the schematic and on the extracted core, and the model bench, and writes doc/views.md (about three minutes) |
 | `make gmid` | sweeps the gm/ID tables |
 | `make crossings` | runs seven benches once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V, ss at 105 C, and ss and ff with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt). Every binding row was met there. The closest were 62.5 degrees of phase margin at ss devices with bcs passives and 11.0 dB of gain margin at ff, 1.08 V |
 | `make vcas-shift` | runs the function, gradient and mismatch benches once, outside CI, at ff_1v32_105 with VCAS moved 30 mV up and down (doc/vcas_shift.txt) |
@@ -166,10 +209,12 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | cells | the SPICE subcircuits |
+| model | the Verilog-A model of the macro |
 | layout | the core's layout script and the generated CDL copy for the kit's KLayout LVS |
-| benches | ngspice decks and the Python benches and post scripts of the sign-off run |
-| kurib | measurement code: stack finder, settling, worst-lane pickers, loop gain and margins, output resistance, noise density, layout rules |
+| benches | ngspice decks and the Python benches and post scripts of the sign-off run, and the benches behind the datasheet's figures (output, noise_sweep, pins) |
+| kurib | measurement code: stack finder, settling, worst-lane pickers, loop gain and margins, output resistance and compliance, noise density, EN thresholds, model fitting, sweeps and mismatch draws, layout rules |
 | gmid | the gm/ID sweep, its tables and a lookup script |
+| scripts | the layout picture, KLayout LVS, crossing, VCAS shift, plot, sweep and view scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest cases, their inputs in tests/cases and planted faults in tests/faults |
-| doc | design review table, design failures, crossing and VCAS shift runs, layout picture, the datasheet's plots and their figures (doc/plots, from `make plots`) |
+| doc | the datasheet, design review table, design failures, results by view, crossing and VCAS shift runs, the model's sweeps (doc/sweeps), plots and their figures (doc/plots), layout picture |

@@ -70,7 +70,7 @@ are at their wcs corner, at ff_1v32_105 at bcs.
 | Output compliance floor | 0.326 | 0.293 | 0.390 | V |
 | Output compliance ceiling | 1.20 (VDD) | 1.08 (VDD) | 1.273 | V |
 
-All figures in this table except the first three rows come from the pins bench (run P below).
+All figures in this table except the first three rows come from the pins and output benches (run P below).
 
 **IREF.** The host must sink 100 uA from a node that sits one PMOS gate-source drop below VDD
 (0.39 to 0.55 V over the corners), so its sink must work from 0.53 V up to 1.24 V to cover both
@@ -88,18 +88,22 @@ gate on the same VDD and not left between those levels.
 **Outputs.** The floor is the lowest output voltage down to which every lane stays within 1% of
 its current at 0.6 V, which is the band of the specification's compliance row. The ceiling is the
 same band above 0.6 V. At ff_1v32_105 the lanes' output resistance (0.41 MOhm) lets them rise
-1.04% by 1.32 V, so the band is left at 1.273 V there.
+1.04% by 1.32 V, so the band is left at 1.273 V there. A front end that holds its tail node
+between 0.4 V and 1.27 V keeps every lane within 1% of its 0.6 V current at every corner.
 
 ## Electrical characteristics
 
 Runs:
-- **S**: the sign-off run (`signoff run signoff/kurib.toml`, as CI runs it) on a clean clone.
-  It ended SIGNOFF OPEN because the model row below has no bench yet; every other binding row was met.
+- **S**: the sign-off run (`signoff run signoff/kurib.toml`, as CI runs it) on a clean clone,
+  which ended SIGNOFF PASS.
 - **C**: the sign-off run of the drawn core (`signoff run signoff/kurib_core.toml`, as CI runs it),
   which ended SIGNOFF PASS (DRC clean, LVS 62 devices and 16 ports matched).
-- **P**: `signoff sim signoff/kurib.toml pins --corner CORNER` for CORNER in tt, ss_1v08_m40 and
-  ff_1v32_105, on the same circuits as S. The pins bench (benches/pins.sp, with benches/pins.py
-  reading its sweeps) has no row, so `signoff run` skips it.
+- **P**: `make plots`, which runs `signoff sim` of the pins and output benches (and the benches
+  behind the plots) at tt, ss_1v08_m40 and ff_1v32_105 on the same circuits as S, and records the
+  figures in doc/plots/figures.txt. No row reads the pins and output benches, so `signoff run`
+  skips them.
+- **M**: `make sweeps`, the model's long sweeps, with parameters fitted by the model bench at each
+  corner (results in doc/sweeps).
 
 Views:
 - **Mixed**: kurib_core from its extracted layout (capacitance only), with kurib_bias and the two
@@ -107,6 +111,7 @@ Views:
   row lines call this netlist "the schematic".
 - **Core**: the extracted kurib_core alone, with no buffers. The bench feeds 100 uA into each
   reference stack and ties each string end to its reference gate.
+- **Model**: model/kurib.va, fitted at its corner from block simulations of the mixed view.
 
 Limits are maxima unless marked "at least". Gradient rows are the worse of +22 and -22 mV from
 end to end, which gave equal figures. Lane outputs are at 0.6 V unless a row says otherwise. The
@@ -123,6 +128,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.048 | 0.027 | 0.104 | % | Mixed | S |
 | The same, core alone | 1 | 0.067 | 0.039 | 0.142 | % | Core | C |
 | Lane current sigma/mean, 30 seeds | 1.5 | 0.62 to 0.85 | | | % | Mixed | S |
+| Lane current sigma/mean, 10,000 samples | 1.5 | 0.61 to 0.75 | | | % | Model | M |
 | Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.7 | 4.1 | 5.6 | pA/rtHz | Mixed | S |
 | Lane change per volt of 1 MHz VDD ripple | 20 | 0.65 | 0.51 | 0.99 | uA/V | Mixed | S |
 | Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.0092 | V/V | Mixed | S |
@@ -133,7 +139,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Buffer input less its reference gate | 10 (design review) | 0.0001 | 0.00003 | 0.0009 | uV | Mixed | S |
 | Reference cascode VDS less vdss | 30 (stretch) | 25 | 100 | -31 | mV | Mixed | S |
 | Reference main device VDS less vdss | 50 (stretch) | 48 | 76 | -14 | mV | Mixed | S |
-| Model against transistors, worst lane | 1 | see Model | see Model | see Model | uA | Model | |
+| Model against transistors, worst lane, 22 mV gradient | 1 | 0.010 | 0.014 | 0.049 | uA | Model, Mixed | S |
 
 The mismatch row runs at tt only, lane 3 being the best and lane 1 the worst. The compliance row
 runs at ss_1v08_m40 only and the power row at tt only, as the specification asks. The VDD current
@@ -152,9 +158,51 @@ degrees of phase margin at ss devices with bcs passives and 11.0 dB of gain marg
 
 ## Model
 
-The Verilog-A model of the lane currents and its agreement row are not built yet. The row
-(model against transistors, worst lane, under the 22 mV gradient, at most 1 uA) stands open in
-run S, and the model curves in the plots below are not drawn yet.
+model/kurib.va is a Verilog-A model of the macro's pins, compiled by OpenVAF (`make model`). It
+is written as the circuit works. The host current sets the IREF pin voltage through a fitted
+diode law, and each reference stack carries its copy of that current. Each reference gate follows
+the stack's fitted gate law at that current plus the local threshold shift, and each string end is
+that gate plus its buffer's offset. A tap is the straight line between the two ends at the lane's
+fraction of the string, less the sag that the sinks' gate current makes in it. A lane's current
+is the fitted sink law at its tap voltage less its own threshold shift, with a small output
+conductance about 0.6 V. The threshold profile (linear gradient, bow, and one shift per stack)
+and mismatch terms are instance parameters, and every other parameter is fitted.
+
+The model bench (benches/model.py) fits the parameters at its corner from block simulations of
+the netlists that sign-off simulates. kurib_bias feeding both buffers gives the reference copies,
+the IREF pin law, VCAS and the buffer offsets, each also at VDD 50 mV up and down. kurib_core
+alone gives the reference gate against its current (90 to 110 uA), the string resistance and the
+sinks' gate current from the string's end currents, and the sink current against a common gate
+voltage (30 mV either side). The bench then runs the model and the whole circuit at +22 and
+-22 mV and prints the worst lane difference with every fitted parameter.
+
+| Corner | Worst lane difference | Reference gate | Sink gm/ID | Buffer offset | Sink gate current | String |
+|---|---|---|---|---|---|---|
+| tt | 0.010 uA | 0.464 V | 7.0 /V | -4.6 uV | 0.17 nA | 899 kOhm |
+| ss_1v08_m40 | 0.014 uA | 0.495 V | 8.7 /V | -18.9 uV | 0.04 nA | 1307 kOhm |
+| ff_1v32_105 | 0.049 uA | 0.439 V | 5.3 /V | -5.0 uV | 0.96 nA | 561 kOhm |
+
+The model has no term for the cascodes' share of the threshold profile, which tilts the
+transistors' lanes by 0.02 uA from end to end at 22 mV. Its supply dependence is linear, from the
+fit's 50 mV steps.
+
+The long sweeps run on the model at tt (run M, doc/sweeps). With interpolation the worst lane
+stays at 0.042% from -50 to +50 mV, which is the sag of the gate current alone, and the
+transistors read 0.047 to 0.048% at 22 and 50 mV. The single-reference mirror that interpolation
+replaces, with every lane gate on reference A, passes 1% at 3.7 mV of gradient and reads 5.8 to 6.3% at
+22 mV. From 1.08 to 1.32 V the lane mean moves from 100.006 to 100.052 uA, and the transistors
+agree within 0.005 uA at 1.08, 1.2 and 1.32 V.
+
+Ten thousand mismatch samples drawn from the kit's mismatch figures give 0.61 to 0.75%
+sigma/mean per lane, against 0.62 to 0.85% from the 30 transistor samples of the sign-off run.
+Every transistor lane lies inside the range that sets of 30 model samples give 95% of the time.
+The buffers' input offset, 0.99 mV sigma each, dominates, so the end lanes vary most. Note that
+the worst lane of a single part lies more than 1% from its lane mean in 6.5% of the model samples,
+because random mismatch is not corrected by interpolation.
+
+![Worst lane deviation against gradient, with and without interpolation](plots/gradient_sweep.png)
+
+![Model lane sigma against the transistor samples](plots/mismatch.png)
 
 ## MIM area
 
@@ -190,24 +238,20 @@ A 1 mV bow costs 0.24% on the end lanes whatever the linear gradient, so a bow o
 would use up the whole 1% of the gradient row by itself. The string makes a small bow of its own.
 Sink gate leakage (0.96 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the string and sags the
 middle taps, which is why the function row at that corner reads 100.27 uA on lanes 0 and 7 and
-100.08 uA on lanes 3 and 4 (run S, mixed view). doc/plots/bow.png shows the model's lane
-deviations against the size of a bow.
+100.08 uA on lanes 3 and 4 (run S, mixed view). In the model sweep (run M) a bow of +3.9 mV or
+-4.4 mV takes the worst lane to 1%, with or without the 22 mV gradient, and the single-reference
+mirror fares the same. The plot shows a 5 mV bow.
 
-![Lane deviation against bow size](plots/bow.png)
+![Lane currents under a 5 mV bow, model](plots/bow.png)
 
 ## Plots
 
-All plots are made by `make plots`.
+The plots are made by `make plots` (run P) and `make sweeps` (run M).
 
-![Lane currents along the row at +22 and -22 mV, extracted core and model](plots/lanes_gradient.png)
+![Lane currents along the row at +22 and -22 mV, extracted core and model](plots/gradient.png)
 
-Lane currents along the row under both gradient signs, from the gradient bench on the mixed view
-and from the model.
-
-![Worst lane deviation against gradient, with and without interpolation](plots/gradient_sweep.png)
-
-Worst lane deviation against the end-to-end gradient from -50 to +50 mV, with and without
-interpolation (model).
+Lane currents along the row under both gradient signs at the three corners, from the gradient
+bench on the mixed view (solid) and from the model bench's model (dashed).
 
 ![Lane currents after EN rises](plots/startup.png)
 
@@ -218,11 +262,17 @@ Lane currents after EN rises at the three corners (startup bench, mixed view).
 Loop gain magnitude and phase of buffers A and B in the whole circuit at the three corners
 (stability bench, mixed view).
 
-![Lane current against output voltage](plots/compliance.png)
+![Lane current against output voltage](plots/output.png)
 
-Lane current against output voltage from 0.2 V to VDD at the three corners, with the output
-resistance at 0.6 V (mixed view).
+Lane current against output voltage from 0.2 V to VDD at the three corners (output bench, mixed
+view). The right panel gives each corner's output resistance at 0.6 V and the range that keeps
+the lane within 1% of its 0.6 V current.
 
 ![Lane current noise against frequency](plots/noise.png)
 
-Lane current noise density against frequency at the three corners (noise bench, mixed view).
+Lane current noise density against frequency at the three corners (noise_sweep bench, mixed view).
+
+![Model lanes over supply](plots/supply.png)
+
+Model lane currents from 1.08 to 1.32 V at tt under a 22 mV gradient, with the transistors at
+three supplies (run M).

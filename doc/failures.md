@@ -138,3 +138,12 @@ The layout script makes each device as a kit PCell in the klayout module and rea
 GDS into gdstk. The writer gave both nmos variants (main and cascode) the same cell name, so the
 read-back held one device twice and LVS failed. Each PCell is now copied into a static cell with
 its own name (kurib_core_main, kurib_core_cascode, ...) before the GDS is written.
+
+## Output range stated as 0.4 V to VDD
+The README gave the outputs a range of 0.4 V to VDD, but the specification's compliance row only
+covers 0.6 V down to 0.4 V at ss_1v08_m40. Sweeping every output from 0.2 V to VDD (output bench,
+`make plots`, extracted core) showed that at ff_1v32_105 the lanes' output resistance at 0.6 V is
+only 0.41 MOhm, against 0.80 to 0.87 MOhm at the other corners, because the cascode's gm ro falls
+at 105 C. A lane then rises 1.04% from 0.6 V to 1.32 V and leaves the 1% band at 1.273 V. The
+floor stays at 0.39 V. No row was missed, so the circuit is unchanged, and the README and the
+datasheet now give 0.4 V to 1.27 V as the range that holds every lane within 1% at every corner.
