@@ -61,7 +61,7 @@ views: setup layout extract model
 
 signoff: layout model
 	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "(none)"
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 gmid: setup

@@ -166,7 +166,9 @@ that gate plus its buffer's offset. A tap is the straight line between the two e
 fraction of the string, less the sag that the sinks' gate current makes in it. A lane's current
 is the fitted sink law at its tap voltage less its own threshold shift, with a small output
 conductance about 0.6 V. The threshold profile (linear gradient, bow, and one shift per stack)
-and mismatch terms are instance parameters, and every other parameter is fitted.
+and mismatch terms are instance parameters. Every parameter that sets a lane current is fitted.
+Only the EN decode (switching at VDD/2), the disabled IREF clamp and a knee that takes the lanes
+to zero below about 0.2 V are fixed, and the sign-off rows do not read them.
 
 The model bench (benches/model.py) fits the parameters at its corner from block simulations of
 the netlists that sign-off simulates. kurib_bias feeding both buffers gives the reference copies,
