@@ -61,7 +61,8 @@ views: setup layout extract model
 
 signoff: layout model
 	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "(none)"
+	@status=0; grep -v '^\s*\(#\|$$\)' signoff/pending || status=$$?; \
+	if [ $$status -eq 1 ]; then echo "(none)"; elif [ $$status -ne 0 ]; then exit $$status; fi
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 gmid: setup
