@@ -12,18 +12,12 @@ TOP = deck.ROOT / "cells" / "kurib.spice"
 
 def main():
     header, cells, folder = deck.signoff_inputs()
-    shift_mv = gradient.gradient_mv()
-    stacks = gradient.core_stacks(cells)
-    alters = gradient.alter_lines(stacks, gradient.core_path(TOP), shift_mv)
-
-    body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k", ".control"]
-    body += alters
-    body += ["op"] + gradient.lane_reads()
-    body += ["let spread = 1000 * (v(xdut.gb) - v(xdut.ga))", "echo \"reference_spread_mv = $&spread\"", ".endc"]
-    log = deck.run(folder, "gradient", deck.compose("Kurib gradient", header, cells, TOP, "\n".join(body)))
+    spread = ["let spread = 1000 * (v(xdut.gb) - v(xdut.ga))", "echo \"reference_spread_mv = $&spread\""]
+    body, fingers = gradient.lane_deck(cells, TOP, gradient.gradient_mv(), spread)
+    log = deck.run(folder, "gradient", deck.compose("Kurib gradient", header, cells, TOP, body))
 
     gradient.print_deviation(log)
-    print(f"fingers_shifted = {len(alters)}")
+    print(f"fingers_shifted = {fingers}")
     # GB - GA follows the applied end-to-end shift, which shows that the alter lines took hold
     print(f"reference_spread_mv = {deck.figure(log, 'reference_spread_mv'):.3f}")
     return 0

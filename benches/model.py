@@ -185,12 +185,8 @@ def model_lanes(folder, parameters, gradient_v, vdd):
 
 
 def transistor_lanes(header, cells, folder, shift_mv):
-    stacks = gradient.core_stacks(cells)
-    alters = gradient.alter_lines(stacks, gradient.core_path(TOP), shift_mv)
-    body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k",
-            ".control"] + alters + ["op"] + gradient.lane_reads() + [".endc"]
-    log = deck.run(folder, "model_transistors", deck.compose("Kurib lanes on transistors", header, cells, TOP,
-                                                             "\n".join(body)))
+    body, _ = gradient.lane_deck(cells, TOP, shift_mv)
+    log = deck.run(folder, "model_transistors", deck.compose("Kurib lanes on transistors", header, cells, TOP, body))
     return [deck.figure(log, f"lane{k}_ua") for k in range(LANES)]
 
 

@@ -37,6 +37,14 @@ def alter_lines(stacks, instance_path, gradient):
             for finger, value in sorted(shifts.items())]
 
 
+def lane_deck(cells, top_file, shift_mv, extra=()):
+    """Bench lines for the whole circuit with its lanes at 0.6 V, EN high and every finger shifted."""
+    alters = alter_lines(core_stacks(cells), core_path(top_file), shift_mv)
+    lines = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k",
+             ".control"] + alters + ["op"] + lane_reads() + list(extra) + [".endc"]
+    return "\n".join(lines), len(alters)
+
+
 def lane_reads(lanes=8):
     """Control lines that print each lane's current in uA from its 0.6 V source."""
     return [f"let value = -1e6 * i(vlane{k})\necho \"lane{k}_ua = $&value\"" for k in range(lanes)]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Every row's worst figure on the schematic, the extracted core and the model, written to doc/views.md."""
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,11 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kurib import lanes, views  # noqa: E402
+from kurib import deck, lanes, sweeps, views  # noqa: E402
 
 CONFIGURATIONS = {"kurib": ROOT / "signoff" / "kurib.toml", "kurib_core": ROOT / "signoff" / "kurib_core.toml"}
 LIMITS = {"kurib": ROOT / "signoff" / "kurib.limits.toml", "kurib_core": ROOT / "signoff" / "kurib_core.limits.toml"}
-LANES = 8
 MISMATCH_SWEEP = ROOT / "doc" / "sweeps" / "mismatch.txt"
 
 
@@ -32,13 +30,7 @@ def model_lanes(folder):
     """Model lane currents of each run folder of the model bench, keyed by the folder's name."""
     found = {}
     for log in sorted(folder.glob("*/command.log")):
-        text = log.read_text()
-        currents = []
-        for k in range(LANES):
-            match = re.findall(rf"^lane{k}_model_ua = (\S+)$", text, re.M)
-            if len(match) != 1:
-                raise views.ViewError(f"{log}: {len(match)} lines give lane{k}_model_ua")
-            currents.append(float(match[0]))
+        currents = list(sweeps.bench_lanes(log.read_text()))
         corner, _, shift = log.parent.name.partition("_gradient_mv_")
         found[f"{corner} gradient_mv={shift}" if shift else corner] = currents
     if not found:
@@ -111,6 +103,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (views.ViewError, lanes.LaneError, OSError) as error:
+    except (views.ViewError, lanes.LaneError, deck.DeckError, OSError) as error:
         print(f"views.py: {error}", file=sys.stderr)
         sys.exit(1)
