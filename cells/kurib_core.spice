@@ -3,46 +3,47 @@
 
 * Stack sizes are shared by all ten stacks, so reference and lanes see the same density and VDS.
 * main: W 32 um, L 4 um, gm/ID 7 at 100 uA (tables tt, L 4 um), WL 128 um2 for 0.34 mV sigma(Vth)
-* cascode: W 40 um, L 0.5 um, gm/ID 16 (tables tt, L 0.5 um), Vdsat near 0.1 V
+* cascode: W 160 um, L 2 um, gm/ID 17 (tables tt, L 2 um); L 2 um for at least 1 MOhm a lane at 0.6 V (1.10 to
+* 1.28 MOhm in a stack scan with the main 40 to 60 mV above vdss), W for a low VGS and floor
 
 * reference A, x = 0 um
-xcas_ra DA VCAS mid_ra VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_ra DA VCAS mid_ra VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_ra mid_ra GA VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 0, x = 100 um
-xcas_0 OUT0 VCAS mid_0 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_0 OUT0 VCAS mid_0 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_0 mid_0 tap0 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 1, x = 200 um
-xcas_1 OUT1 VCAS mid_1 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_1 OUT1 VCAS mid_1 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_1 mid_1 tap1 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 2, x = 300 um
-xcas_2 OUT2 VCAS mid_2 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_2 OUT2 VCAS mid_2 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_2 mid_2 tap2 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 3, x = 400 um
-xcas_3 OUT3 VCAS mid_3 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_3 OUT3 VCAS mid_3 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_3 mid_3 tap3 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 4, x = 500 um
-xcas_4 OUT4 VCAS mid_4 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_4 OUT4 VCAS mid_4 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_4 mid_4 tap4 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 5, x = 600 um
-xcas_5 OUT5 VCAS mid_5 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_5 OUT5 VCAS mid_5 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_5 mid_5 tap5 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 6, x = 700 um
-xcas_6 OUT6 VCAS mid_6 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_6 OUT6 VCAS mid_6 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_6 mid_6 tap6 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * lane 7, x = 800 um
-xcas_7 OUT7 VCAS mid_7 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_7 OUT7 VCAS mid_7 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_7 mid_7 tap7 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * reference B, x = 900 um
-xcas_rb DB VCAS mid_rb VSS sg13_lv_nmos w=40u l=0.5u ng=4
+xcas_rb DB VCAS mid_rb VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_rb mid_rb GB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * Interpolation string, 9 x 100 kOhm, each segment two identical 50 kOhm rhigh units (w 1 um, l 33.7 um).
