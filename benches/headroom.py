@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Headroom bench: reference stack margins and one sink's gate current at the whole circuit's operating point."""
+"""Headroom bench: VDS less vdss of every device of the signal path at the whole circuit's operating point."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, gradient, margin, netlist  # noqa: E402
+from kurib import deck, gradient, headroom, netlist  # noqa: E402
 
 TOP = deck.ROOT / "cells" / "kurib.spice"
 GATE_LANE = 3
@@ -13,38 +13,74 @@ GATE_LANE = 3
 
 def main():
     header, cells, folder = deck.signoff_inputs()
-    stacks = gradient.core_stacks(cells)
-    references = netlist.reference_stacks(stacks)
-    lane = netlist.lane_stack(stacks, GATE_LANE)
-    path = gradient.core_path(TOP)
+    circuits = {**netlist.read_file(cells), **netlist.read_file(TOP)}
+    triodes = headroom.read_triode_keys(sorted((deck.ROOT / "cells").glob("*.spice")))
+    devices = headroom.flatten(circuits, "kurib", "xdut")
+    judged = [d for d in devices if headroom.role(d, triodes) is None]
+    for device in devices:
+        reason = headroom.role(device, triodes)
+        if reason:
+            print(f"left out: {device.path} ({reason})")
 
-    # probes by position in these lists, since extracted finger names mean nothing to the reader
-    groups = {"cascode": [f for s in references for f in s.cascode.fingers],
-              "main": [f for s in references for f in s.main.fingers]}
+    # the core's stacks by connectivity, for the reference and lane groups
+    stacks = gradient.core_stacks(cells)
+    core = gradient.core_path(TOP)
+    references = netlist.reference_stacks(stacks)
+    lanes = [netlist.lane_stack(stacks, k) for k in range(8)]
+    top = circuits["kurib"]
+    core_instance = netlist.instance_of(top, gradient.CORE)
+    pins = dict(zip(circuits[gradient.CORE].ports, core_instance.nodes))
+
     body = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k",
             ".control", "op"]
-    for role, fingers in groups.items():
-        for k, finger in enumerate(fingers):
-            for parameter in ("vds", "vdss"):
-                body += [f"let value = {netlist.device_parameter(path, finger, parameter)}",
-                         f"echo \"{role}{k}_{parameter} = $&value\""]
-    for k, finger in enumerate(lane.main.fingers):
-        body += [f"let value = {netlist.device_parameter(path, finger, 'ige')}", f"echo \"gate{k}_a = $&value\""]
-    for name, node in (("ga_v", "xdut.ga"), ("gb_v", "xdut.gb"), ("vcas_v", "xdut.vcas_core")):
-        body += [f"let value = v({node})", f"echo \"{name} = $&value\""]
+    for k, device in enumerate(judged):
+        for parameter in ("vds", "vdss"):
+            body += [f"let value = @n.{device.path}.n{device.model}[{parameter}]",
+                     f"echo \"device{k}_{parameter} = $&value\""]
+    gate_lane = netlist.lane_stack(stacks, GATE_LANE)
+    for k, finger in enumerate(gate_lane.main.fingers):
+        body += [f"let value = {netlist.device_parameter(core, finger, 'ige')}", f"echo \"gate{k}_a = $&value\""]
+    for name in ("ga", "gb", "da", "db", "vcas"):
+        body += [f"let value = v(xdut.{pins[name]})", f"echo \"{name}_node_v = $&value\""]
     body.append(".endc")
     log = deck.run(folder, "headroom", deck.compose("Kurib headroom", header, cells, TOP, "\n".join(body)))
 
-    for role, fingers in groups.items():
-        values = {finger: (deck.figure(log, f"{role}{k}_vds"), deck.figure(log, f"{role}{k}_vdss"))
-                  for k, finger in enumerate(fingers)}
-        worst, _ = margin.worst_margin_mv(values)
-        print(f"{'ref_cascode' if role == 'cascode' else 'main'}_margin_mv = {worst:.3f}")
-    for name in ("ga_v", "gb_v", "vcas_v"):
-        print(f"{name} = {deck.figure(log, name):.5f}")
+    values = {d.path: (deck.figure(log, f"device{k}_vds"), deck.figure(log, f"device{k}_vdss"))
+              for k, d in enumerate(judged)}
+    worst, name = headroom.worst_margin_mv(values)
+    print(f"worst_margin_mv = {worst:.3f}")
+    print(f"worst device: {name}")
+    for cell in sorted({d.cell for d in judged}):
+        group = {d.path: values[d.path] for d in judged if d.cell == cell}
+        margin, name = headroom.worst_margin_mv(group)
+        print(f"{cell}_margin_mv = {margin:.3f}")
+        print(f"worst device of {cell}: {name}")
+
+    # stack groups of the core
+    def finger_values(stack_list, part):
+        return {f"{core}.{f}": values[f"{core}.{f}"] for s in stack_list for f in getattr(s, part).fingers}
+    for group, stack_list in (("reference", references), ("lane", lanes)):
+        for part in ("main", "cascode"):
+            margin, _ = headroom.worst_margin_mv(finger_values(stack_list, part))
+            print(f"{group}_{part}_margin_mv = {margin:.3f}")
+
+    def main_vds(stack):
+        fingers = [values[f"{core}.{f}"][0] for f in stack.main.fingers]
+        return sum(abs(v) for v in fingers) / len(fingers)
+    difference, signed = headroom.vds_difference_mv([main_vds(s) for s in references], [main_vds(s) for s in lanes])
+    print(f"reference_vds_diff_mv = {difference:.3f}")
+    print(f"reference_vds_diff_signed_mv = {signed:.3f}")
+    print(f"lane_main_vds_v = {sum(main_vds(s) for s in lanes) / len(lanes):.5f}")
+
+    for name in ("ga", "gb", "vcas"):
+        print(f"{name}_v = {deck.figure(log, f'{name}_node_v'):.5f}")
+    for end in ("a", "b"):
+        shift = deck.figure(log, f"d{end}_node_v") - deck.figure(log, f"g{end}_node_v")
+        print(f"shift_{end}_mv = {1000 * shift:.3f}")
     # ige is the PSP's whole gate terminal current, positive into the gate
-    gate = sum(deck.figure(log, f"gate{k}_a") for k in range(len(lane.main.fingers)))
+    gate = sum(deck.figure(log, f"gate{k}_a") for k in range(len(gate_lane.main.fingers)))
     print(f"lane{GATE_LANE}_gate_na = {1e9 * gate:.5f}")
+    print(f"devices_judged = {len(judged)}")
     return 0
 
 
