@@ -28,21 +28,23 @@ CAP_TOP = -45.0         # upper edge of the first MIM in each lane column
 CAP_STEP = 72.0         # 66.8 um MIM, 0.6 um Metal5 margin each side, 4 um between plates
 STRING_Y = -30.0        # 26.9 um below the rings, so more than 20 um from every stack
 RAIL = (0.0, 20.0)      # TopMetal2 VSS rail over the stack row
-VCAS_Y = 20.1
-TOP_EDGE = 28.0
+CASCODE_Y = 9.4
+VCAS_Y = 30.1
+DRAIN_BAR = (30.9, 31.5)
+TOP_EDGE = 38.0
 
-# The rail and the VCAS line run 23.9 um past the end rings, so that the reference stacks
+# The rail and the VCAS line run 23.1 um past the end rings, so that the reference stacks
 # see the same wires within 20 um as the lanes do.
 ENDS = (-35.0, 935.0)
 
 # kit PCells, each made once
 DEVICES = [
-    ("cascode", "nmos", {"w": "40u", "l": "0.5u", "ng": 4}),
+    ("cascode", "nmos", {"w": "160u", "l": "2u", "ng": 8}),
     ("main", "nmos", {"w": "32u", "l": "4u", "ng": 4}),
     ("unit", "rhigh", {"w": "1u", "l": "33.7u"}),
     ("cap", "cmim", {"w": "66.8u", "l": "66.8u"}),
     ("main_gate", "via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 50, "vn_rows": 1}),
-    ("cascode_gate", "via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 9, "vn_rows": 1}),
+    ("cascode_gate", "via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 54, "vn_rows": 1}),
     ("via_m1_m2", "via_stack", {"b_layer": "Metal1", "t_layer": "Metal2"}),
     ("via_m1_m3", "via_stack", {"b_layer": "Metal1", "t_layer": "Metal3"}),
     ("via_m2_m3", "via_stack", {"b_layer": "Metal2", "t_layer": "Metal3"}),
@@ -140,7 +142,7 @@ def stack_cell(devices):
     """Cascode over main, mid joined inside, main source and ring on VSS, gate contacts along both bars.
 
     Origin at the bottom centre of the main device. The main gate lands on Metal2 at (0, -0.7),
-    the drain leaves on Metal2 above (0, 21.5), VCAS on Metal3 at y = 20.1, VSS on TopMetal2 at y = 4.
+    the drain leaves on Metal2 above (0, 31.5), VCAS on Metal3 at y = 30.1, VSS on TopMetal2 at y = 4.
     """
     cell = gdstk.Cell("kurib_core_stack")
 
@@ -149,40 +151,38 @@ def stack_cell(devices):
     main_sources = [-8.76, 0.0, 8.76]
     main_drains = [-4.38, 4.38]
 
-    # cascode: W 40 um in four 10 um fingers, L 0.5 um; strips at 0.88 um pitch
-    cascode_y = 9.4
-    place(cell, devices["cascode"], -1.91, cascode_y)
-    cascode_sources = [-1.76, 0.0, 1.76]
-    cascode_drains = [-0.88, 0.88]
+    # cascode: W 160 um in eight 20 um fingers, L 2 um; strips at 2.38 um pitch
+    place(cell, devices["cascode"], -9.67, CASCODE_Y)
+    cascode_sources = [-9.52, -4.76, 0.0, 4.76, 9.52]
+    cascode_drains = [-7.14, -2.38, 2.38, 7.14]
 
     # main gate: poly bar below the fingers, contacts along it, Metal2 landing
     box(cell, "GatPoly", -8.57, -0.85, 8.57, -0.18)
     place(cell, devices["main_gate"], 0.0, -0.7)
     place(cell, devices["via_m1_m2"], 0.0, -0.7)
 
-    # cascode gate: poly bar above the fingers, Metal1 bar out to the VCAS vias
-    box(cell, "GatPoly", -1.57, cascode_y + 10.18, 1.57, VCAS_Y + 0.15)
+    # cascode gate: poly bar above the fingers, VCAS vias between the drain strips
+    box(cell, "GatPoly", -9.33, CASCODE_Y + 20.18, 9.33, VCAS_Y + 0.15)
     place(cell, devices["cascode_gate"], 0.0, VCAS_Y)
-    box(cell, "Metal1", -3.75, VCAS_Y - 0.12, 3.75, VCAS_Y + 0.12)
-    for x in (-3.4, 3.4):
+    for x in (-4.76, 4.76):
         place(cell, devices["via_m1_m3"], x, VCAS_Y)
 
     # mid: main drains up, cascode sources down, to one Metal1 bar between the devices
     for x in main_drains:
         box(cell, "Metal1", x - 0.15, 0.0, x + 0.15, 8.9)
     for x in cascode_sources:
-        box(cell, "Metal1", x - 0.15, 8.4, x + 0.15, cascode_y + 0.5)
-    box(cell, "Metal1", -4.53, 8.4, 4.53, 8.9)
+        box(cell, "Metal1", x - 0.15, 8.4, x + 0.15, CASCODE_Y + 0.5)
+    box(cell, "Metal1", -9.67, 8.4, 9.67, 8.9)
 
     # drain: Via1 along the cascode drain strips, Metal2 strips joined above the gate bar
     for x in cascode_drains:
-        box(cell, "Metal1", x - 0.15, cascode_y, x + 0.15, cascode_y + 10.0)
-        cuts(cell, "Via1", 0.19, 0.22, x - 0.1, cascode_y + 0.2, x + 0.1, cascode_y + 9.8)
-        box(cell, "Metal2", x - 0.15, cascode_y + 0.1, x + 0.15, 21.5)
-    box(cell, "Metal2", -1.03, 20.9, 1.03, 21.5)
+        box(cell, "Metal1", x - 0.15, CASCODE_Y, x + 0.15, CASCODE_Y + 20.0)
+        cuts(cell, "Via1", 0.19, 0.22, x - 0.1, CASCODE_Y + 0.2, x + 0.1, CASCODE_Y + 19.8)
+        box(cell, "Metal2", x - 0.15, CASCODE_Y + 0.1, x + 0.15, DRAIN_BAR[1])
+    box(cell, "Metal2", -7.29, DRAIN_BAR[0], 7.29, DRAIN_BAR[1])
 
-    # ring, 1.59 um clear of the main's Activ
-    x0, y0, x1, y1 = -11.1, -2.6, 11.1, 22.8
+    # ring, 1.63 um clear of the cascode's Activ
+    x0, y0, x1, y1 = -11.9, -2.6, 11.9, 32.8
     ring(cell, x0, y0, x1, y1)
 
     # VSS: Via1 along the main sources and the ring's sides, one Metal2 plate, three stacks to TopMetal2
@@ -225,7 +225,7 @@ def columns(top, devices):
     for index in range(STACKS):
         x = PITCH * index
         box(top, "Metal2", x - 0.3, STRING_Y, x + 0.3, -0.7)
-        box(top, "Metal2", x - 0.3, 20.9, x + 0.3, TOP_EDGE)
+        box(top, "Metal2", x - 0.3, DRAIN_BAR[0], x + 0.3, TOP_EDGE)
 
     # reference gates stop at the string's height on a pad of the tap via's size, not joined to VA or VB
     for x in (0.0, PITCH * (STACKS - 1)):

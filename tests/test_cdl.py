@@ -31,7 +31,7 @@ def test_cards_of_the_core():
     assert [line[0] for line in cards].count("C") == 24
     assert len(cards) == 62
     assert "Mmain_0 mid_0 tap0 VSS VSS sg13_lv_nmos W=32u L=4u ng=4 m=1" in cards
-    assert "Mcas_rb DB VCAS mid_rb VSS sg13_lv_nmos W=40u L=0.5u ng=4 m=1" in cards
+    assert "Mcas_rb DB VCAS mid_rb VSS sg13_lv_nmos W=160u L=2u ng=8 m=1" in cards
     assert "Rr0_0 VA str0 VSS rhigh w=1u l=33.7u b=0 m=1" in cards
     assert "Cc7_2 tap7 VSS cap_cmim w=66.8u l=66.8u m=1" in cards
     assert lines[-1] == ".ENDS"

@@ -29,7 +29,7 @@ def test_product_core_has_ten_stacks_on_the_pitch():
     assert stacks[0].main.fingers == ["xmain_ra"] and stacks[-1].main.fingers == ["xmain_rb"]
     assert stacks[1].main.fingers == ["xmain_0"] and stacks[1].cascode.fingers == ["xcas_0"]
     assert [s.drain for s in stacks] == ["da"] + [f"out{k}" for k in range(8)] + ["db"]
-    assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(40e-6) for s in stacks)
+    assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(160e-6) for s in stacks)
 
 
 def test_positions_follow_string_resistance_not_names():
@@ -75,13 +75,13 @@ def test_extracted_cases_are_what_their_script_writes():
 def test_extracted_fingers_group_into_ten_stacks():
     stacks = netlist.find_stacks(core(CASES / "core_extracted.spice"))
     assert [round(s.x_um, 6) for s in stacks] == [100.0 * k for k in range(10)]
-    assert all(len(s.main.fingers) == 4 and len(s.cascode.fingers) == 4 for s in stacks)
-    assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(40e-6) for s in stacks)
+    assert all(len(s.main.fingers) == 4 and len(s.cascode.fingers) == 8 for s in stacks)
+    assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(160e-6) for s in stacks)
     assert [s.drain for s in stacks] == ["da"] + [f"out{k}" for k in range(8)] + ["db"]
-    # finger numbers 37 i + 11 mod 80: reference A's first cascode finger is X11, lane 3's third main finger X57
+    # finger numbers 37 i + 11 mod 120: reference A's first cascode finger is X11, lane 3's third main finger X117
     assert "x11" in stacks[0].cascode.fingers
-    assert "x57" in stacks[4].main.fingers and stacks[4].drain == "out3"
-    assert "x54" in stacks[9].main.fingers
+    assert "x117" in stacks[4].main.fingers and stacks[4].drain == "out3"
+    assert "x57" in stacks[9].main.fingers
 
 
 @pytest.mark.parametrize("shift_mv", [22.0, -22.0])
@@ -91,10 +91,10 @@ def test_extracted_shift_on_every_finger(shift_mv):
     for _, name, stack, _, _ in module.fingers("core_extracted"):
         expected[name.lower()] = shift_mv / 1000.0 * (stack * 100.0 / 900.0 - 0.5)
     shifts = netlist.gradient_shifts(netlist.find_stacks(core(CASES / "core_extracted.spice")), shift_mv)
-    assert len(shifts) == 80
+    assert len(shifts) == 120
     assert shifts == pytest.approx(expected, abs=1e-12)
     assert shifts["x11"] == pytest.approx(-shift_mv / 2000.0, abs=1e-12)
-    assert shifts["x57"] == pytest.approx(shift_mv / 1000.0 * (400 / 900 - 0.5), abs=1e-12)
+    assert shifts["x117"] == pytest.approx(shift_mv / 1000.0 * (400 / 900 - 0.5), abs=1e-12)
 
 
 def test_reference_and_lane_stacks_by_connectivity():
@@ -123,7 +123,7 @@ def test_missing_lane_is_found_missing():
 
 
 def test_open_cascode_fails():
-    with pytest.raises(netlist.NetlistError, match=r"\(x13, x19, x50, x56\) on gate vcas has a source that reaches no main device"):
+    with pytest.raises(netlist.NetlistError, match=r"\(x14, x23, x42, x5, x51, x60, x88, x97\) on gate vcas has a source that reaches no main device"):
         netlist.find_stacks(core(CASES / "core_extracted_open_cascode.spice"))
 
 
@@ -134,14 +134,14 @@ def test_cascode_without_main_fails():
 
 # the drawn core, from signoff extract
 
-def test_drawn_core_has_ten_stacks_of_four_fingers():
+def test_drawn_core_has_ten_stacks_of_twelve_fingers():
     assert EXTRACTED.is_file(), f"no extracted core at {EXTRACTED}: run signoff extract signoff/kurib_core.toml"
     stacks = netlist.find_stacks(core(EXTRACTED))
     assert [round(s.x_um, 3) for s in stacks] == [100.0 * k for k in range(10)]
-    assert all(len(s.main.fingers) == 4 and len(s.cascode.fingers) == 4 for s in stacks)
-    assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(40e-6) for s in stacks)
+    assert all(len(s.main.fingers) == 4 and len(s.cascode.fingers) == 8 for s in stacks)
+    assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(160e-6) for s in stacks)
     assert [s.drain for s in stacks] == ["da"] + [f"out{k}" for k in range(8)] + ["db"]
-    assert len(netlist.gradient_shifts(stacks, 22.0)) == 80
+    assert len(netlist.gradient_shifts(stacks, 22.0)) == 120
 
 
 # reader

@@ -5,9 +5,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 PORTS = "OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DA GA DB GB VA VB VCAS VSS"
-FINGERS = 4
+FINGERS = {"main": 4, "cascode": 8}
+PER_STACK = sum(FINGERS.values())
+DEVICES = 10 * PER_STACK
 MAIN = "w=8u l=4u ad=4.8p pd=17.2u as=4.8p ps=17.2u"
-CASCODE = "w=10u l=0.5u ad=6p pd=21.2u as=6p ps=21.2u"
+CASCODE = "w=20u l=2u ad=3.8p pd=20.38u as=3.8p ps=20.38u"
 VARIANTS = {
     "core_extracted": "",
     "core_extracted_missing_finger": "lane 5's main device lacks its last finger",
@@ -17,9 +19,9 @@ VARIANTS = {
 
 
 def finger_number(stack, role, finger):
-    """Scrambled device number, as an extractor renumbers: 37 i + 11 mod 80."""
-    index = stack * 2 * FINGERS + (FINGERS if role == "main" else 0) + finger
-    return (37 * index + 11) % (10 * 2 * FINGERS)
+    """Scrambled device number, as an extractor renumbers: 37 i + 11 mod 120."""
+    index = stack * PER_STACK + (FINGERS["cascode"] if role == "main" else 0) + finger
+    return (37 * index + 11) % DEVICES
 
 
 def stack_nets(stack):
@@ -37,8 +39,8 @@ def fingers(variant):
             continue
         drain, gate, middle = stack_nets(stack)
         source = "a_open_n9#" if variant == "core_extracted_open_cascode" and stack == 3 else middle
-        for finger in range(FINGERS):
-            for role, nets, size in (("cascode", (drain, "VCAS", source), CASCODE), ("main", (middle, gate, "VSS"), MAIN)):
+        for role, nets, size in (("cascode", (drain, "VCAS", source), CASCODE), ("main", (middle, gate, "VSS"), MAIN)):
+            for finger in range(FINGERS[role]):
                 if variant == "core_extracted_missing_finger" and stack == 6 and role == "main" and finger == 3:
                     continue
                 a, g, b = nets
@@ -58,11 +60,11 @@ def string_lines():
     nodes += ["a_s8_n2#", "VB"]
     lines = []
     for unit in range(18):
-        number = 80 + (5 * unit) % 18
+        number = DEVICES + (5 * unit) % 18
         lines.append((number, f"X{number} {nodes[unit]} {nodes[unit + 1]} a_b{unit}_n4# rhigh w=1u l=33.7u"))
     for lane in range(8):
         for k in range(3):
-            number = 98 + 3 * lane + k
+            number = DEVICES + 18 + 3 * lane + k
             lines.append((number, f"X{number} {nodes[2 * lane + 2]} VSS cap_cmim w=66.8u l=66.8u"))
     return lines
 
