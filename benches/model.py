@@ -103,7 +103,7 @@ def core_run(header, cells, folder, current_a, current_b, vcas):
 def lane_fractions(cells):
     """Each lane's position on the string, from the core netlist, in lane order."""
     stacks = gradient.core_stacks(cells)
-    by_drain = {stack.drain: stack.x_um / ROW_UM for stack in stacks}
+    by_drain = {stack.drain: stack.string_um / ROW_UM for stack in stacks}
     missing = [f"out{k}" for k in range(LANES) if f"out{k}" not in by_drain]
     if missing:
         raise model.FitError(f"no stack drains {', '.join(missing)}")

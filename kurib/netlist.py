@@ -99,16 +99,23 @@ class Device:
 
 @dataclass
 class Stack:
-    """One cascoded stack: its main and cascode device, the net that the cascode drains and its position."""
+    """One cascoded stack: its devices, the port it drains, its place in the row and its main gate's place on the string."""
     main: Device
     cascode: Device
     drain: str
     x_um: float
+    string_um: float
 
 
 NMOS = "sg13_lv_nmos"
 STRING_RESISTOR = "rhigh"
 GROUND = "vss"
+
+# floorplan: reference A, eight lanes and reference B on a 100 um pitch
+PITCH_UM = 100.0
+LANES = 8
+ROW_UM = PITCH_UM * (LANES + 1)
+FLOORPLAN_UM = {"da": 0.0, "db": ROW_UM, **{f"out{k}": PITCH_UM * (k + 1) for k in range(LANES)}}
 
 
 def find_devices(core):
@@ -133,13 +140,18 @@ def find_devices(core):
     return list(devices.values())
 
 
-def find_stacks(core, count=10, row_um=900.0):
+def find_stacks(core, count=10):
     """The stacks of the core, found by connectivity, in order along the row.
 
     A cascode is a device whose gate is the VCAS port, and its main device is the one that shares
-    a diffusion net with it (other than VSS). A stack's position comes from where the main gate sits
-    on the rhigh string between VA (x = 0) and VB (x = row_um), as a fraction of the string's
-    resistance. Gates on the GA and GB ports sit at the two ends.
+    a diffusion net with it (other than VSS). Every main gate must be on the rhigh string or on GA
+    or GB. A stack is placed by the floorplan from the port that its cascode drains (DA at 0,
+    OUTk at 100 (k + 1) um, DB at 900 um).
+
+    We place by the drain and not by the gate's place on the string because a tap joined to the
+    wrong lane would otherwise carry the applied gradient along with it and look cancelled. The
+    gate's place on the string is kept as string_um: its share of the string's resistance from
+    VA, scaled to the 900 um row, with GA and GB at the ends.
     """
     ports = set(core.ports)
     for needed in ("vcas", "va", "vb", "ga", "gb", GROUND):
@@ -155,7 +167,7 @@ def find_stacks(core, count=10, row_um=900.0):
     for main in mains:
         for net in main.diffusions - {GROUND}:
             by_net.setdefault(net, []).append(main)
-    positions = _string_positions(core, row_um)
+    positions = _string_positions(core, ROW_UM)
 
     stacks, used = [], set()
     for cascode in cascodes:
@@ -172,11 +184,17 @@ def find_stacks(core, count=10, row_um=900.0):
             raise NetlistError(f"main device {_named(main)} has its gate on {main.gate}, which is not on the string")
         above = cascode.diffusions - {middle}
         drain = next(iter(above)) if above else middle
-        stacks.append(Stack(main, cascode, drain, positions[main.gate]))
+        if drain not in FLOORPLAN_UM or drain not in ports:
+            raise NetlistError(f"cascode {_named(cascode)} drains {drain}, which is not one of the ports "
+                               f"OUT0 to OUT{LANES - 1}, DA and DB")
+        stacks.append(Stack(main, cascode, drain, FLOORPLAN_UM[drain], positions[main.gate]))
 
     stray = [d for d in mains if id(d) not in used]
     if stray:
         raise NetlistError(f"{len(stray)} NMOS devices belong to no stack: {', '.join(_named(d) for d in stray)}")
+    shared = sorted(net for net, n in Counter(s.drain for s in stacks).items() if n > 1)
+    if shared:
+        raise NetlistError(f"more than one stack drains {', '.join(n.upper() for n in shared)}")
     if len(stacks) != count:
         raise NetlistError(f"{core.name} has {len(stacks)} stacks, not {count}")
     stacks.sort(key=lambda stack: stack.x_um)
@@ -243,7 +261,7 @@ def _rhigh_squares(resistor):
         raise NetlistError(f"{resistor.name}: {error}") from error
 
 
-def gradient_shifts(stacks, gradient_mv, row_um=900.0):
+def gradient_shifts(stacks, gradient_mv, row_um=ROW_UM):
     """delvto in volts for every finger of every stack device: g (x / row - 1/2)."""
     shifts = {}
     for stack in stacks:

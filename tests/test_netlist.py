@@ -30,12 +30,39 @@ def test_product_core_has_ten_stacks_on_the_pitch():
     assert stacks[1].main.fingers == ["xmain_0"] and stacks[1].cascode.fingers == ["xcas_0"]
     assert [s.drain for s in stacks] == ["da"] + [f"out{k}" for k in range(8)] + ["db"]
     assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(160e-6) for s in stacks)
+    assert [round(s.string_um, 6) for s in stacks] == [100.0 * k for k in range(10)]
 
 
-def test_positions_follow_string_resistance_not_names():
+# placement: by the port that the cascode drains, never by the gate's place on the string
+
+def test_positions_follow_drains_not_string_resistance():
     stacks = netlist.find_stacks(core(CASES / "core_uneven.spice", "core_uneven"), count=4)
-    assert [(s.main.fingers, round(s.x_um, 6)) for s in stacks] == [
-        (["xmain_ra"], 0.0), (["xmain_0"], 450.0), (["xmain_1"], 675.0), (["xmain_rb"], 900.0)]
+    assert [(s.main.fingers, s.drain, s.x_um) for s in stacks] == [
+        (["xmain_ra"], "da", 0.0), (["xmain_0"], "out0", 100.0), (["xmain_1"], "out1", 200.0),
+        (["xmain_rb"], "db", 900.0)]
+    assert [round(s.string_um, 6) for s in stacks] == [0.0, 450.0, 675.0, 900.0]
+
+
+def test_crossed_taps_place_by_drain():
+    stacks = netlist.find_stacks(core(CASES / "core_taps_crossed.spice", "core_taps_crossed"), count=4)
+    assert [(s.main.fingers, s.drain, s.x_um) for s in stacks] == [
+        (["xmain_ra"], "da", 0.0), (["xmain_0"], "out0", 100.0), (["xmain_1"], "out1", 200.0),
+        (["xmain_rb"], "db", 900.0)]
+    assert [round(s.string_um, 6) for s in stacks] == [0.0, 600.0, 300.0, 900.0]
+    shifts = netlist.gradient_shifts(stacks, 22.0)
+    assert shifts["xmain_0"] == pytest.approx(0.022 * (100 / 900 - 0.5), abs=1e-12)
+    assert shifts["xcas_1"] == pytest.approx(0.022 * (200 / 900 - 0.5), abs=1e-12)
+
+
+@pytest.mark.parametrize("name, net", [("core_inner_drain", "hang"), ("core_ninth_lane", "out8")])
+def test_drain_off_the_floorplan_fails(name, net):
+    with pytest.raises(netlist.NetlistError, match=rf"\(xcas_1\) on gate vcas drains {net}, which is not one of the ports"):
+        netlist.find_stacks(core(CASES / "core_stray_drain.spice", name), count=4)
+
+
+def test_two_stacks_on_one_drain_fail():
+    with pytest.raises(netlist.NetlistError, match="more than one stack drains OUT0"):
+        netlist.find_stacks(core(CASES / "core_stray_drain.spice", "core_shared_drain"), count=4)
 
 
 def test_gradient_shift_sign_and_size():
