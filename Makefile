@@ -4,7 +4,7 @@ GDS := build/gds/kurib_core.gds
 EXTRACTED := build/extracted/kurib_core.spice
 MODEL := build/kurib.osdi
 
-.PHONY: all run check setup test signoff model layout extract lvs-klayout rules layout-png plots sweeps views gmid gmid-check crossings vcas-shift clean
+.PHONY: all run check setup test signoff model layout extract lvs-klayout rules antenna layout-png plots sweeps views gmid gmid-check crossings vcas-shift clean
 
 all: check
 
@@ -12,7 +12,7 @@ all: check
 run: setup layout model
 	signoff sim signoff/kurib.toml function --corner tt
 
-check: test gmid-check lvs-klayout rules signoff
+check: test gmid-check lvs-klayout rules antenna signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,10 @@ lvs-klayout: layout
 
 rules: layout
 	$(PYTHON) -m kurib.rules $(GDS) --top kurib_core
+
+# the kit's antenna deck, which signoff does not run
+antenna: layout
+	$(PYTHON) scripts/antenna.py $(GDS)
 
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py

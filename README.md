@@ -195,6 +195,7 @@ Other targets:
 | `make extract` | extracts the drawn core into build/extracted/kurib_core.spice (an input of the stack finder's tests) |
 | `make lvs-klayout` | the kit's KLayout LVS of the drawn core against layout/kurib_core.cdl, which is first checked against its generator |
 | `make rules` | our own LU.b and wide-metal measurements on the GDS |
+| `make antenna` | the kit's antenna rules (its KLayout DRC with --antenna_only, on one thread) on every drawn GDS, run folders in build/antenna; fails on any violation and on a log or report that does not say the layout is clean |
 | `make layout-png` | redraws doc/layout.png |
 | `make model` | compiles model/kurib.va into build/kurib.osdi, which every sign-off simulation loads |
 | `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws doc/layout.png (about a minute) |
