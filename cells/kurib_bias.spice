@@ -1,5 +1,5 @@
 * kurib_bias: reference mirror, cascode biases, enable decode and clamps
-.subckt kurib_bias VDD VSS EN IREF IRA IRB IBA IBB VCAS ENB
+.subckt kurib_bias VDD VSS EN IREF IRA IRB IBA IBB IDA IDB ISA ISB VCAS ENB
 
 * enable decode
 xinv_enb_p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -8,11 +8,15 @@ xinv_en_p en_buf ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xinv_en_n en_buf ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * mirror input, low-voltage cascode
-* main: tt, L 2 um, gm/ID 12, 0.42 uA/um; WL 480 um2 gives 0.17% copy sigma. 12 um fingers of 5 uA
-xmain_in drain_in IREF VDD VDD sg13_lv_pmos w=240u l=2u ng=20
-* cascode: tt, L 0.5 um, gm/ID 19, wide for a low Vdsat. The input cascode only has
-* VSG(main) - VSD(main) to work with, which leaves it 11 mV above Vdsat at ff_1v32_105.
-xcas_in IREF VCP drain_in VDD sg13_lv_pmos w=240u l=0.5u ng=20
+* The input cascode only has VSG(main) - VSD(main) to work with, so the main runs at a fairly high
+* density (10 um fingers of 5 uA) and the cascodes at a low one (12 um fingers of 2.5 uA). At
+* ff_1v32_105 that leaves the input cascode and the main each about 30 mV above vdss. A lower main
+* density lowers VSG faster than vdss, and a higher one costs the copies feeding DA and DB their
+* headroom at 1.08 V and 105 C.
+* main: tt, L 2 um, gm/ID 10; WL 400 um2 gives 0.19% copy sigma
+xmain_in drain_in IREF VDD VDD sg13_lv_pmos w=200u l=2u ng=20
+* cascode: tt, L 0.5 um, gm/ID 20
+xcas_in IREF VCP drain_in VDD sg13_lv_pmos w=480u l=0.5u ng=40
 
 * gate filter
 * The host's pin capacitance lets IREF lag VDD by about 2.7 mV/V at 1 MHz. The copies take their
@@ -23,53 +27,72 @@ xr_gate_1 gate_1 PG VSS rhigh w=1u l=33.7u
 xc_pg PG VDD cap_cmim w=66.8u l=66.8u
 
 * reference copies, 1:1
-xmain_ra drain_ra PG VDD VDD sg13_lv_pmos w=240u l=2u ng=20
-xcas_ra IRA VCP drain_ra VDD sg13_lv_pmos w=240u l=0.5u ng=20
-xmain_rb drain_rb PG VDD VDD sg13_lv_pmos w=240u l=2u ng=20
-xcas_rb IRB VCP drain_rb VDD sg13_lv_pmos w=240u l=0.5u ng=20
+xmain_ra drain_ra PG VDD VDD sg13_lv_pmos w=200u l=2u ng=20
+xcas_ra IRA VCP drain_ra VDD sg13_lv_pmos w=480u l=0.5u ng=40
+xmain_rb drain_rb PG VDD VDD sg13_lv_pmos w=200u l=2u ng=20
+xcas_rb IRB VCP drain_rb VDD sg13_lv_pmos w=480u l=0.5u ng=40
 
 * buffer bias copies, 1:10
-xmain_ba drain_ba PG VDD VDD sg13_lv_pmos w=24u l=2u ng=2
-xcas_ba IBA VCP drain_ba VDD sg13_lv_pmos w=24u l=0.5u ng=2
-xmain_bb drain_bb PG VDD VDD sg13_lv_pmos w=24u l=2u ng=2
-xcas_bb IBB VCP drain_bb VDD sg13_lv_pmos w=24u l=0.5u ng=2
+xmain_ba drain_ba PG VDD VDD sg13_lv_pmos w=20u l=2u ng=2
+xcas_ba IBA VCP drain_ba VDD sg13_lv_pmos w=48u l=0.5u ng=4
+xmain_bb drain_bb PG VDD VDD sg13_lv_pmos w=20u l=2u ng=2
+xcas_bb IBB VCP drain_bb VDD sg13_lv_pmos w=48u l=0.5u ng=4
+
+* level shift currents, 1:20
+* One copy is given back at the reference drain (IDA, IDB) and one feeds the shift's sink
+* mirror (ISA, ISB), so the stack still carries IRA. Both copies are single fingers of the same
+* size and see the same cascode, so they differ by their mismatch only.
+xmain_da drain_da PG VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+xcas_da IDA VCP drain_da VDD sg13_lv_pmos w=24u l=0.5u ng=2
+xmain_sa drain_sa PG VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+xcas_sa ISA VCP drain_sa VDD sg13_lv_pmos w=24u l=0.5u ng=2
+xmain_db drain_db PG VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+xcas_db IDB VCP drain_db VDD sg13_lv_pmos w=24u l=0.5u ng=2
+xmain_sb drain_sb PG VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+xcas_sb ISB VCP drain_sb VDD sg13_lv_pmos w=24u l=0.5u ng=2
 
 * PMOS cascode bias feed, 5 uA
 * The feed is left uncascoded so that VCP does not depend on itself (a cascoded feed has a zero-current state).
 * Its gate is IREF, ahead of the filter. At enable the host pulls IREF down until VCP exists, and
 * from PG that took several microseconds while the copies ran at up to 8 times their current.
-xmain_pf feed_pf IREF VDD VDD sg13_lv_pmos w=12u l=2u ng=1
-* self-cascode diode, tt, L 4 um, gm/ID 6
+xmain_pf feed_pf IREF VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+* self-cascode diode, tt, L 4 um, gm/ID 6; lower half in triode
 xsink_ref feed_bot feed_pf VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xsink_ref2 feed_pf feed_pf feed_bot VSS sg13_lv_nmos w=8u l=4u ng=1
 * The sink gate is filtered (100 kOhm, about 5 pF) because the feed's own drain carries VDD ripple.
 xr_sink_0 feed_pf sink_mid VSS rhigh w=1u l=33.7u
 xr_sink_1 sink_mid sink_gate VSS rhigh w=1u l=33.7u
 xdecap_sink VSS sink_gate VSS VSS sg13_lv_nmos w=20u l=20u ng=2
-* 4x self-cascode sink, 20 uA, so that VCP moves with VDD
+* 4x self-cascode sink, 20 uA, so that VCP moves with VDD; lower half in triode
 xsink_pc sink_bot sink_gate VSS VSS sg13_lv_nmos w=8u l=4u ng=4
 xsink_pc2 VCP sink_gate sink_bot VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * PMOS cascode bias, 20 uA
-* Main replica at the mirror's density as a diode, beside a triode device on VCP, under a cascode
-* replica. The pair sets VSD(main) 33 to 49 mV above Vdsat from ss_1v08_m40 to ff at 105 C.
-xpc_diode drain_pc drain_pc VDD VDD sg13_lv_pmos w=48u l=2u ng=4
-xpc_triode drain_pc VCP VDD VDD sg13_lv_pmos w=12u l=2u ng=1
-xpc_cas VCP VCP drain_pc VDD sg13_lv_pmos w=48u l=0.5u ng=4
+* A cascode-length diode at 12 times the copies' cascode density stands on a main-length device
+* held in triode by VCP. The copies' mains then sit at the triode device's VSD plus the diode's
+* extra VSG, and both grow with the mains' vdss: 33 to 36 mV above vdss over the corners and the
+* hot crossings in a scan of the mirror alone at 21 uA. The margin moves about 6 mV per uA here,
+* and the triode device keeps the mirror's 10 um fingers because the model's per-finger width
+* moves it by as much again.
+* diode: W/L 16 against the copies' 202 at 21 uA
+xpc_diode VCP VCP drain_pc VDD sg13_lv_pmos w=8u l=0.5u ng=1
+* triode
+xpc_triode drain_pc VCP VDD VDD sg13_lv_pmos w=30u l=2u ng=3
 xdecap_pc VDD VCP VDD VDD sg13_lv_pmos w=10u l=20u ng=1
 
-* NMOS cascode bias feed, 25 uA
-xmain_nf drain_nf PG VDD VDD sg13_lv_pmos w=60u l=2u ng=5
-xcas_nf VCAS VCP drain_nf VDD sg13_lv_pmos w=60u l=0.5u ng=5
+* NMOS cascode bias feed, 10 uA
+xmain_nf drain_nf PG VDD VDD sg13_lv_pmos w=20u l=2u ng=2
+xcas_nf VCAS VCP drain_nf VDD sg13_lv_pmos w=48u l=0.5u ng=4
 
-* NMOS cascode bias, 25 uA
-* cascode replica: one finger of the core cascode (W 10 um, L 0.5 um), tt, gm/ID 16
-xnc_cas VCAS VCAS drain_nc VSS sg13_lv_nmos w=10u l=0.5u ng=1
-* A main-length diode beside a main-length triode device on VCAS. The diode's current rises with
-* temperature and the triode's falls, so the drain stays at 0.29 to 0.31 V over the corners. That
-* splits the core's main and reference-cascode saturation margins about evenly at tt and ff.
-xnc_diode drain_nc drain_nc VSS VSS sg13_lv_nmos w=10u l=4u ng=1
-xnc_triode drain_nc VCAS VSS VSS sg13_lv_nmos w=2.2u l=4u ng=1
+* NMOS cascode bias, 10 uA
+* The same arrangement as the PMOS side. The core's mains then sit at the triode device's VDS
+* plus the diode's extra VGS over the core cascode. Both grow with the mains' vdss, which runs from
+* 0.21 V (ss, -40 C) to 0.32 V (hot), and the mains stay 41 to 49 mV above it over the corners and
+* the hot crossings.
+* diode: W/L 1 against the core cascode's 80 at 100 uA, eight times its density
+xnc_diode VCAS VCAS drain_nc VSS sg13_lv_nmos w=2u l=2u ng=1
+* triode, main length
+xnc_triode drain_nc VCAS VSS VSS sg13_lv_nmos w=3.7u l=4u ng=1
 xdecap_nc VSS VCAS VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 * disable clamps
@@ -78,11 +101,20 @@ xclamp_iref IREF en_buf VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
 xclamp_pg PG en_buf VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 xclamp_pc VCP en_buf VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 xclamp_vcas VCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-* Short stacked pairs hold the leakage into GA and GB near 0.2 nA at ff_1v32_105. Long channels
-* leak more in this kit (Vth near 0.1 V there), and a single 1 um device leaks over 1 nA.
+* Short stacked pairs hold the leakage into the reference drains and the shift sinks near 0.2 nA
+* at ff_1v32_105. Long channels leak more in this kit (Vth near 0.1 V there), and a single 1 um
+* device leaks over 1 nA.
 xclamp_ra IRA ENB clamp_ra VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclamp_ra_low clamp_ra ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclamp_rb IRB ENB clamp_rb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclamp_rb_low clamp_rb ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_da IDA ENB clamp_da VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_da_low clamp_da ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_db IDB ENB clamp_db VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_db_low clamp_db ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_sa ISA ENB clamp_sa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_sa_low clamp_sa ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_sb ISB ENB clamp_sb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_sb_low clamp_sb ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends kurib_bias
