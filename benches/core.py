@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Core bench: kurib_core alone, reference currents from the supply, string ends on the reference gates."""
+"""Core bench: kurib_core alone, reference currents from the supply through level shifts, string ends on the reference gates."""
 import os
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ from kurib import deck, gradient  # noqa: E402
 
 # VCAS that kurib_bias gives at each corner, read as vcas_v at the whole circuit's operating point
 # (headroom bench on the schematic). A corner missing here stops the bench rather than guess.
-VCAS_V = {"tt": 0.663, "ss_1v08_m40": 0.722, "ff_1v32_105": 0.575}
+VCAS_V = {"tt": 0.5724, "ss_1v08_m40": 0.5948, "ff_1v32_105": 0.5578}
 
 FIXTURE = """\
 vsupply vdd 0 {{vdd}}
@@ -20,12 +20,26 @@ ira vdd ra 100u
 rra vdd ra 100meg
 cra vdd ra 0.5p
 vsense_a ra da 0
-ratie da ga 1
 irb vdd rb 100u
 rrb vdd rb 100meg
 crb vdd rb 0.5p
 vsense_b rb db 0
-rbtie db gb 1
+
+* level shifts from each drain to its gate, fed as kurib_bias feeds them
+ida vdd da 5u
+rda vdd da 100meg
+cda vdd da 0.5p
+isa vdd sink_a 5u
+rsa vdd sink_a 100meg
+csa vdd sink_a 0.5p
+xshift_a 0 0 da ga sink_a kurib_shift
+idb vdd db 5u
+rdb vdd db 100meg
+cdb vdd db 0.5p
+isb vdd sink_b 5u
+rsb vdd sink_b 100meg
+csb vdd sink_b 0.5p
+xshift_b 0 0 db gb sink_b kurib_shift
 
 vcas_source vcas_in 0 {vcas}
 rvcas vcas_in vcas 1k
@@ -50,7 +64,9 @@ def main():
     body += ["let value = 1e6 * i(vsense_a)", "echo \"ref_a_ua = $&value\"",
              "let value = 1e6 * i(vsense_b)", "echo \"ref_b_ua = $&value\"",
              "let value = v(ga)", "echo \"ga_v = $&value\"", "let value = v(gb)", "echo \"gb_v = $&value\"", ".endc"]
-    text = "\n".join(["Kurib core alone", f".include {header}", f".include {cells}"] + body) + "\n.end\n"
+    shift = deck.ROOT / "cells" / "kurib_shift.spice"
+    text = "\n".join(["Kurib core alone", f".include {header}", f".include {cells}", f".include {shift}"]
+                     + body) + "\n.end\n"
     log = deck.run(folder, "core", text)
 
     gradient.print_deviation(log)
