@@ -17,6 +17,10 @@ CURRENT_STEPS = (0.9, 0.95, 1.0, 1.05, 1.1)
 GATE_STEPS_MV = (-30, -20, -10, 0, 10, 20, 30)
 STRING_STEP = 0.02
 OUTPUT_STEP = 0.1
+# the bias's outputs to the level shifts: DA and DB sit about this far above the gates, and the
+# shift sinks' diodes near this voltage
+SHIFT_V = 0.13
+SINK_V = 0.43
 
 
 def block_deck(title, header, cells, body):
@@ -36,9 +40,12 @@ def bias_run(header, cells, folder, vdd, gate_a, gate_b, string_ohm):
     """kurib_bias feeding both buffers, the reference outputs held at the reference gates."""
     body = ["* supply, enable and host sink",
             f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", f"iref iref 0 {HOST_UA}u",
-            "xbias vdd 0 en iref ira irb iba ibb vcas enb kurib_bias",
-            "* reference copies into their own gate voltage",
-            f"vira ira 0 {gate_a}", f"virb irb 0 {gate_b}",
+            "xbias vdd 0 en iref ira irb iba ibb ida idb isa isb vcas enb kurib_bias",
+            "* reference copies into their own drain voltage, a level shift above the gate",
+            f"vira ira 0 {gate_a + SHIFT_V}", f"virb irb 0 {gate_b + SHIFT_V}",
+            f"vida ida 0 {gate_a + SHIFT_V}", f"vidb idb 0 {gate_b + SHIFT_V}",
+            "* shift sink feeds into a diode's voltage",
+            f"visa isa 0 {SINK_V}", f"visb isb 0 {SINK_V}",
             "* buffers on their reference gates, joined by the string",
             f"vinp_a inp_a 0 {gate_a}", f"vinp_b inp_b 0 {gate_b}",
             "xbuffer_a vdd 0 iba enb inp_a va va kurib_buffer",
@@ -46,7 +53,7 @@ def bias_run(header, cells, folder, vdd, gate_a, gate_b, string_ohm):
             f"rstring va vb {string_ohm}",
             ".control"]
     columns = ("i(vira)", "i(virb)", "v(vdd) - v(iref)", "v(vcas)", f"v(va) - {gate_a}", f"v(vb) - {gate_b}",
-               "-i(vsupply)")
+               "-i(vsupply)", "i(vida)", "i(vidb)", "i(visa)", "i(visb)")
     body += ["op"] + echo("point", f"{vdd}", f"{HOST_UA}e-6", *columns)
     for supply in (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP):
         body += [f"alter vsupply dc = {supply}", f"alter ven dc = {supply}", "op"]
@@ -58,13 +65,17 @@ def bias_run(header, cells, folder, vdd, gate_a, gate_b, string_ohm):
     body.append(".endc")
     log = deck.run(folder, "model_bias", block_deck("Kurib model fit, bias and buffers", header, cells,
                                                    "\n".join(body)))
-    return model.tagged_rows(log, "point", 9)
+    return model.tagged_rows(log, "point", 13)
 
 
-def core_run(header, cells, folder, current_a, current_b, vcas):
-    """kurib_core alone: reference stacks on current sources, string ends and lane outputs on sources."""
-    body = ["* reference currents into the drain pins, drain and gate joined outside the core",
-            f"ia 0 da {current_a}", f"ib 0 db {current_b}", "rtie_a da ga 1", "rtie_b db gb 1",
+def core_run(header, cells, folder, current_a, current_b, vcas, shifts):
+    """kurib_core alone: reference stacks on current sources through their level shifts, string ends and lane
+    outputs on sources. shifts holds the currents given back at DA and DB and fed to the two shift sinks."""
+    given_a, given_b, sink_a, sink_b = shifts
+    body = ["* reference currents into the drain pins, drain and gate joined through the level shifts",
+            f"ia 0 da {current_a}", f"ib 0 db {current_b}", f"iga 0 da {given_a}", f"igb 0 db {given_b}",
+            f"isa 0 sink_a {sink_a}", f"isb 0 sink_b {sink_b}", "venb enb 0 0",
+            "xshift_a 0 enb da ga sink_a kurib_shift", "xshift_b 0 enb db gb sink_b kurib_shift",
             f"vcas vcas 0 {vcas}", "vva va 0 0.46", "vvb vb 0 0.46", "vout output 0 0.6"]
     body += [f"vlane{k} out{k} output 0" for k in range(LANES)]
     body += ["xcore " + " ".join(f"out{k}" for k in range(LANES)) + " da ga db gb va vb vcas 0 kurib_core",
@@ -117,7 +128,7 @@ def fit(header, cells, folder, vdd):
     # first pass: reference currents and VCAS with the gates at a guess
     points = bias_run(header, cells, folder, vdd, 0.46, 0.46, string_guess)
     current_a, current_b, vcas = points[0][2], points[0][3], points[0][5]
-    core = core_run(header, cells, folder, current_a, current_b, vcas)
+    core = core_run(header, cells, folder, current_a, current_b, vcas, points[0][9:13])
 
     reference = core["reference"]
     gate_a0, slope_a, curvature_a = model.reference_law(reference[:, 0], reference[:, 2], current_a)
@@ -128,7 +139,7 @@ def fit(header, cells, folder, vdd):
     string_ohm = model.string_resistance(ends[1][0], ends[1][1], ends[1][2])
     points = bias_run(header, cells, folder, vdd, gate_a0, gate_b0, string_ohm)
     nominal, supply_low, supply_high, host_low, host_high = points
-    # columns: vdd, host, ira, irb, pin, vcas, offset a, offset b, supply
+    # columns: vdd, host, ira, irb, pin, vcas, offset a, offset b, supply, ida, idb, isa, isb
     host = nominal[1]
     mirror_a, mirror_b = nominal[2] / host, nominal[3] / host
     mirror_supply = model.relative_sensitivity(SUPPLY_STEP, supply_low[2] + supply_low[3],
