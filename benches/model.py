@@ -37,7 +37,7 @@ def echo(tag, *expressions):
 
 
 def bias_run(header, cells, folder, vdd, gate_a, gate_b, string_ohm):
-    """kurib_bias feeding both buffers, the reference outputs held at the reference gates."""
+    """kurib_bias feeding both buffers, the reference and shift outputs held near their operating voltages."""
     body = ["* supply, enable and host sink",
             f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", f"iref iref 0 {HOST_UA}u",
             "xbias vdd 0 en iref ira irb iba ibb ida idb isa isb vcas enb kurib_bias",
