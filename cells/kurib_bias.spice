@@ -13,9 +13,9 @@ xinv_en_n en_buf ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * ff_1v32_105 that leaves the input cascode and the main each about 30 mV above vdss. A lower main
 * density lowers VSG faster than vdss, and a higher one costs the copies feeding DA and DB their
 * headroom at 1.08 V and 105 C.
-* main: tt, L 2 um, gm/ID 10; WL 400 um2 gives 0.19% copy sigma
+* main: tt, L 2 um, gm/ID 11; WL 400 um2 gives 0.17% copy sigma
 xmain_in drain_in IREF VDD VDD sg13_lv_pmos w=200u l=2u ng=20
-* cascode: tt, L 0.5 um, gm/ID 20
+* cascode: tt, L 0.5 um, gm/ID 22
 xcas_in IREF VCP drain_in VDD sg13_lv_pmos w=480u l=0.5u ng=40
 
 * gate filter
