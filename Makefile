@@ -4,7 +4,7 @@ GDS := build/gds/kurib_core.gds
 EXTRACTED := build/extracted/kurib_core.spice
 MODEL := build/kurib.osdi
 
-.PHONY: all run check setup test signoff model layout extract lvs-klayout rules antenna layout-png plots sweeps views gmid gmid-check crossings vcas-shift clean
+.PHONY: all run check setup test signoff model layout extract lvs-klayout rules antenna layout-png plots sweeps views gmid gmid-check crossings clean
 
 all: check
 
@@ -80,10 +80,6 @@ gmid-check: setup
 # once outside CI: the crossings of the specification's ranges
 crossings: layout
 	scripts/crossings.sh
-
-# once outside CI: VCAS moved 30 mV up and down at ff_1v32_105
-vcas-shift: layout
-	scripts/vcas_shift.sh
 
 clean:
 	rm -rf build .pytest_cache

@@ -15,6 +15,11 @@ stood when every row was first met, the kit's rules and the sign-off tool's help
 cases it worked by hand and with small netlists, before anything was drawn. R18 and R19 come
 from reading the first landing's netlists and results.
 
+A third round read the circuit that stood once the model and datasheet had landed, with an
+operating-point scan of every MOS device at the three corners and three hot crossings (tt at
+105 C; ss, 1.08 V, 105 C; ff, 1.08 V, 105 C), and then the revised plan with scratch AC and DC
+runs. R20 to R27 come from it. R28 and R29 concern the drawn macro and stand with it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 7 30 25
@@ -164,6 +169,68 @@ from reading the first landing's netlists and results.
      - The reference stack runs 14 to 31 mV below vdss at ff_1v32_105, so the plan's saturation
        budget cannot be met in this kit.
      - low
-     - The budget at that corner is the lane rows with VCAS moved 30 mV either way.
-     - make vcas-shift, run once outside CI (doc/vcas_shift.txt): function, gradient and
-       mismatch stay within their limits with VCAS moved +30 and -30 mV at ff_1v32_105
+     - First taken as a limit of the kit and covered by the lane rows with VCAS moved 30 mV
+       either way. The third round (R22) showed the diode connection to be the cause, and the
+       level shift and tracking VCAS now meet the budget.
+     - headroom and reference_vds rows (R22); the VCAS shift run was dropped with them
+   * - R20
+     - The stability bench left the supply's 1 V AC on during both injections, so it read the
+       loop plus the supply's path: 0.6 to 0.7 dB of gain margin and 1.3 to 1.5 degrees of phase
+       margin low.
+     - medium
+     - The bench zeroes every AC source but the injection.
+     - stability and buffer_gain_margin rows; tests/test_probe.py reads the bench's deck and
+       finds exactly one AC source on during each analysis
+   * - R21
+     - Each buffer's tail ran 58 to 96 mV below vdss at every corner, carrying 15.4 of its
+       20 uA, and the lower input halves up to 33 mV below, so the zero systematic offset rested
+       on a triode current. No row saw it.
+     - high
+     - BUFFER_FIX
+     - headroom row (every device of the signal path at least 30 mV above vdss) at every corner;
+       make crossings at the hot crossings
+   * - R22
+     - At ff_1v32_105 every lane main sat 3 mV below vdss, the reference main 14 mV and its
+       cascode 31 mV below, and the reference's middle node 10.6 mV below the lanes'. Output
+       resistance was 0.41 MOhm there, and hot a lane lost 0.85 to 0.88% at 0.4 V output.
+     - high
+     - A level shift in each reference's diode connection (kurib_shift), a VCAS that tracks the
+       main's vdss, a cascode of W 160 um L 2 um, and the output range restated per corner.
+     - headroom, reference_vds, output_resistance, output_floor and output_floor_cold rows at
+       every corner; make crossings
+   * - R23
+     - The gradient bench placed each stack by where its gate sits on the string, so a tap joined
+       to the wrong lane in schematic and layout alike read as perfectly cancelled.
+     - medium
+     - Stacks are placed by the port that they drain (OUTk at 100 (k + 1) um, DA at 0, DB at
+       900 um).
+     - planted fault taps_swapped (lanes 2 and 3 on each other's taps in schematic and layout),
+       caught by the gradient row; tests/test_netlist.py
+   * - R24
+     - Nothing ran the kit's antenna rules, while every sink gate hangs on long Metal2 and MIM
+       top plates.
+     - low
+     - make antenna runs the kit's deck with --antenna_only on one thread on every drawn GDS.
+     - make antenna in CI, which fails on any violation or a missing report; tests/test_antenna.py
+   * - R25
+     - The shift a corner needs rises toward ff and hot, while a source follower's VGS falls
+       there and an rhigh shift at a constant current falls 2.3 to 1. A follower also leaves GA
+       with no DC path when EN is low.
+     - high
+     - rppd at a 5 uA reference copy, sunk at GA and given back at DA (0.12 to 0.15 V), and a
+       clamp on GA with EN low.
+     - headroom row at every corner and make crossings; the function bench's EN-low operating
+       point (function_disabled)
+   * - R26
+     - The shift puts a pole at GA inside the reference's own loop (31 to 40 degrees in scratch
+       runs), and no row measured that loop. An ideal shift in the core bench would hide it.
+     - high
+     - 2 pF of cap_cmim from DA to GA; the core bench joins DA to GA through kurib_shift.
+     - reference_loop row (at least 60 degrees) from the stability bench in the whole circuit,
+       at every corner
+   * - R27
+     - The drawn cascode (W 40 um, L 0.5 um) cannot give 1 MOhm: 0.63 to 0.72 MOhm with the main
+       30 mV above vdss.
+     - medium
+     - Cascode at W 160 um L 2 um, core redrawn.
+     - output_resistance row at every corner on the extracted core; the core's drc, lvs and pex

@@ -13,25 +13,25 @@ ff_1v32_105, which is near 1% on the middle lanes. The budget of the architectur
 filtering of the ladder drops by about two, which the ripple budget still covers. The string
 budget in the architecture (9 x 200 kOhm) is wrong for this kit.
 
-## Reference headroom budget out of reach at ff
-The plan asks for the main device's VDS to be at least vdss + 50 mV and the reference cascode's
-VDS at least vdss + 30 mV, with vdss read from the PSP devices. In the reference stack both must
-fit under GA, which takes GA >= vdss(main) + vdss(cascode) + 80 mV. At ff_1v32_105 that is
-0.57 V against a GA of 0.435 V, so the function bench reads -31 mV on the cascode and -14 mV on
-the main device. Three attempts were made. The VCAS branch was set to split the shortfall
-evenly between the two devices. A scan of the stack alone (scripts/headroom_scan.py, main W 16
-to 32 um and L 4 to 8 um) raised the headroom GA - vdss(main) - vdss(cascode) at ff from -62 mV
-to at most +22 mV (W 20 um, L 5 um), against the 80 mV needed, because a lower gm/ID lifts vdss
-almost as fast as GA. A cascode twice as wide (W 80 um) gained 5 mV. The lane rows hold with
-the present core (0.27% lane error and 0.11% gradient deviation at ff).
+## Reference stack and lane mains below vdss at ff
+The first reference stack was diode-connected straight from DA to GA, so its cascode had to fit
+between GA and the main's drain. At ff_1v32_105 GA is 0.435 V, less than the main's VDS plus the
+cascode's vdss, and the function bench read the reference cascode 31 mV and the reference main
+14 mV below PSP's vdss. The VCAS branch held every main drain at a fixed 0.29 to 0.31 V while
+the main's own vdss rose to 0.31 V hot, so every lane main sat 3 mV below vdss there too, and the
+reference main's drain sat 10.6 mV below the lanes'. We first took this as a limit of the kit,
+scanned main sizes (scripts/headroom_scan.py, at most +22 mV of the 80 mV needed) and let the
+lane rows with VCAS moved 30 mV either way stand in for the budget. Every lane row held, but
+equal VDS in the reference and the lanes, which the technique rests on, did not, and no row
+showed it.
 
-The budget was a means to equal VDS in the reference and the lanes, not an end, so the lane rows
-themselves now stand in its place at that corner. make vcas-shift ran the function, gradient and
-mismatch benches once at ff_1v32_105 on the extracted core with VCAS moved 30 mV up and down
-(doc/vcas_shift.txt). The worst lane error was 0.18% (+30 mV) and 0.48% (-30 mV), the gradient
-deviation 0.14% and 0.12%, and the largest lane sigma of 30 samples 0.72% and 0.66%, all within
-the specification's limits. The headroom bench still prints both margins in every sign-off run,
-as two stretch rows that gate nothing. A regulated reference remains later work.
+The cause was the diode connection, not the kit. Each reference is now diode-connected through
+a level shift (kurib_shift: 100 squares of rppd at a 5 uA copy, sunk at GA and given back at DA,
+with 2 pF across it), which lifts DA 0.12 to 0.15 V above GA. VCAS now tracks the main's vdss
+(next entry). The headroom bench finds every main 41 to 49 mV and the reference cascode at least
+37.5 mV above vdss at the three corners and the hot crossings, and the reference main's VDS within
+2.1 mV of the lanes' (schematic runs of the headroom bench; the extracted figures are in the
+datasheet).
 
 ## Kit wire resistor refused inside a listed cell
 The sign-off netlist reader takes cparasitic as the kit's wire load, but stops at Rparasitic
@@ -104,8 +104,62 @@ A W 1 um, L 2 um clamp on IRA leaked 10.7 nA at ff and 105 C, where its threshol
 
 ## Bias: VCAS replica that did not track
 A VCAS branch with a triode-only main replica set the main devices' drain between 0.25 and
-0.40 V over the corners, because mobility dominates its drift. A main-length diode in
-parallel with a main-length triode device, whose drifts cancel, holds it at 0.29 to 0.31 V.
+0.40 V over the corners, because mobility dominates its drift. A main-length diode in parallel
+with a main-length triode device held it at 0.29 to 0.31 V instead, but a fixed drain voltage was
+the wrong target: the main's vdss runs from 0.21 V at ss_1v08_m40 to 0.32 V hot, so the mains
+had 80 mV of margin cold and none at ff_1v32_105. The branch is now a short diode at eight times
+the core cascode's density standing on a main-length device held in triode by VCAS. The mains
+then sit at the triode device's VDS plus the diode's extra VGS, both of which grow with the
+mains' vdss, and they stay 41 to 49 mV above it over the corners and the hot crossings.
+
+## Bias: input cascode headroom at ff
+With the mirror mains at W 240 um and the cascodes at W 240 um L 0.5 um, the input cascode kept
+only 11 mV above vdss at ff_1v32_105 and 14 mV at ff, 1.08 V and 105 C. It has only VSG(main)
+less VSD(main) to work with, 0.20 V there, which cannot hold both devices 30 mV above vdss. A
+denser main (W 200 um, 10 um fingers of 5 uA), sparser cascodes (W 480 um) and a retuned VCP
+give 32.5 and 33.9 mV. Cascodes twice as wide again gave 5 to 6 mV more at ff but tilted the VCP
+branch so that the mains came out 11 mV lower at ss_1v08_m40, so they were not kept. The PMOS
+mirror is the tightest part of the circuit: its mains sit 30.9 to 37.7 mV above vdss.
+
+## Bias: finger width of the VCP triode device
+The VCP branch was sized in a scan with its triode device as one 24 um finger. Written as two
+12 um fingers, the mirror mains fell to 20 to 23 mV above vdss in the whole circuit, because the
+kit's model depends on the finger width and not only on W and L. The triode device now uses the
+mirror's own 10 um fingers (W 30 um, three fingers), scanned again in that form.
+
+## Level shift: a narrower window than planned
+At a constant current rppd gives 1.22 times more shift at ss, 1.08 V, 105 C (res wcs) than at
+ff_1v32_105 (res bcs). The reference cascode needs at least about 0.116 V of shift at ff, and
+at ss, 1.08 V, 105 C the PMOS copy feeding DA loses its 30 mV beyond about 0.155 V, so the real
+window is 0.12 to 0.155 V rather than the planned 0.11 to 0.21 V. The shift is sized for 0.12 V at
+ff and 0.146 V at ss, 1.08 V, 105 C.
+
+## Level shift: reference loop without its capacitor
+The shift resistor and the stack's gate capacitance put a pole inside the reference's own loop.
+Without a capacitor across the shift the loop kept only 22.6, 18.7 and 27.1 degrees of phase
+margin at tt, ss_1v08_m40 and ff_1v32_105 (scratch AC runs, loop broken in the wire from the
+shift to the core's gate pin). 2 pF of cap_cmim from DA to GA gives 73.8 to 74.6 degrees.
+
+## Stability bench with the supply's AC on
+The host fixture gives the supply 1 V of AC for the ripple bench, and the first stability bench
+left it on during both injections. Each record then held the supply's path to the probe as well
+as the loop, and the gain margin read 0.6 to 0.7 dB and the phase margin 1.3 to 1.5 degrees
+low, by an amount that moves with the buffer's supply rejection. The bench now zeroes the
+supply's AC before the first injection, and a pytest case reads the bench's deck and finds
+exactly one AC source on during each analysis.
+
+## Core cascode at L 2 um with the old VCAS
+With the cascode grown to W 160 um L 2 um but VCAS still from the fixed-drain branch, core_gradient
+rose from 0.142% to 0.240% at ff_1v32_105 (schematic and extracted alike), and the end lanes read
+high. The wider cascode needs less VGS, so the old VCAS left the lane mains at 0.37 V while the
+diode-connected reference cascodes sat 88 mV below vdss, and the references' main VDS fell 17.5 mV
+below the lanes'. The level shift and the tracking VCAS brought the worst lane back to 0.11% at
+ff_1v32_105 in the whole circuit.
+
+## Antenna deck threads
+The kit's antenna deck takes its thread count from --density_thr, not from --mp, and logged
+"KLayout will use 8 thread(s)" with --mp=1. scripts/antenna.py passes --density_thr=1 as well,
+so the deck runs on one thread.
 
 ## Buffer: gain margin of 7.6 dB
 The first buffer kept 71 degrees of phase margin but only 7.6 to 7.9 dB of gain margin at the
