@@ -2,48 +2,67 @@
 .subckt kurib_buffer VDD VSS IBIAS ENB INP INN OUT
 
 * bias mirror
-* 10 uA, gm/ID 12 (tables tt, L 4 um)
-xbias IBIAS IBIAS VSS VSS sg13_lv_nmos w=12u l=4u ng=2
-* two bias units, 20 uA tail
-xtail tail IBIAS VSS VSS sg13_lv_nmos w=24u l=4u ng=4
-* four bias units, 40 uA second-stage load
-xsink OUT IBIAS VSS VSS sg13_lv_nmos w=48u l=4u ng=8
+* Every copy is built from the diode's own 2.75 um finger, because a copy drawn as one wide
+* finger carried 56% more than its W/L share. gm/ID 15 at tt keeps the diode 46 mV above vdss at
+* ff, 105 C.
+xbias IBIAS IBIAS VSS VSS sg13_lv_nmos w=22u l=4u ng=8
+* 10 uA tail, 0.19 V on its drain at tt
+xtail tail IBIAS VSS VSS sg13_lv_nmos w=22u l=4u ng=8
+* 32 uA second stage
+xsink OUT IBIAS VSS VSS sg13_lv_nmos w=66u l=4u ng=24
 
 * input pair
-* Each input device is split into a long lower half and a short wide upper half.
-* The upper half of the INP device acts as the cascode that Cc is returned to, so the compensation
-* node is referred to VSS rather than VDD and supply ripple does not reach OUT through Cc.
-* Above the Cc zero the loop gain flattens at about gm(lower half) / gm(upper half), so that
-* ratio sets the gain margin. The lower halves run nearer strong inversion (gm/ID about 10,
-* W/L 1.5, WL 150 um2 for offset) and the upper halves in weak inversion (gm/ID 28, tables tt,
-* L 1 um), which leaves the flat part near -9 dB.
-xinput_na input_mid INN tail VSS sg13_lv_nmos w=15u l=10u ng=4
-xinput_nb mirror INN input_mid VSS sg13_lv_nmos w=60u l=1u ng=4
-xinput_pa comp INP tail VSS sg13_lv_nmos w=15u l=10u ng=4
-xinput_pb stage1 INP comp VSS sg13_lv_nmos w=60u l=1u ng=4
+* Weak inversion (gm/ID 18 at tt, 14 hot) keeps VGS at 0.20 V at the lowest GA (ff, 105 C), so
+* the tail stays 44 mV or more above vdss at every corner. WL 156 um2 per device for offset.
+xinput_n drain_n INN tail VSS sg13_lv_nmos w=26u l=6u ng=4
+xinput_p comp INP tail VSS sg13_lv_nmos w=26u l=6u ng=4
+
+* cascode gate
+* The gate sits a fixed step above a copy of the tail voltage taken from INP, so it follows GA
+* over the corners and stays quiet. A gate referred to the tail itself moves with INN and cost
+* 4 dB of gain margin.
+xlevel feed_gate INP level VSS sg13_lv_nmos w=8.5u l=6u ng=1
+xlevel_sink level IBIAS VSS VSS sg13_lv_nmos w=5.5u l=4u ng=2
+xfeed_diode feed_gate feed_gate VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xfeed cascode_gate feed_gate VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+* Part of the step is 1.2 uA through 77 kOhm of rppd, which hardly drifts, because with a diode
+* alone the step grew 0.12 V from cold to hot and left no room for the cascodes at ss, 1.08 V,
+* 105 C.
+xshift cascode_gate shift_mid VSS rppd w=0.5u l=150u
+xshift_diode shift_mid shift_mid level VSS sg13_lv_nmos w=1u l=1u ng=1
+* 3.6 pF holds the cascode gate against the signal on the cascode sources
+xdecap VSS cascode_gate VSS VSS sg13_lv_nmos w=30u l=10u ng=1
+
+* cascodes
+* Above the zero of Cc the loop gain flattens near gm(input) / gm(cascode). The cascodes carry
+* 11.2 uA against the input devices' 4.8 uA, in weak inversion (gm/ID 28 at tt), which puts the
+* flat part near -11 dB.
+xcascode_n mirror cascode_gate drain_n VSS sg13_lv_nmos w=40u l=0.35u ng=4
+xcascode_p stage1 cascode_gate comp VSS sg13_lv_nmos w=40u l=0.35u ng=4
+* 6.5 uA each into the cascode sources. More raised the gain margin but not the matching: at
+* 11.6 uA the load and these sinks took the worst lane sigma to 1.43%.
+xboost_n drain_n IBIAS VSS VSS sg13_lv_nmos w=13.75u l=4u ng=5
+xboost_p comp IBIAS VSS VSS sg13_lv_nmos w=13.75u l=4u ng=5
 
 * mirror load
-* 10 uA, W 6 um, L 1.5 um, near strong inversion (gm/ID about 8, tables tt). The mirror pole sits
-* near the phase crossover and moves with gm/(W L), while the load's share of the offset goes
-* with gm/sqrt(W L), so a low gm/ID buys both. A 12 um2 load at L 1 um and gm/ID 12 met the gain
-* margin too, with 0.92% against 0.78% worst lane sigma (30 seeds at tt, schematic core).
-xload_n mirror mirror VDD VDD sg13_lv_pmos w=6u l=1.5u ng=2
-xload_p stage1 mirror VDD VDD sg13_lv_pmos w=6u l=1.5u ng=2
+* gm/ID 15 at tt keeps VSG at 0.44 V at ss, 1.08 V, 105 C, which leaves the cascodes 44 mV
+* above vdss there
+xload_n mirror mirror VDD VDD sg13_lv_pmos w=36u l=1.5u ng=4
+xload_p stage1 mirror VDD VDD sg13_lv_pmos w=36u l=1.5u ng=4
 
 * second stage
-* Width set by simulation for zero systematic offset (within 20 uV at the three corners): the
-* sink runs above four bias units because its VDS is higher than the diode's, and the drive's
-* VSG at 40 uA must still equal the load's at 10 uA.
-xdrive OUT stage1 VDD VDD sg13_lv_pmos w=33u l=1.5u ng=8
+* Same finger and density as the load, so stage1 sits at the mirror voltage. The width was set
+* by simulation for a systematic offset within 0.05 mV at every corner.
+xdrive OUT stage1 VDD VDD sg13_lv_pmos w=99u l=1.5u ng=11
 
 * compensation
-* 2.9 pF from OUT to the cascode source. MIM tracks the cap corner, so the size is set at ss
-* devices with cap bcs, where Cc is 10% low and the phase margin least, and ff with cap wcs,
-* where the unity-gain frequency is least (3.0 MHz).
-xcomp OUT comp cap_cmim w=44u l=44u
+* 2.8 pF from OUT to the INP cascode source, a node referred to VSS, so supply ripple does not
+* reach OUT through Cc. Set between the unity-gain frequency at ss devices, 105 C, cap wcs
+* (3.0 MHz) and the margins at ss devices with cap bcs.
+xcomp OUT comp cap_cmim w=43u l=43u
 * PMOS gate capacitor on stage1 lowers the Q of the pole pair of the second-stage loop through
 * Cc, which buys gain margin at some cost in phase margin
-xdamp VDD stage1 VDD VDD sg13_lv_pmos w=30u l=10u ng=1
+xdamp VDD stage1 VDD VDD sg13_lv_pmos w=45u l=10u ng=1
 
 * disable
 xenable_p enable ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
