@@ -94,6 +94,19 @@ module kurib(VDD, VSS, EN, IREF, OUT0, OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7)
         end
     endfunction
 
+    // exp(x) up to x = 3 and its tangent beyond, so that a Newton step far from the operating
+    // point meets a current of sane size rather than one that swamps every other in the matrix
+    analog function real softexp;
+        input x;
+        real x;
+        begin
+            if (x < 3.0)
+                softexp = exp(x);
+            else
+                softexp = exp(3.0) * (x - 2.0);
+        end
+    endfunction
+
     analog function real sink;
         input gate, output_voltage, sink_current, sink_gate, sink_gm_id, sink_curvature, sink_output,
             sink_conductance, sink_knee;
@@ -101,7 +114,7 @@ module kurib(VDD, VSS, EN, IREF, OUT0, OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7)
             sink_conductance, sink_knee, u;
         begin
             u = gate - sink_gate;
-            sink = sink_current * exp(min(sink_gm_id * u + sink_curvature * u * u, 40.0))
+            sink = sink_current * softexp(sink_gm_id * u + sink_curvature * u * u)
                 * (1.0 + sink_conductance * (output_voltage - sink_output)) * tanh(max(output_voltage, 0.0) / sink_knee);
         end
     endfunction
@@ -111,7 +124,7 @@ module kurib(VDD, VSS, EN, IREF, OUT0, OUT1, OUT2, OUT3, OUT4, OUT5, OUT6, OUT7)
         supply = V(VDD, VSS) - vdd_fit;
 
         // host current through the IREF pin, and the clamp that carries it when disabled
-        host = pin_current * limexp(pin_gm_id * (V(VDD, IREF) - pin_voltage));
+        host = pin_current * softexp(pin_gm_id * (V(VDD, IREF) - pin_voltage));
         I(VDD, IREF) <+ on * host + (1.0 - on) * V(VDD, IREF) / clamp_ohm;
 
         // reference stacks and buffers

@@ -156,6 +156,16 @@ diode-connected reference cascodes sat 88 mV below vdss, and the references' mai
 below the lanes'. The level shift and the tracking VCAS brought the worst lane back to 0.11% at
 ff_1v32_105 in the whole circuit.
 
+## Model: a false operating point far from the fit
+With one buffer design the model bench read every model lane at 2.35e19 uA at ss_1v08_m40, while
+the transistor lanes were right, and a run of the same deck with only supply_current changed
+passed or failed by turns (386 to 410 uA failed, 384 and 450 uA passed). ngspice had accepted a
+point with VDD at -9995 V and IREF at -10 kV, where the IREF pin's exponential law gave about
+1e24 A, so KCL errors of kiloamperes fell inside the relative tolerance, and the lane law sat on
+its exp(40) clamp. Both laws now follow exp(x) up to x = 3 and its tangent beyond (softexp in
+model/kurib.va), which leaves the fitted region unchanged and the same deck converges at every
+supply current tried.
+
 ## Antenna deck threads
 The kit's antenna deck takes its thread count from --density_thr, not from --mp, and logged
 "KLayout will use 8 thread(s)" with --mp=1. scripts/antenna.py passes --density_thr=1 as well,
