@@ -23,33 +23,39 @@ synthesised block, no OpenROAD flow and no logic fault.
 ## Block diagram
 
 ```
- IREF   EN                                              VDD
-   |     |                                               |
- +---------------------------------------------------------+
- | kurib_bias: cascoded PMOS mirror, VCAS and VCP branches, |
- |             EN inverters and clamps                      |
- +---------------------------------------------------------+
-  IRA |  IBA |           VCAS (all ten stacks)      IBB |  | IRB
-      v      v                                          v  v
-     DA    [buffer A]                            [buffer B]    DB
-      |     ^    |                                  |    ^     |
-  [ref A]-GA    VA-R-T0-R-T1-R- .. -R-T7-R-VB        GB-[ref B]
-                      |C   |C         |C
-                    sink0 sink1 ... sink7
-                      |     |         |
-                    OUT0  OUT1      OUT7
+ IREF   EN                                                        VDD
+   |     |                                                         |
+ +-------------------------------------------------------------------+
+ | kurib_bias: cascoded PMOS mirror, VCAS and VCP branches,           |
+ |             EN inverters and clamps                                |
+ +-------------------------------------------------------------------+
+  IRA IDA ISA IBA |        VCAS (all ten stacks)        IBB | ISB IDB IRB
+   |   |   |      v                                         v   |   |   |
+   +---+  [shift A]  [buffer A]                  [buffer B]  [shift B]  +---+
+     |     |     |    ^     |                       |    ^    |     |     |
+     DA----+     GA---+     VA-R-T0-R-T1- .. -T7-R-VB    +---GB     +----DB
+     |            |               |C   |C      |C         |               |
+  [ref A]---------+             sink0 sink1 .. sink7      +-----------[ref B]
+                                  |     |       |
+                                OUT0  OUT1    OUT7
 ```
 
-The core has separate drain (DA, DB) and gate (GA, GB) pins for each reference stack. They are
-joined outside the core, and each buffer senses the gate pin, whose wire carries no direct
-current, so wire resistance in the reference current's path does not reach the buffer input.
+Each reference stack is diode-connected through a level shift (kurib_shift). The reference
+current enters the core at the drain pin (DA), the shift holds DA 0.12 to 0.15 V above the gate
+pin (GA), and the buffer senses GA, whose wire carries no direct current. The shift lets the
+reference stack work at the lanes' own terminal voltages: its cascode has room above the main
+device, and its main device sits at the lanes' VDS. Because the shift lies inside the
+reference's own loop, GA is the gate voltage that carries the reference current at the local
+threshold whatever the shift's own drift. The shift is 100 squares of rppd carrying a 5 uA copy
+of the host current, which is sunk at GA and given back at DA, so the stack still carries IRA.
 
 | Cell | File | Contents |
 |---|---|---|
-| kurib_core | cells/kurib_core.spice, layout/kurib_core.py | ten identical cascoded stacks (main W 32 um L 4 um, cascode W 40 um L 0.5 um), 9 x 100 kOhm rhigh string of 50 kOhm units, three 6.7 pF cap_cmim per lane tap; drawn, with a TopMetal2 VSS rail |
-| kurib_buffer | cells/kurib_buffer.spice | two-stage OTA with NMOS input pair, PMOS second stage and indirect compensation to the middle of the split input device |
-| kurib_bias | cells/kurib_bias.spice | low-voltage cascode PMOS mirror from IREF (1:1 to IRA and IRB, 1:10 to the buffers), VCAS and VCP replica branches, EN inverters and clamps |
-| kurib | cells/kurib.spice | the top level: the three blocks, two buffers and estimated wire loads (the kit's Rparasitic and cparasitic) |
+| kurib_core | cells/kurib_core.spice, layout/kurib_core.py | ten identical cascoded stacks (main W 32 um L 4 um, cascode W 160 um L 2 um), 9 x 100 kOhm rhigh string of 50 kOhm units, three 6.7 pF cap_cmim per lane tap; drawn, with a TopMetal2 VSS rail |
+| kurib_shift | cells/kurib_shift.spice | one end generator's level shift: rppd from DA to GA at a 5 uA copy, 2 pF across it, the sink mirror at GA and a clamp that holds GA at VSS with EN low |
+| kurib_buffer | cells/kurib_buffer.spice | two-stage OTA with an NMOS input pair in weak inversion, NMOS cascodes on the input drains with boost sinks, PMOS second stage, and Cc returned to the INP-side cascode source |
+| kurib_bias | cells/kurib_bias.spice | low-voltage cascode PMOS mirror from IREF (1:1 to IRA and IRB, 1:10 to the buffers, 1:20 to the shifts), VCAS branch that tracks the sink main's vdss, VCP branch, EN inverters and clamps |
+| kurib | cells/kurib.spice | the top level: the three blocks, two buffers, two shifts and estimated wire loads (the kit's Rparasitic and cparasitic) |
 
 | Port | Direction | Function |
 |---|---|---|

@@ -61,8 +61,39 @@ output.
 
 ## Buffer: tail out of saturation at low GA
 With the lower input halves at W 20 um and L 7 um, the tail's VDS fell to 0.09 to 0.10 V and
-the offset reached -0.36 mV at ff, 1.08 V and 105 C. W 30 um and L 5 um lift the tail to
-0.14 V there.
+the offset reached -0.36 mV at ff, 1.08 V and 105 C. W 30 um and L 5 um lifted the tail to
+0.14 V there. That fix did not last: the gain-margin rework (below) moved the lower halves to
+W 15 um L 10 um, nearer strong inversion, and with them the tail fell back 58 to 96 mV below
+vdss at every corner, carrying 15.4 of its 20 uA. The systematic offset still read zero, because
+the drive had been sized against that triode current (it matched the load at 7.7 uA, not 10),
+and no row looked at the tail. The headroom row now does. The split input device is gone: the
+input pair runs in weak inversion (W 26 um L 6 um, gm/ID 18 at tt), which keeps its VGS at
+0.20 V at the lowest GA, so the tail stays at least 44 mV above vdss at every corner and hot
+crossing, and separate NMOS cascodes take the place of the upper halves.
+
+## Buffer: cascode gate of the new input stage
+Three first cuts of the cascoded input stage missed the gain margin (schematic, stability bench):
+- With the cascode gate a diode step above the tail node, the gate followed INN and the gain
+  margin fell from 8.0 dB (gate held by an ideal capacitor) to 3.9 dB. The gate is now a step
+  above a copy of the tail voltage taken from INP by a follower, with 3.6 pF of decoupling.
+- With a diode alone setting that step, the step grew 0.12 V from cold to hot and left the
+  cascodes 102 mV below vdss at ss, 1.08 V, 105 C. Part of the step is now 1.2 uA through
+  77 kOhm of rppd, which hardly drifts.
+- With the input devices and the cascodes at equal currents, gm(input) / gm(cascode) was about
+  -4 dB, because a low-VGS input pair has a high gm/ID, and the gain margin was 3.6 dB. Boost
+  sinks of 6.5 uA into each cascode source bring the flat part of the loop gain to about -11 dB.
+A copy drawn as one wide finger also carried 56% more than its share of the bias (a 17.6 um
+finger gave 12.5 uA for 8 uA), so every copy is now built from the bias diode's own 2.75 um
+finger.
+
+## Buffer: offset sigma of the cascoded input stage
+The boost sinks and the larger mirror load carry more current than the input devices, so their
+threshold mismatch reaches the input multiplied. The buffer's offset sigma rose from 0.99 mV to
+1.19 mV (30 seeds at tt, schematic: about 0.83 mV from the load, 0.84 mV from the boost sinks
+and 0.44 mV from the input pair), and the worst lane sigma from 0.85% to 1.03% (30 seeds at tt,
+extracted core), within the specification's 1.5% but above the design's aim of 0.7%. Boost
+sinks at 11.6 uA took the worst lane to 1.43%, and loads and sinks large enough for 0.7 mV cost
+the phase margin (45 to 50 degrees) and the gain margin (about 6 dB).
 
 ## Buffer: systematic offset from the second-stage sink
 The second-stage sink copied 4.17 times the bias current instead of 4, because its VDS (0.46 V)
