@@ -40,20 +40,22 @@ xdecap VSS cascode_gate VSS VSS sg13_lv_nmos w=30u l=10u ng=1
 xcascode_n mirror cascode_gate drain_n VSS sg13_lv_nmos w=40u l=0.35u ng=4
 xcascode_p stage1 cascode_gate comp VSS sg13_lv_nmos w=40u l=0.35u ng=4
 * 6.5 uA each into the cascode sources. More raised the gain margin but not the matching: at
-* 11.6 uA the load and these sinks took the worst lane sigma to 1.43%.
-xboost_n drain_n IBIAS VSS VSS sg13_lv_nmos w=13.75u l=4u ng=5
-xboost_p comp IBIAS VSS VSS sg13_lv_nmos w=13.75u l=4u ng=5
+* 11.6 uA the load and these sinks took the worst lane sigma to 1.43%. The drains sit 0.24 V or
+* more above vdss, so L is 16 um for 660 um2 a device, which cuts their share of the offset from
+* 0.84 mV to about 0.25 mV at little cost in capacitance on the cascode sources.
+xboost_n drain_n IBIAS VSS VSS sg13_lv_nmos w=41.25u l=16u ng=15
+xboost_p comp IBIAS VSS VSS sg13_lv_nmos w=41.25u l=16u ng=15
 
 * mirror load
 * gm/ID 15 at tt keeps VSG at 0.44 V at ss, 1.08 V, 105 C, which leaves the cascodes 44 mV
-* above vdss there
-xload_n mirror mirror VDD VDD sg13_lv_pmos w=36u l=1.5u ng=4
-xload_p stage1 mirror VDD VDD sg13_lv_pmos w=36u l=1.5u ng=4
+* above vdss there. WL 122 um2 per device for offset, as far as the mirror pole allows.
+xload_n mirror mirror VDD VDD sg13_lv_pmos w=54u l=2.25u ng=6
+xload_p stage1 mirror VDD VDD sg13_lv_pmos w=54u l=2.25u ng=6
 
 * second stage
-* Same finger and density as the load, so stage1 sits at the mirror voltage. The width was set
-* by simulation for a systematic offset within 0.05 mV at every corner.
-xdrive OUT stage1 VDD VDD sg13_lv_pmos w=99u l=1.5u ng=11
+* Same length and density as the load, so stage1 sits at the mirror voltage. The width was set
+* by simulation for a systematic offset within 0.07 mV at every corner.
+xdrive OUT stage1 VDD VDD sg13_lv_pmos w=148.5u l=2.25u ng=16
 
 * compensation
 * 2.8 pF from OUT to the INP cascode source, a node referred to VSS, so supply ripple does not
@@ -61,8 +63,9 @@ xdrive OUT stage1 VDD VDD sg13_lv_pmos w=99u l=1.5u ng=11
 * (3.0 MHz) and the margins at ss devices with cap bcs.
 xcomp OUT comp cap_cmim w=43u l=43u
 * PMOS gate capacitor on stage1 lowers the Q of the pole pair of the second-stage loop through
-* Cc, which buys gain margin at some cost in phase margin
-xdamp VDD stage1 VDD VDD sg13_lv_pmos w=45u l=10u ng=1
+* Cc, which buys gain margin at some cost in phase margin. It is small because the drive's own
+* gate already loads stage1.
+xdamp VDD stage1 VDD VDD sg13_lv_pmos w=10u l=10u ng=1
 
 * disable
 xenable_p enable ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
