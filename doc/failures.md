@@ -87,13 +87,25 @@ finger gave 12.5 uA for 8 uA), so every copy is now built from the bias diode's 
 finger.
 
 ## Buffer: offset sigma of the cascoded input stage
-The boost sinks and the larger mirror load carry more current than the input devices, so their
-threshold mismatch reaches the input multiplied. The buffer's offset sigma rose from 0.99 mV to
-1.19 mV (30 seeds at tt, schematic: about 0.83 mV from the load, 0.84 mV from the boost sinks
-and 0.44 mV from the input pair), and the worst lane sigma from 0.85% to 1.03% (30 seeds at tt,
-extracted core), within the specification's 1.5% but above the design's aim of 0.7%. Boost
-sinks at 11.6 uA took the worst lane to 1.43%, and loads and sinks large enough for 0.7 mV cost
-the phase margin (45 to 50 degrees) and the gain margin (about 6 dB).
+The boost sinks and the mirror load carry more current than the input devices, so their
+threshold mismatch reaches the input multiplied. With boost sinks of W 13.75 um L 4 um and a
+load of W 36 um L 1.5 um, the buffer's offset sigma rose from 0.99 mV to 1.19 mV (30 seeds at tt,
+schematic: about 0.83 mV from the load, 0.84 mV from the boost sinks and 0.44 mV from the input
+pair), and the worst lane sigma from 0.85% to 1.03% (30 seeds at tt, extracted core), within the
+specification's 1.5% but above the design's aim of 0.7%. Boost sinks at 11.6 uA had taken the
+worst lane to 1.43%. These attempts followed (offset sigma from 60 seeds at tt in a scratch
+bench, margins from the stability bench):
+- Boost sinks as 59 kOhm rppd resistors: 1.17 mV, and the systematic offset rose to +0.41 mV at
+  ff_1v32_105, because the boost current then follows the cascode source voltage.
+- Boost sinks at W 41.25 um L 12 um: 1.04 mV, with +0.15 to +0.23 mV of systematic offset.
+- Boost sinks at W 41.25 um L 16 um alone: 0.94 mV and 0.83% worst lane. Their drains sit at
+  least 0.24 V above vdss, so the length costs no headroom.
+- The same with the load and the drive at L 2.25 um and 2.25 times the area: 0.71 mV and 0.68%,
+  but 55.4 degrees of phase margin at ss devices with bcs passives.
+- The damping capacitor on stage1 cut from W 45 um to 27, 20 and 10 um gave that crossing 57.5,
+  59.2 and 62.4 degrees, with the gain margin almost unchanged.
+The last is the design: 0.71 mV of offset sigma, a worst lane of 0.646% in the mismatch bench
+(30 seeds at tt, extracted core) and at least 62.4 degrees at every corner and crossing run.
 
 ## Buffer: systematic offset from the second-stage sink
 The second-stage sink copied 4.17 times the bias current instead of 4, because its VDS (0.46 V)
