@@ -186,7 +186,10 @@ runs. R20 to R27 come from it. R28 and R29 concern the drawn macro and stand wit
        20 uA, and the lower input halves up to 33 mV below, so the zero systematic offset rested
        on a triode current. No row saw it.
      - high
-     - BUFFER_FIX
+     - Input pair in weak inversion (W 26 um L 6 um) with separate NMOS cascodes and boost
+       sinks in place of the split input device, so the tail keeps at least 44 mV above vdss at
+       the lowest GA; every device of the signal path held to 30 mV, devices meant for triode
+       named so in their comments.
      - headroom row (every device of the signal path at least 30 mV above vdss) at every corner;
        make crossings at the hot crossings
    * - R22
