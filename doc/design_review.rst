@@ -237,3 +237,19 @@ runs. R20 to R27 come from it. R28 and R29 concern the drawn macro and stand wit
      - medium
      - Cascode at W 160 um L 2 um, core redrawn.
      - output_resistance row at every corner on the extracted core; the core's drc, lvs and pex
+   * - R28
+     - The macro's one row cannot run on the flat extracted macro: VCAS, VA, VB, GA and GB are
+       no longer ports, the bias's NMOS devices gated by VCAS look like cascodes, and the stack
+       finder stops.
+     - medium
+     - A macro-level finder that picks the stacks by their drains and leaves every other device
+       alone.
+     - not built yet (the drawn macro, signoff/pending)
+   * - R29
+     - Once the top level is drawn, a bare top level would leave the kind-models rows with
+       neither estimated nor extracted top-level wires (44 Ohm and 75 fF a 500 um wire, part of
+       DA's capacitance in the reference loop).
+     - medium
+     - The simulated top level keeps its wire loads, measured from the drawn routes; the macro's
+       LVS compares against the same connectivity without them.
+     - not built yet (the drawn macro, signoff/pending)
