@@ -24,6 +24,9 @@ def main():
     floor, lane = lanes.compliance_floor(voltage, currents, reference=OUTPUT_V)
     print(f"compliance_floor_v = {floor:.4f}")
     print(f"compliance_floor_lane = {lane}")
+    budget = outres.floor_budget_v(os.environ.get("SIGNOFF_TEMP"))
+    print(f"floor_budget_v = {budget:.2f}")
+    print(f"floor_margin_mv = {1000 * (budget - floor):.1f}")
 
     ceiling, lane = lanes.compliance_ceiling(voltage, currents, reference=OUTPUT_V)
     print(f"compliance_ceiling_v = {ceiling:.4f}")

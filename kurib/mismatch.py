@@ -11,8 +11,9 @@ FACTUO_PCT_UM = {"nmos": 0.5, "pmos": 0.33}
 DW_NM = 4.0
 DL_NM = 2.0
 
-# input pair halves and mirror load, one side of the buffer each
-BUFFER_SIDES = (("xinput_na", "xinput_nb", "xload_n"), ("xinput_pa", "xinput_pb", "xload_p"))
+# input device, mirror load and boost sink, one side of the buffer each: every one of them sets
+# the current that the side's cascode carries into the load
+BUFFER_SIDES = (("xinput_n", "xload_n", "xboost_n"), ("xinput_p", "xload_p", "xboost_p"))
 OPERATING_POINT = ("ids", "gm", "gds", "gmb")
 
 
@@ -61,55 +62,39 @@ def copy_error(gm_id, input_threshold, input_factor, copy_threshold, copy_factor
             + np.asarray(copy_factor) - np.asarray(input_factor))
 
 
-def split_device_weights(gm_lower, gds_lower, gm_upper, gmb_upper, gds_upper):
-    """Input weights of the two halves of a split input device, and its transconductance.
-
-    Both halves share the gate, the lower one's source is the tail and the upper one's drain is
-    held. A shift d on the lower half acts as a gate shift of k_lower d, on the upper half as
-    k_upper d, with k_lower + k_upper = 1:
-
-        gs = gm_upper + gmb_upper + gds_upper
-        k_lower = gm_lower gs / (gm_lower gs + gds_lower gm_upper)
-        k_upper = gds_lower gm_upper / (gm_lower gs + gds_lower gm_upper)
-        G = (gm_lower gs + gds_lower gm_upper) / (gs + gds_lower)
-    """
-    values = (gm_lower, gds_lower, gm_upper, gmb_upper, gds_upper)
-    if not all(math.isfinite(v) for v in values) or min(gm_lower, gm_upper) <= 0 or min(values) < 0:
-        raise MismatchError(f"conductances {values} must be finite, gm positive and the rest not negative")
-    source = gm_upper + gmb_upper + gds_upper
-    total = gm_lower * source + gds_lower * gm_upper
-    return gm_lower * source / total, gds_lower * gm_upper / total, total / (source + gds_lower)
-
-
 def buffer_offset_sigma(sizes, point):
     """One sigma of a buffer's input offset (V) from its first-stage devices.
 
     sizes maps each device to (polarity, W um, L um) and point maps it to its ids, gm, gds and gmb.
     Each device's threshold and current-factor errors become one gate shift, sigma_d^2 =
-    sigma_vt^2 + (sigma_f ids / gm)^2, and reach the input with its weight k_d: k_lower and k_upper
-    for the halves of the input devices, gm_load / G for the mirror loads. Then
+    sigma_vt^2 + (sigma_f ids / gm)^2. On each side the input device, the boost sink and the
+    mirror load all set the current that the cascode passes to the load, so a gate shift of a
+    device reaches the input with the weight k_d = gm_d / gm_input. Then
 
         sigma_offset^2 = sum over both sides of (k_d sigma_d)^2
 
-    The tail, the second stage and the bias mirror are left out: the tail's error is common to
-    both sides, and the others are divided by the first stage's gain.
+    The tail, the cascodes, the second stage and the bias mirror are left out: the tail's error is
+    common to both sides, a cascode's is divided by its own gain, and the others by the first
+    stage's gain.
     """
     total = 0.0
-    for lower, upper, load in BUFFER_SIDES:
-        for device in (lower, upper, load):
+    for side in BUFFER_SIDES:
+        for device in side:
             if device not in sizes or device not in point:
                 raise MismatchError(f"no size or operating point for {device}")
             missing = [q for q in OPERATING_POINT if q not in point[device]]
             if missing:
                 raise MismatchError(f"{device} has no {', '.join(missing)} in its operating point")
-        k_lower, k_upper, transconductance = split_device_weights(
-            point[lower]["gm"], point[lower]["gds"], point[upper]["gm"], point[upper]["gmb"], point[upper]["gds"])
-        for device, weight in ((lower, k_lower), (upper, k_upper), (load, point[load]["gm"] / transconductance)):
+            values = [point[device][q] for q in OPERATING_POINT]
+            if not all(math.isfinite(v) for v in values):
+                raise MismatchError(f"{device} has an operating point that is not finite")
+            if not (point[device]["ids"] > 0 and point[device]["gm"] > 0):
+                raise MismatchError(f"{device} carries no current or has no gm")
+        gm_input = point[side[0]]["gm"]
+        for device in side:
             threshold, factor = device_sigmas(*sizes[device])
-            if not point[device]["ids"] > 0:
-                raise MismatchError(f"{device} carries no current")
             shift = math.hypot(threshold, factor * point[device]["ids"] / point[device]["gm"])
-            total += (weight * shift) ** 2
+            total += (point[device]["gm"] / gm_input * shift) ** 2
     return math.sqrt(total)
 
 

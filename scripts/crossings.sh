@@ -15,11 +15,15 @@ out=doc/crossings.txt
       else
         echo "## $bench at $1"
       fi
+      # a missed row is part of the record, so the run goes on; the sim's exit status is kept
+      status=0
       if [ $# -eq 2 ]; then
-        signoff sim "$config" "$bench" --corner "$1" --at "$2"
+        output=$(signoff sim "$config" "$bench" --corner "$1" --at "$2" 2>&1) || status=$?
       else
-        signoff sim "$config" "$bench" --corner "$1"
-      fi 2>&1 | grep -E '^row |^[a-z]+ [a-z0-9_]+( [a-z_]+=[-0-9.]+)*: ' | cut -c1-400
+        output=$(signoff sim "$config" "$bench" --corner "$1" 2>&1) || status=$?
+      fi
+      printf '%s\n' "$output" | grep -E '^row |^[a-z]+ [a-z0-9_]+( [a-z_]+=[-0-9.]+)*: ' | cut -c1-400 || true
+      [ "$status" -eq 0 ] || echo "signoff sim exited $status"
     done
   done
 } > "$out"

@@ -65,81 +65,63 @@ def test_bad_gain_fails(call):
         call()
 
 
-# split input device
-
-def solved(gm_lower, gds_lower, gm_upper, gmb_upper, gds_upper, gate, lower_shift, upper_shift):
-    """Drain current of the split device from its two node equations, drain held, tail at zero."""
-    # i = gm_lower (gate - lower_shift) + gds_lower v
-    # i = gm_upper (gate - upper_shift - v) - (gmb_upper + gds_upper) v
-    matrix = np.array([[1.0, -gds_lower], [1.0, gm_upper + gmb_upper + gds_upper]])
-    right = np.array([gm_lower * (gate - lower_shift), gm_upper * (gate - upper_shift)])
-    return np.linalg.solve(matrix, right)[0]
-
-
-CONDUCTANCES = (76.6e-6, 7.4e-6, 218e-6, 23.1e-6, 7.8e-6)
-
-
-def test_split_device_weights_match_the_node_equations():
-    k_lower, k_upper, transconductance = mismatch.split_device_weights(*CONDUCTANCES)
-    assert transconductance == pytest.approx(solved(*CONDUCTANCES, 1.0, 0.0, 0.0), rel=1e-9)
-    assert k_lower * transconductance == pytest.approx(-solved(*CONDUCTANCES, 0.0, 1.0, 0.0), rel=1e-9)
-    assert k_upper * transconductance == pytest.approx(-solved(*CONDUCTANCES, 0.0, 0.0, 1.0), rel=1e-9)
-    assert k_lower + k_upper == pytest.approx(1.0)
-    assert 0.9 < k_lower < 1.0
-
-
-def test_saturated_lower_half_takes_the_whole_input():
-    assert mismatch.split_device_weights(1e-4, 0.0, 2e-4, 2e-5, 1e-5) == (pytest.approx(1.0), 0.0, pytest.approx(1e-4))
-
-
-@pytest.mark.parametrize("values", [(0.0, 1e-6, 1e-4, 1e-5, 1e-6), (1e-4, -1e-6, 1e-4, 1e-5, 1e-6),
-                                    (1e-4, 1e-6, float("nan"), 1e-5, 1e-6)])
-def test_bad_conductances_fail(values):
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.split_device_weights(*values)
-
-
 # buffer offset
 
-SIZES = {"xinput_na": ("nmos", 15.0, 10.0), "xinput_nb": ("nmos", 60.0, 1.0), "xload_n": ("pmos", 6.0, 1.5),
-         "xinput_pa": ("nmos", 15.0, 10.0), "xinput_pb": ("nmos", 60.0, 1.0), "xload_p": ("pmos", 6.0, 1.5)}
+SIZES = {"xinput_n": ("nmos", 26.0, 6.0), "xload_n": ("pmos", 54.0, 2.25), "xboost_n": ("nmos", 41.25, 16.0),
+         "xinput_p": ("nmos", 26.0, 6.0), "xload_p": ("pmos", 54.0, 2.25), "xboost_p": ("nmos", 41.25, 16.0)}
 
 
-def saturated_point():
-    lower = {"ids": 8e-6, "gm": 80e-6, "gds": 0.0, "gmb": 10e-6}
-    upper = {"ids": 8e-6, "gm": 200e-6, "gds": 8e-6, "gmb": 20e-6}
-    load = {"ids": 8e-6, "gm": 40e-6, "gds": 0.5e-6, "gmb": 10e-6}
-    return {"xinput_na": lower, "xinput_nb": upper, "xload_n": load,
-            "xinput_pa": dict(lower), "xinput_pb": dict(upper), "xload_p": dict(load)}
+def first_stage_point():
+    source = {"ids": 5e-6, "gm": 90e-6, "gds": 0.1e-6, "gmb": 20e-6}
+    load = {"ids": 11.5e-6, "gm": 180e-6, "gds": 0.5e-6, "gmb": 30e-6}
+    boost = {"ids": 6.5e-6, "gm": 45e-6, "gds": 0.05e-6, "gmb": 10e-6}
+    return {"xinput_n": source, "xload_n": load, "xboost_n": boost,
+            "xinput_p": dict(source), "xload_p": dict(load), "xboost_p": dict(boost)}
+
+
+def shift(polarity, w, l, ids, gm):
+    threshold, factor = mismatch.device_sigmas(polarity, w, l)
+    return math.hypot(threshold, factor * ids / gm)
 
 
 def test_offset_sigma_known_answer():
-    # lower halves saturated: they take the whole input, the upper halves none, the loads gm 40 / 80
-    lower_vt, lower_f = mismatch.device_sigmas("nmos", 15.0, 10.0)
-    load_vt, load_f = mismatch.device_sigmas("pmos", 6.0, 1.5)
-    lower = lower_vt ** 2 + (lower_f * 0.1) ** 2
-    load = 0.25 * (load_vt ** 2 + (load_f * 0.2) ** 2)
-    expected = math.sqrt(2 * (lower + load))
-    assert mismatch.buffer_offset_sigma(SIZES, saturated_point()) == pytest.approx(expected, rel=1e-9)
-    assert 0.5e-3 < expected < 1e-3
+    # weights gm_d / gm_input: input 1, load 2, boost sink 0.5
+    per_side = (shift("nmos", 26.0, 6.0, 5e-6, 90e-6) ** 2 + (2 * shift("pmos", 54.0, 2.25, 11.5e-6, 180e-6)) ** 2
+                + (0.5 * shift("nmos", 41.25, 16.0, 6.5e-6, 45e-6)) ** 2)
+    expected = math.sqrt(2 * per_side)
+    assert mismatch.buffer_offset_sigma(SIZES, first_stage_point()) == pytest.approx(expected, rel=1e-9)
+    assert 0.4e-3 < expected < 1.2e-3
 
 
-def test_offset_sigma_grows_with_load_gm():
-    point = saturated_point()
-    base = mismatch.buffer_offset_sigma(SIZES, point)
+def test_offset_sigma_follows_each_side_in_either_order():
+    point = first_stage_point()
     point["xload_p"]["gm"] *= 2
+    swapped = first_stage_point()
+    swapped["xload_n"]["gm"] *= 2
+    base = mismatch.buffer_offset_sigma(SIZES, first_stage_point())
     assert mismatch.buffer_offset_sigma(SIZES, point) > base
+    assert mismatch.buffer_offset_sigma(SIZES, point) == pytest.approx(mismatch.buffer_offset_sigma(SIZES, swapped))
 
 
-@pytest.mark.parametrize("damage", ["device", "quantity", "current"])
+def test_stronger_input_device_lowers_the_offset():
+    point = first_stage_point()
+    base = mismatch.buffer_offset_sigma(SIZES, point)
+    for side in ("xinput_n", "xinput_p"):
+        point[side]["gm"] *= 2
+    assert mismatch.buffer_offset_sigma(SIZES, point) < base
+
+
+@pytest.mark.parametrize("damage", ["device", "quantity", "current", "garbled"])
 def test_incomplete_operating_point_fails(damage):
-    point = saturated_point()
+    point = first_stage_point()
     if damage == "device":
-        del point["xload_p"]
+        del point["xboost_p"]
     elif damage == "quantity":
-        del point["xinput_nb"]["gmb"]
+        del point["xinput_n"]["gmb"]
+    elif damage == "current":
+        point["xinput_p"]["ids"] = 0.0
     else:
-        point["xinput_pa"]["ids"] = 0.0
+        point["xload_n"]["gm"] = float("nan")
     with pytest.raises(mismatch.MismatchError):
         mismatch.buffer_offset_sigma(SIZES, point)
 

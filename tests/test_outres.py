@@ -22,3 +22,17 @@ def test_missing_and_garbled_files_fail():
         outres.read_sweep(CASES / "wave_garbled.txt")
     with pytest.raises(waves.WaveError, match="no data file"):
         outres.read_sweep(CASES / "absent.txt")
+
+
+def test_floor_budget_cold_and_elsewhere():
+    assert outres.floor_budget_v("-40") == pytest.approx(0.35)
+    assert outres.floor_budget_v(-40.0) == pytest.approx(0.35)
+    assert outres.floor_budget_v(27) == pytest.approx(0.45)
+    assert outres.floor_budget_v("105.0") == pytest.approx(0.45)
+    assert outres.floor_budget_v(-39.0) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("temp", [None, "", "cold", "nan"])
+def test_floor_budget_garbled_temperature_fails(temp):
+    with pytest.raises(ValueError):
+        outres.floor_budget_v(temp)
