@@ -22,7 +22,7 @@ out=doc/crossings.txt
       else
         output=$(signoff sim "$config" "$bench" --corner "$1" 2>&1) || status=$?
       fi
-      printf '%s\n' "$output" | grep -E '^row |^[a-z]+ [a-z0-9_]+( [a-z_]+=[-0-9.]+)*: ' | cut -c1-400 || true
+      printf '%s\n' "$output" | grep -E '^row |^worst device|^[a-z]+ [a-z0-9_]+( [a-z_]+=[-0-9.]+)*: ' | cut -c1-1000 || true
       [ "$status" -eq 0 ] || echo "signoff sim exited $status"
     done
   done

@@ -10,8 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
-def run(folder, vdd=1.2):
+def run(folder, vdd=1.2, temp="27"):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    env.pop("SIGNOFF_TEMP", None)
+    if temp is not None:
+        env["SIGNOFF_TEMP"] = temp
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "output.py")], env=env, cwd=ROOT,
                           capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
@@ -29,6 +32,23 @@ def test_known_answers(tmp_path):
     assert figures["compliance_floor_lane"] == 3
     assert figures["change_to_vdd_pct"] == pytest.approx(100 * 0.6 / 1.5e6 / 100e-6, rel=1e-2)
     assert figures["compliance_ceiling_v"] == pytest.approx(1.2)
+    assert figures["floor_budget_v"] == pytest.approx(0.45)
+    assert figures["floor_margin_mv"] == pytest.approx(1000 * (0.45 - figures["compliance_floor_v"]), abs=0.1)
+
+
+def test_cold_run_takes_the_lower_budget(tmp_path):
+    shutil.copy(CASES / "output_sweep_fine.txt", tmp_path / "output.txt")
+    code, figures = run(tmp_path, temp="-40")
+    assert code == 0
+    assert figures["floor_budget_v"] == pytest.approx(0.35)
+    # the case's floor sits near 0.41 V, above the cold budget, so the margin is negative
+    assert figures["floor_margin_mv"] == pytest.approx(1000 * (0.35 - figures["compliance_floor_v"]), abs=0.1)
+    assert figures["floor_margin_mv"] < 0
+
+
+def test_missing_temperature_fails(tmp_path):
+    shutil.copy(CASES / "output_sweep_fine.txt", tmp_path / "output.txt")
+    assert run(tmp_path, temp=None)[0] != 0
 
 
 def test_sweep_short_of_vdd_fails(tmp_path):
