@@ -69,8 +69,8 @@ of the host current, which is sunk at GA and given back at DA, so the stack stil
 
 ![kurib_core layout](doc/layout.png)
 
-The drawn core is 970 x 284 um (doc/layout.png, made by scripts/layout_png.py from the GDS).
-One stack cell, the cascode above the main device inside its own ring of substrate contacts, is
+The drawn core is 970 x 294 um (doc/layout.png, made by scripts/layout_png.py from the GDS).
+One stack cell, the eight-finger cascode above the main device inside its own ring of substrate contacts, is
 placed ten times by translation on the 100 um pitch, with reference A at x = 0 and reference B at
 x = 900 um in line with the lanes. A 20 um TopMetal2 VSS rail and the Metal3 VCAS line run over
 the row and 35 um past its ends, so the end stacks see the same wires as the lanes. The 18 rhigh
@@ -83,12 +83,13 @@ the hand calculation beside it in the script.
 
 | Check | Command | Result |
 |---|---|---|
-| DRC, kit's KLayout deck | `signoff run signoff/kurib_core.toml` | no violation (density and antenna rules not run) |
+| DRC, kit's KLayout deck | `signoff run signoff/kurib_core.toml` | no violation (density and antenna rules not run there) |
 | LVS, Magic and netgen | same | 62 devices and 16 ports match |
-| Extraction, capacitance only | same | 936.7 fF of wiring |
+| Extraction, capacitance only | same | 1413 fF of wiring |
 | LVS, kit's KLayout deck | `make lvs-klayout` | netlists match, against the generated CDL copy layout/kurib_core.cdl |
-| LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 10.5 um at worst (reference A cascode) |
+| LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 11.3 um at worst (reference A cascode) |
 | Wide-metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) | same | kept; the closest is 1.22 um on Metal1 against 0.22 um |
+| Antenna, kit's KLayout deck with --antenna_only | `make antenna` | no violation |
 
 The rule script (kurib/rules.py) measures the whole N+ area, because the kit's own LU.b check
 passes an area that merely touches the 20 um zone around a tie.
@@ -103,19 +104,22 @@ buffer's offset. A tap is the straight line between the ends at the lane's strin
 the sag of the sinks' gate current, and a lane's current is the sink law at its tap less its own
 threshold shift. The threshold profile and the mismatch terms are instance parameters. Every other
 parameter is fitted by the model bench (benches/model.py) at its corner, from block simulations
-of the netlists that sign-off simulates: kurib_bias feeding both buffers, and kurib_core alone.
-The bench then runs the model and the whole circuit on transistors at +22 and -22 mV and prints
-the worst lane difference (the model row) and every fitted parameter. Its worst lane difference is
-0.010 uA at tt, 0.014 uA at ss_1v08_m40 and 0.049 uA at ff_1v32_105, against 1 uA.
+of the netlists that sign-off simulates: kurib_bias feeding both buffers, and kurib_core alone with
+each reference joined to its gate through its kurib_shift. The bench then runs the model and the
+whole circuit on transistors at +22 and -22 mV and prints the worst lane difference (the model
+row) and every fitted parameter. Its worst lane difference is 0.018 uA at tt, 0.026 uA at
+ss_1v08_m40 and 0.020 uA at ff_1v32_105, against 1 uA (sign-off run, extracted core). Past three
+units of their exponent, the IREF pin law and the sink law continue as straight lines, so that
+ngspice cannot settle on a far point where the currents are kiloamperes.
 
 `make sweeps` runs the long sweeps on the model, with parameters from the model bench at each
 corner, into doc/sweeps (generated files that name their generator and the run behind them) and
 doc/plots. With interpolation the worst lane stays at 0.042% from -50 to +50 mV, while every lane
 on reference A alone (the single-reference mirror that interpolation replaces) passes 1% at
 3.7 mV. A bowed threshold profile is not corrected and takes the worst lane to 1% at about 4 mV
-of bow. From 1.08 to 1.32 V the lane mean moves by 0.046 uA. Ten thousand mismatch samples drawn
-from the kit's mismatch figures give 0.61 to 0.75% sigma/mean per lane, led by the buffers'
-offset of 0.99 mV sigma, against 0.62 to 0.85% from the 30 transistor samples and the
+of bow. From 1.08 to 1.32 V the lane mean moves by 0.051 uA. Ten thousand mismatch samples drawn
+from the kit's mismatch figures give 0.53 to 0.63% sigma/mean per lane, led by the buffers'
+offset of 0.78 mV sigma, against 0.52 to 0.65% from the 30 transistor samples and the
 specification's 1.5%.
 
 A planted circuit fault, string_ends_swapped (tests/faults), wires the core's string ends the

@@ -15,27 +15,31 @@ cancelled with no trimming, switching or calibration.
 ```
   VDD     IREF     EN
    |        |       |
- +--------------------------------------------------+
- | bias: cascoded PMOS mirror of IREF (1:1 to each  |
- | reference, 1:10 to each buffer), cascode biases, |
- | EN inverters and disable clamps                  |
- +--------------------------------------------------+
-      | 100 uA        | VCAS to all ten stacks   | 100 uA
-      v               |                          v
-  [ref A] --> [buffer A]                 [buffer B] <-- [ref B]
-   x = 0         |                          |          x = 900 um
-                 VA -R- T0 -R- T1 - .. - T7 -R- VB       (R = 100 kOhm)
-                         |      |         |
-                       20 pF  20 pF     20 pF  (to VSS)
-                         |      |         |
-                      [sink0][sink1] .. [sink7]   (x = 100 .. 800 um)
-                         |      |         |
-                       OUT0   OUT1      OUT7
+ +---------------------------------------------------------+
+ | bias: cascoded PMOS mirror of IREF (1:1 to each         |
+ | reference, 1:10 to each buffer, 1:20 to each shift),    |
+ | VCAS and VCP branches, EN inverters and disable clamps  |
+ +---------------------------------------------------------+
+    | 100 uA + 5 uA    | VCAS to all ten stacks   | 100 uA + 5 uA
+    v                  |                          v
+   DA -[shift A]- GA --> [buffer A]   [buffer B] <-- GB -[shift B]- DB
+   |               |        |            |            |              |
+ [ref A]-----------+        VA -R- T0 -R- .. - T7 -R- VB    +----------[ref B]
+  x = 0                          |          |                    x = 900 um
+                               20 pF      20 pF   (R = 100 kOhm, C to VSS)
+                                 |          |
+                             [sink0] .. [sink7]   (x = 100 .. 800 um)
+                                 |          |
+                               OUT0       OUT7
 ```
 
 Every stack (both references and all eight sinks) is the same cascoded sg13_lv NMOS pair (main
-W 32 um L 4 um, cascode W 40 um L 0.5 um), drawn by translation of one cell on a 100 um pitch, so
-each sees the same density and wiring. The core layout is shown in doc/layout.png.
+W 32 um L 4 um, cascode W 160 um L 2 um), drawn by translation of one cell on a 100 um pitch, so
+each sees the same density and wiring. Each reference is diode-connected through a level shift:
+100 squares of rppd carry a 5 uA copy of the host current from DA down to GA, where the shift's
+own sink takes it out again, so DA sits 0.12 to 0.15 V above GA and the reference stack works at
+the lanes' terminal voltages. VCAS follows the main device's saturation voltage over the corners,
+so the mains sit about 43 mV above it everywhere. The core layout is shown in doc/layout.png.
 
 ![kurib_core layout](layout.png)
 
@@ -46,7 +50,7 @@ each sees the same density and wiring. The core layout is shown in doc/layout.pn
 | VDD | supply | bias, buffers and EN logic | 1.08 to 1.32 V |
 | VSS | ground | lane sink sources, tap capacitors and substrate | 0 V |
 | EN | digital input | high enables the lanes; low turns every lane off and clamps the bias | CMOS, 0 V to VDD (thresholds below) |
-| IREF | analog input | reference current; the host sinks 100 uA out of this pin, which is a PMOS diode to VDD | 0.53 to 0.93 V with EN high, about 80 mV below VDD with EN low |
+| IREF | analog input | reference current; the host sinks 100 uA out of this pin, which is a PMOS diode to VDD | 0.52 to 0.91 V with EN high, about 80 mV below VDD with EN low |
 | OUT0 to OUT7 | analog output | lane k sinks 100 uA into OUTk | compliance floor (below) to VDD |
 
 The lane currents return to VSS only. Nothing of them is drawn from VDD.
@@ -61,19 +65,19 @@ are at their wcs corner, at ff_1v32_105 at bcs.
 | VDD | 1.20 | 1.08 | 1.32 | V |
 | Temperature | 27 | -40 | 105 | C |
 | Host sink current out of IREF | 100 | 100 | 100 | uA |
-| IREF pin voltage, EN high | 0.720 | 0.534 | 0.927 | V |
+| IREF pin voltage, EN high | 0.705 | 0.521 | 0.910 | V |
 | IREF pin voltage, EN low, host still sinking | 1.122 | 1.000 | 1.243 | V |
 | EN input low threshold (VIL) | 0.542 | 0.504 | 0.576 | V |
 | EN switching point | 0.617 | 0.546 | 0.684 | V |
 | EN input high threshold (VIH) | 0.692 | 0.591 | 0.792 | V |
 | EN input current, largest at 0 V or VDD | 34 | 4.9 | 343 | pA |
-| Output compliance floor | 0.326 | 0.293 | 0.390 | V |
-| Output compliance ceiling | 1.20 (VDD) | 1.08 (VDD) | 1.273 | V |
+| Output compliance floor | 0.315 | 0.264 | 0.382 | V |
+| Output compliance ceiling | 1.20 (VDD) | 1.08 (VDD) | 1.32 (VDD) | V |
 
 All figures in this table except the first three rows come from the pins and output benches (run P below).
 
 **IREF.** The host must sink 100 uA from a node that sits one PMOS gate-source drop below VDD
-(0.39 to 0.55 V over the corners), so its sink must work from 0.53 V up to 1.24 V to cover both
+(0.41 to 0.56 V over the corners), so its sink must work from 0.52 V up to 1.24 V to cover both
 EN states at every corner. Every lane is a 1:1 copy of this current, so the host's own error
 appears in every lane unchanged. The figures in this datasheet were taken with the host sink
 modelled as 100 uA in parallel with 100 MOhm and 0.5 pF. With EN low a clamp holds IREF near VDD
@@ -87,9 +91,21 @@ gate on the same VDD and not left between those levels.
 
 **Outputs.** The floor is the lowest output voltage down to which every lane stays within 1% of
 its current at 0.6 V, which is the band of the specification's compliance row. The ceiling is the
-same band above 0.6 V. At ff_1v32_105 the lanes' output resistance (0.41 MOhm) lets them rise
-1.04% by 1.32 V, so the band is left at 1.273 V there. A front end that holds its tail node
-between 0.4 V and 1.27 V keeps every lane within 1% of its 0.6 V current at every corner.
+same band above 0.6 V. Each lane's output resistance at 0.6 V is at least 1.1 MOhm at every corner
+and crossing, so the band reaches VDD everywhere, and the floor rises with temperature because the
+main device needs more VDS when hot. The hot crossings come from `make crossings` (run X).
+
+| Corner | Floor (V) | Ceiling (V) | Output resistance, lowest lane (MOhm) | Run |
+|---|---|---|---|---|
+| tt | 0.315 | 1.20 (VDD) | 1.18 | P |
+| ss_1v08_m40 | 0.264 | 1.08 (VDD) | 1.20 | P |
+| ff_1v32_105 | 0.382 | 1.32 (VDD) | 1.12 | P |
+| tt at 105 C | 0.387 | 1.20 (VDD) | 1.11 | X |
+| ss, 1.08 V, 105 C | 0.392 | 1.08 (VDD) | 1.10 | X |
+| ff, 1.08 V, 105 C | 0.382 | 1.08 (VDD) | 1.12 | X |
+
+A front end that holds its tail node between 0.4 V and VDD keeps every lane within 1% of its
+0.6 V current at every corner and hot crossing.
 
 ## Electrical characteristics
 
@@ -100,17 +116,19 @@ Runs:
   which ended SIGNOFF PASS (DRC clean, LVS 62 devices and 16 ports matched).
 - **P**: `make plots`, which runs `signoff sim` of the pins and output benches (and the benches
   behind the plots) at tt, ss_1v08_m40 and ff_1v32_105 on the same circuits as S, and records the
-  figures in doc/plots/figures.txt. No row reads the pins and output benches, so `signoff run`
-  skips them.
+  figures in doc/plots/figures.txt. No row reads the pins bench, so `signoff run` skips it.
+- **X**: `make crossings`, the benches once at the hot crossings and at the passive crossings on
+  the same circuits as S (doc/crossings.txt).
 - **M**: `make sweeps`, the model's long sweeps, with parameters fitted by the model bench at each
   corner (results in doc/sweeps).
 
 Views:
-- **Mixed**: kurib_core from its extracted layout (capacitance only), with kurib_bias and the two
-  kurib_buffer instances from their schematics and the top level's estimated wire loads. signoff's
-  row lines call this netlist "the schematic".
+- **Mixed**: kurib_core from its extracted layout (capacitance only), with kurib_bias, the two
+  kurib_shift and the two kurib_buffer instances from their schematics and the top level's
+  estimated wire loads. signoff's row lines call this netlist "the schematic".
 - **Core**: the extracted kurib_core alone, with no buffers. The bench feeds 100 uA into each
-  reference stack and ties each string end to its reference gate.
+  reference drain and joins each drain to its gate through a kurib_shift cell fed as the bias
+  feeds it, and ties each string end to its reference gate.
 - **Model**: model/kurib.va, fitted at its corner from block simulations of the mixed view.
 
 Limits are maxima unless marked "at least". Gradient rows are the worse of +22 and -22 mV from
@@ -119,42 +137,55 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 
 | Parameter | Limit | tt | ss_1v08_m40 | ff_1v32_105 | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| Worst lane error from 100 uA | 2 at tt, 5 | 0.068 | 0.022 | 0.27 | % | Mixed | S |
-| Lane current with EN at 0 V | 1 | 0.0053 | 0.00002 | 0.23 | uA | Mixed | S |
-| EN rising to every lane within 1% of final | 500 | 106 | 176 | 57 | us | Mixed | S |
-| Buffer phase margin, worse buffer | at least 60 | 67.7 | 68.3 | 66.9 | deg | Mixed | S |
-| Buffer gain margin, worse buffer | at least 10 (design review) | 11.3 | 11.6 | 11.2 | dB | Mixed | S |
-| Buffer unity-gain frequency | | 4.0 | 4.6 | 3.5 | MHz | Mixed | S |
-| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.048 | 0.027 | 0.104 | % | Mixed | S |
-| The same, core alone | 1 | 0.067 | 0.039 | 0.142 | % | Core | C |
-| Lane current sigma/mean, 30 seeds | 1.5 | 0.62 to 0.85 | | | % | Mixed | S |
-| Lane current sigma/mean, 10,000 samples | 1.5 | 0.61 to 0.75 | | | % | Model | M |
-| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.7 | 4.1 | 5.6 | pA/rtHz | Mixed | S |
-| Lane change per volt of 1 MHz VDD ripple | 20 | 0.65 | 0.51 | 0.99 | uA/V | Mixed | S |
-| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.0092 | V/V | Mixed | S |
-| Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.26 | | % | Mixed | S |
-| Output resistance at 0.6 V, lowest lane | | 0.80 | 0.87 | 0.41 | MOhm | Mixed | P |
-| Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.385 | 0.384 | 0.386 | mA | Mixed | S at tt, P |
-| VDD current with EN low, beyond the host's 100 uA | | 0.009 | 0.0003 | 0.42 | uA | Mixed | P |
-| Buffer input less its reference gate | 10 (design review) | 0.0001 | 0.00003 | 0.0009 | uV | Mixed | S |
-| Reference cascode VDS less vdss | 30 (stretch) | 25 | 100 | -31 | mV | Mixed | S |
-| Reference main device VDS less vdss | 50 (stretch) | 48 | 76 | -14 | mV | Mixed | S |
-| Model against transistors, worst lane, 22 mV gradient | 1 | 0.010 | 0.014 | 0.049 | uA | Model, Mixed | S |
+| Worst lane error from 100 uA | 2 at tt, 5 | 0.23 | 0.18 | 0.48 | % | Mixed | S |
+| Lane current with EN at 0 V | 1 | 0.0071 | 0.00005 | 0.28 | uA | Mixed | S |
+| EN rising to every lane within 1% of final | 500 | 106 | 175 | 57 | us | Mixed | S |
+| Buffer phase margin, worse buffer | at least 60 | 66.3 | 67.8 | 64.9 | deg | Mixed | S |
+| Buffer gain margin, worse buffer | at least 10 (design review) | 11.5 | 12.2 | 11.1 | dB | Mixed | S |
+| Buffer unity-gain frequency | | 4.6 | 5.0 | 4.1 | MHz | Mixed | S |
+| Reference loop phase margin, worse end | at least 60 (design review) | 75.1 | 74.9 | 75.4 | deg | Mixed | S |
+| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Mixed | S |
+| The same, core alone | 1 | CORE_TT | CORE_SS | CORE_FF | % | Core | C |
+| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.52 to 0.65 | | | % | Mixed | S |
+| Lane current sigma/mean, 10,000 samples | 1.5 | 0.53 to 0.63 | | | % | Model | M |
+| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.3 | 6.1 | pA/rtHz | Mixed | S |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 1.20 | 0.91 | 1.70 | uA/V | Mixed | S |
+| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.018 | V/V | Mixed | S |
+| Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % | Mixed | S |
+| Output resistance at 0.6 V, lowest lane | at least 1 (design review) | 1.18 | 1.20 | 1.12 | MOhm | Mixed | S |
+| Output compliance floor | 0.45, 0.35 at -40 C (design review) | 0.315 | 0.264 | 0.382 | V | Mixed | S |
+| Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV | Mixed | S |
+| Reference main VDS less the lanes' | 5 (design review) | 0.21 | 0.98 | 1.88 | mV | Mixed | S |
+| Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.391 | 0.394 | 0.390 | mA | Mixed | S at tt, P |
+| VDD current with EN low, beyond the host's 100 uA | | 0.024 | 0.0005 | 0.98 | uA | Mixed | P |
+| Buffer input less its reference gate | 10 (design review) | 0.00004 | 0.00001 | 0.0002 | uV | Mixed | S |
+| Model against transistors, worst lane, 22 mV gradient | 1 | 0.018 | 0.026 | 0.020 | uA | Model, Mixed | S |
 
-The mismatch row runs at tt only, lane 3 being the best and lane 1 the worst. The compliance row
-runs at ss_1v08_m40 only and the power row at tt only, as the specification asks. The VDD current
-with EN high is the supply current row plus the 100 uA that leaves through IREF (485 uA at tt).
+The mismatch row runs at tt only, lane 6 being the best and lane 4 the worst. Its aim of 0.7% is
+the design's own and is printed by stretch rows that gate nothing. The compliance row runs at
+ss_1v08_m40 only and the power row at tt only, as the specification asks. The VDD current with EN
+high is the supply current row plus the 100 uA that leaves through IREF (491 uA at tt).
 
-The two reference headroom rows are stretch rows and gate nothing. They are missed at
-ff_1v32_105, where this kit's thresholds leave no room for both margins under the reference gate
-(Kurib design failures, "Reference headroom budget out of reach at ff"). What they protect is
-equal VDS in the references and the lanes, and the lane rows hold with VCAS moved 30 mV up and
-down at that corner (`make vcas-shift`, doc/vcas_shift.txt, run once outside CI).
+## Operating point
 
-Outside CI, seven benches were also run once at the crossings of the specification's ranges
-(ff at 1.08 V, ss at 105 C, and passives opposite to the transistors) on the mixed view
-(`make crossings`, doc/crossings.txt). Every binding row was met there. The closest were 62.5
-degrees of phase margin at ss devices with bcs passives and 11.0 dB of gain margin at ff, 1.08 V.
+The headroom bench finds every MOS device of the signal path by its terminal nets and prints its
+VDS less PSP's vdss at the operating point with the lanes at 0.6 V. Devices gated by the enable
+logic, MOS capacitors and the devices whose comment says they are meant for triode (the lower
+halves of two self-cascodes and the triode replicas of the VCAS and VCP branches) are left out.
+The three corners come from run S, the hot crossings from run X (tt at 105 C; ss at 1.08 V and
+105 C; ff at 1.08 V and 105 C), all on the mixed view.
+
+OP_TABLE
+
+The tightest devices are the PMOS mirror's mains, whose VSD has to leave room for their
+low-voltage cascodes, and the reference cascode at ff_1v32_105, which sits under DA. Every lane
+main runs 43 to 47 mV above vdss because VCAS follows the main's vdss from 0.21 V cold to 0.32 V
+hot, and the reference main's VDS stays within 2.1 mV of the lanes'.
+
+Outside CI the shortest benches were also run at the passive crossings (ss devices with bcs
+passives, ff devices with wcs passives) in run X. Every binding row and every row of the design
+review was met there. The closest were 62.4 degrees of buffer phase margin and a buffer device
+34.4 mV above vdss at ss devices with bcs passives.
 
 ## Model
 
@@ -173,16 +204,16 @@ to zero below about 0.2 V are fixed, and the sign-off rows do not read them.
 The model bench (benches/model.py) fits the parameters at its corner from block simulations of
 the netlists that sign-off simulates. kurib_bias feeding both buffers gives the reference copies,
 the IREF pin law, VCAS and the buffer offsets, each also at VDD 50 mV up and down. kurib_core
-alone gives the reference gate against its current (90 to 110 uA), the string resistance and the
-sinks' gate current from the string's end currents, and the sink current against a common gate
-voltage (30 mV either side). The bench then runs the model and the whole circuit at +22 and
+alone, with each reference joined to its gate through its kurib_shift, gives the reference gate
+against its current (90 to 110 uA), the string resistance and the sinks' gate current from the
+string's end currents, and the sink current against a common gate voltage (30 mV either side). The bench then runs the model and the whole circuit at +22 and
 -22 mV and prints the worst lane difference with every fitted parameter.
 
 | Corner | Worst lane difference | Reference gate | Sink gm/ID | Buffer offset | Sink gate current | String |
 |---|---|---|---|---|---|---|
-| tt | 0.010 uA | 0.464 V | 7.0 /V | -4.6 uV | 0.17 nA | 899 kOhm |
-| ss_1v08_m40 | 0.014 uA | 0.495 V | 8.7 /V | -18.9 uV | 0.04 nA | 1307 kOhm |
-| ff_1v32_105 | 0.049 uA | 0.439 V | 5.3 /V | -5.0 uV | 0.96 nA | 561 kOhm |
+| tt | 0.018 uA | 0.464 V | 7.0 /V | 3.2 uV | 0.17 nA | 899 kOhm |
+| ss_1v08_m40 | 0.026 uA | 0.496 V | 8.6 /V | 50.0 uV | 0.04 nA | 1307 kOhm |
+| ff_1v32_105 | 0.020 uA | 0.435 V | 5.6 /V | -48.8 uV | 0.92 nA | 562 kOhm |
 
 The model has no term for the cascodes' share of the threshold profile, which tilts the
 transistors' lanes by 0.02 uA from end to end at 22 mV. Its supply dependence is linear, from the
@@ -190,17 +221,18 @@ fit's 50 mV steps.
 
 The long sweeps run on the model at tt (run M, doc/sweeps). With interpolation the worst lane
 stays at 0.042% from -50 to +50 mV, which is the sag of the gate current alone, and the
-transistors read 0.047 to 0.048% at 22 and 50 mV. The single-reference mirror that interpolation
-replaces, with every lane gate on reference A, passes 1% at 3.7 mV of gradient and reads 5.8 to 6.3% at
-22 mV. From 1.08 to 1.32 V the lane mean moves from 100.006 to 100.052 uA, and the transistors
-agree within 0.005 uA at 1.08, 1.2 and 1.32 V.
+transistors read 0.055 to 0.056% at 22 and 50 mV. The single-reference mirror that interpolation
+replaces, with every lane gate on reference A, passes 1% at 3.7 mV of gradient and reads 5.8 to
+6.3% at 22 mV. From 1.08 to 1.32 V the lane mean moves from 99.778 to 99.829 uA, and the
+transistors agree within 0.005 uA at 1.08, 1.2 and 1.32 V.
 
-Ten thousand mismatch samples drawn from the kit's mismatch figures give 0.61 to 0.75%
-sigma/mean per lane, against 0.62 to 0.85% from the 30 transistor samples of the sign-off run.
+Ten thousand mismatch samples drawn from the kit's mismatch figures give 0.53 to 0.63%
+sigma/mean per lane, against 0.52 to 0.65% from the 30 transistor samples of the sign-off run.
 Every transistor lane lies inside the range that sets of 30 model samples give 95% of the time.
-The buffers' input offset, 0.99 mV sigma each, dominates, so the end lanes vary most. Note that
-the worst lane of a single part lies more than 1% from its lane mean in 6.5% of the model samples,
-because random mismatch is not corrected by interpolation.
+The buffers' input offset, 0.78 mV sigma each by the sweep's estimate from the first-stage
+devices, dominates, so the end lanes vary most. Note that the worst lane of a single part lies
+more than 1% from its lane mean in 3.2% of the model samples, because random mismatch is not
+corrected by interpolation.
 
 ![Worst lane deviation against gradient, with and without interpolation](plots/gradient_sweep.png)
 
@@ -211,11 +243,12 @@ because random mismatch is not corrected by interpolation.
 Each lane tap carries three 6.7 pF cap_cmim (66.8 x 66.8 um), so the drawn core holds 24 of them,
 107,094 um2 of MIM. The SG13G2 Layout Rules (Section 6.11, MIM, rule MIM.gR) recommend at most
 174,800 um2 of MIM on a whole chip, and the core alone takes 61% of that. The blocks not drawn
-yet add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias) and a 44 um Cc in each
-buffer, which brings the macro to 115,428 um2, 66% of the recommendation. A chip that carries
-Kurib therefore has 59,372 um2 of MIM left for everything else, supply decoupling included,
-before it exceeds the recommended total. The tap capacitors set the lane noise (Kurib design review, R4) and
-the string's ripple filtering, so they cannot be cut without rerunning those rows.
+yet add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 43 um Cc in each buffer
+and a 36.5 um loop capacitor in each level shift, which brings the macro to 117,919 um2, 67% of
+the recommendation. A chip that carries Kurib therefore has 56,881 um2 of MIM left for everything
+else, supply decoupling included, before it exceeds the recommended total. The tap capacitors set
+the lane noise (Kurib design review, R4) and the string's ripple filtering, so they cannot be cut
+without rerunning those rows.
 
 ## What Kurib does not correct
 
@@ -238,9 +271,9 @@ With the sink main device at gm/ID of about 7 /V, a lane's current moves about 0
 
 A 1 mV bow costs 0.24% on the end lanes whatever the linear gradient, so a bow of about 4 mV
 would use up the whole 1% of the gradient row by itself. The string makes a small bow of its own.
-Sink gate leakage (0.96 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the string and sags the
-middle taps, which is why the function row at that corner reads 100.27 uA on lanes 0 and 7 and
-100.08 uA on lanes 3 and 4 (run S, mixed view). In the model sweep (run M) a bow of +3.9 mV or
+Sink gate leakage (0.91 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the
+string and sags the middle taps, which is why the function row at that corner reads 99.71 uA on
+lanes 0 and 7 and 99.52 uA on lanes 3 and 4 (run S, mixed view). In the model sweep (run M) a bow of +3.9 mV or
 -4.4 mV takes the worst lane to 1%, with or without the 22 mV gradient, and the single-reference
 mirror fares the same. The plot shows a 5 mV bow.
 
@@ -262,7 +295,7 @@ Lane currents after EN rises at the three corners (startup bench, mixed view).
 ![Loop gain of each buffer](plots/loop_gain.png)
 
 Loop gain magnitude and phase of buffers A and B in the whole circuit at the three corners
-(stability bench, mixed view).
+(stability bench, mixed view). The reference loops' margins are in the table above.
 
 ![Lane current against output voltage](plots/output.png)
 

@@ -249,8 +249,11 @@ its own name (kurib_core_main, kurib_core_cascode, ...) before the GDS is writte
 ## Output range stated as 0.4 V to VDD
 The README gave the outputs a range of 0.4 V to VDD, but the specification's compliance row only
 covers 0.6 V down to 0.4 V at ss_1v08_m40. Sweeping every output from 0.2 V to VDD (output bench,
-`make plots`, extracted core) showed that at ff_1v32_105 the lanes' output resistance at 0.6 V is
+`make plots`, extracted core) showed that at ff_1v32_105 the lanes' output resistance at 0.6 V was
 only 0.41 MOhm, against 0.80 to 0.87 MOhm at the other corners, because the cascode's gm ro falls
-at 105 C. A lane then rises 1.04% from 0.6 V to 1.32 V and leaves the 1% band at 1.273 V. The
-floor stays at 0.39 V. No row was missed, so the circuit is unchanged, and the README and the
-datasheet now give 0.4 V to 1.27 V as the range that holds every lane within 1% at every corner.
+at 105 C and the mains sat at their vdss. A lane then rose 1.04% from 0.6 V to 1.32 V and left the
+1% band at 1.273 V, and hot a lane lost 0.85 to 0.88% at 0.4 V. No row was missed, so the range
+was first restated as 0.4 V to 1.27 V. The cascode is now W 160 um L 2 um and the mains sit about
+43 mV above vdss, which gives at least 1.10 MOhm at every corner and hot crossing, so the band
+reaches VDD everywhere. Rows now hold the output resistance (at least 1 MOhm) and the floor (at
+most 0.45 V, and 0.35 V at -40 C).

@@ -10,30 +10,42 @@ speak to.
 
 | Row | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| function_typical | at most 2 % | 0.06836 at tt | 0.06849 at tt | 0.071 at tt gradient_mv=0.0 |
-| function | at most 5 % | 0.2734 at ff_1v32_105 | 0.2738 at ff_1v32_105 | 0.274 at ff_1v32_105 gradient_mv=0.0 |
-| function_disabled | at most 1 uA | 0.2345 at ff_1v32_105 | 0.2345 at ff_1v32_105 |  |
-| startup | at most 500 us | 174.6 at ss_1v08_m40 | 175.8 at ss_1v08_m40 |  |
-| stability | at least 60 deg | 66.88 at ff_1v32_105 | 66.87 at ff_1v32_105 |  |
-| gradient | at most 1 % | 0.1043 at ff_1v32_105 gradient_mv=22.0 | 0.1044 at ff_1v32_105 gradient_mv=22.0 | 0.1118 at ff_1v32_105 gradient_mv=-22.0 |
-| gradient_stretch | at most 0.3 % (stretch) | 0.1043 at ff_1v32_105 gradient_mv=22.0 | 0.1044 at ff_1v32_105 gradient_mv=22.0 | 0.1118 at ff_1v32_105 gradient_mv=-22.0 |
-| mismatch_lane0 | at most 0.015 | 0.007758 at tt, sigma/mean of 30 samples | 0.008373 at tt, sigma/mean of 30 samples | 0.007342 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane1 | at most 0.015 | 0.00705 at tt, sigma/mean of 30 samples | 0.008517 at tt, sigma/mean of 30 samples | 0.006771 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane2 | at most 0.015 | 0.006892 at tt, sigma/mean of 30 samples | 0.007192 at tt, sigma/mean of 30 samples | 0.006373 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane3 | at most 0.015 | 0.005627 at tt, sigma/mean of 30 samples | 0.0062 at tt, sigma/mean of 30 samples | 0.006169 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane4 | at most 0.015 | 0.005315 at tt, sigma/mean of 30 samples | 0.007164 at tt, sigma/mean of 30 samples | 0.006139 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane5 | at most 0.015 | 0.005186 at tt, sigma/mean of 30 samples | 0.007322 at tt, sigma/mean of 30 samples | 0.006398 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane6 | at most 0.015 | 0.005626 at tt, sigma/mean of 30 samples | 0.007639 at tt, sigma/mean of 30 samples | 0.006791 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane7 | at most 0.015 | 0.006902 at tt, sigma/mean of 30 samples | 0.008149 at tt, sigma/mean of 30 samples | 0.007454 at tt, 10,000 samples (make sweeps) |
-| noise | at most 15 pA/rtHz | 5.598 at ff_1v32_105 | 5.587 at ff_1v32_105 |  |
-| noise_stretch | at most 10 pA/rtHz (stretch) | 5.598 at ff_1v32_105 | 5.587 at ff_1v32_105 |  |
-| ripple | at most 20 uA/V | 0.9912 at ff_1v32_105 | 0.9893 at ff_1v32_105 |  |
-| compliance | at most 1 % | 0.2633 at ss_1v08_m40 | 0.2633 at ss_1v08_m40 |  |
-| power | at most 0.8 mA | 0.3851 at tt | 0.3851 at tt |  |
-| model | at most 1 uA | 0.049 at ff_1v32_105 gradient_mv=22.0 | 0.049 at ff_1v32_105 gradient_mv=22.0 |  |
-| sense | at most 10 uV | 0.0009034 at ff_1v32_105 | 0.0009034 at ff_1v32_105 |  |
-| buffer_supply | at most 0.05 V/V | 0.009159 at ff_1v32_105 | 0.009159 at ff_1v32_105 |  |
-| buffer_gain_margin | at least 10 dB | 11.19 at ff_1v32_105 | 11.18 at ff_1v32_105 |  |
-| reference_cascode_headroom | at least 30 mV (stretch) | -30.58 at ff_1v32_105 (missed) | -30.58 at ff_1v32_105 (missed) |  |
-| reference_main_headroom | at least 50 mV (stretch) | -13.75 at ff_1v32_105 (missed) | -13.75 at ff_1v32_105 (missed) |  |
-| core_gradient | at most 1 % | 0.1429 at ff_1v32_105 gradient_mv=22.0 | 0.1421 at ff_1v32_105 gradient_mv=22.0 |  |
+| function_typical | at most 2 % | 0.2292 at tt | 0.2288 at tt | 0.226 at tt gradient_mv=0.0 |
+| function | at most 5 % | 0.4843 at ff_1v32_105 | 0.4832 at ff_1v32_105 | 0.4827 at ff_1v32_105 gradient_mv=0.0 |
+| function_disabled | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
+| startup | at most 500 us | 174.5 at ss_1v08_m40 | 174.8 at ss_1v08_m40 |  |
+| stability | at least 60 deg | 64.95 at ff_1v32_105 | 64.94 at ff_1v32_105 |  |
+| gradient | at most 1 % | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1233 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
+| gradient_stretch | at most 0.3 % (stretch) | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1233 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
+| mismatch_lane0 | at most 0.015 | 0.005477 at tt, sigma/mean of 30 samples | 0.006464 at tt, sigma/mean of 30 samples | 0.006228 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1 | at most 0.015 | 0.005054 at tt, sigma/mean of 30 samples | 0.005688 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2 | at most 0.015 | 0.005824 at tt, sigma/mean of 30 samples | 0.005755 at tt, sigma/mean of 30 samples | 0.005477 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3 | at most 0.015 | 0.00637 at tt, sigma/mean of 30 samples | 0.005819 at tt, sigma/mean of 30 samples | 0.005324 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4 | at most 0.015 | 0.00517 at tt, sigma/mean of 30 samples | 0.006465 at tt, sigma/mean of 30 samples | 0.005291 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5 | at most 0.015 | 0.005931 at tt, sigma/mean of 30 samples | 0.005831 at tt, sigma/mean of 30 samples | 0.005506 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6 | at most 0.015 | 0.005525 at tt, sigma/mean of 30 samples | 0.00521 at tt, sigma/mean of 30 samples | 0.005806 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7 | at most 0.015 | 0.006283 at tt, sigma/mean of 30 samples | 0.006325 at tt, sigma/mean of 30 samples | 0.006336 at tt, 10,000 samples (make sweeps) |
+| noise | at most 15 pA/rtHz | 6.156 at ff_1v32_105 | 6.139 at ff_1v32_105 |  |
+| noise_stretch | at most 10 pA/rtHz (stretch) | 6.156 at ff_1v32_105 | 6.139 at ff_1v32_105 |  |
+| ripple | at most 20 uA/V | 1.712 at ff_1v32_105 | 1.705 at ff_1v32_105 |  |
+| compliance | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1898 at ss_1v08_m40 |  |
+| power | at most 0.8 mA | 0.3908 at tt | 0.3908 at tt |  |
+| model | at most 1 uA | 0.0265 at ss_1v08_m40 gradient_mv=22.0 | 0.0264 at ss_1v08_m40 gradient_mv=22.0 |  |
+| sense | at most 10 uV | 0.0002394 at ff_1v32_105 | 0.0002394 at ff_1v32_105 |  |
+| buffer_supply | at most 0.05 V/V | 0.01756 at ff_1v32_105 | 0.01756 at ff_1v32_105 |  |
+| buffer_gain_margin | at least 10 dB | 11.11 at ff_1v32_105 | 11.12 at ff_1v32_105 |  |
+| reference_loop | at least 60 deg | 74.51 at ss_1v08_m40 | 74.86 at ss_1v08_m40 |  |
+| headroom | at least 30 mV | 30.87 at ss_1v08_m40 | 30.87 at ss_1v08_m40 |  |
+| reference_vds | at most 5 mV | 1.876 at ff_1v32_105 | 1.876 at ff_1v32_105 |  |
+| output_resistance | at least 1 MOhm | 1.121 at ff_1v32_105 | 1.121 at ff_1v32_105 |  |
+| output_floor | at most 0.45 V | 0.3822 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
+| output_floor_budget | at least 0 mV | 67.8 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
+| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.005477 at tt, sigma/mean of 30 samples | 0.006464 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.005054 at tt, sigma/mean of 30 samples | 0.005688 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005824 at tt, sigma/mean of 30 samples | 0.005755 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.00637 at tt, sigma/mean of 30 samples | 0.005819 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.00517 at tt, sigma/mean of 30 samples | 0.006465 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005931 at tt, sigma/mean of 30 samples | 0.005831 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.005525 at tt, sigma/mean of 30 samples | 0.00521 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.006283 at tt, sigma/mean of 30 samples | 0.006325 at tt, sigma/mean of 30 samples |  |
+| core_gradient | at most 1 % | 0.154 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 |  |
