@@ -47,14 +47,16 @@ def main():
 
     values = {d.path: (deck.figure(log, f"device{k}_vds"), deck.figure(log, f"device{k}_vdss"))
               for k, d in enumerate(judged)}
+    # extracted fingers carry numbers for names, so the worst device is given with its nets too
+    nets = {d.path: f"{d.path} ({d.cell}, drain {d.drain}, gate {d.gate}, source {d.source})" for d in judged}
     worst, name = headroom.worst_margin_mv(values)
     print(f"worst_margin_mv = {worst:.3f}")
-    print(f"worst device: {name}")
+    print(f"worst device: {nets[name]}")
     for cell in sorted({d.cell for d in judged}):
         group = {d.path: values[d.path] for d in judged if d.cell == cell}
         margin, name = headroom.worst_margin_mv(group)
         print(f"{cell}_margin_mv = {margin:.3f}")
-        print(f"worst device of {cell}: {name}")
+        print(f"worst device of {cell}: {nets[name]}")
 
     # stack groups of the core
     def finger_values(stack_list, part):

@@ -63,7 +63,7 @@ of the host current, which is sunk at GA and given back at DA, so the stack stil
 | VSS | ground | sink sources and tap capacitors return here |
 | EN | input | active high, CMOS level; low turns every lane off |
 | IREF | input | the host draws 100 uA out of this pin (a PMOS diode input) |
-| OUT0 to OUT7 | output | lane sinks, 100 uA each; within 1% of the 0.6 V current from 0.4 V to 1.27 V at every corner (doc/datasheet.md) |
+| OUT0 to OUT7 | output | lane sinks, 100 uA each; within 1% of the 0.6 V current from 0.4 V to VDD at every corner and hot crossing (doc/datasheet.md) |
 
 ## Layout
 
@@ -125,65 +125,73 @@ specification's 1.5%.
 A planted circuit fault, string_ends_swapped (tests/faults), wires the core's string ends the
 wrong way round at the top level. No block changes, so the model's fitted parameters do not move,
 but under the gradient each tap takes the voltage meant for the mirror-image position, and the
-model row fails at every corner (10 to 16 uA).
+model row fails at every corner (10.1 to 15.8 uA in the sign-off run).
+
+Two more planted faults guard the rest. buffer_b_senses_drain_wire takes buffer B's input from
+the reference current's wire instead of the gate pin, and the sense row fails. taps_swapped joins
+lanes 2 and 3 to each other's taps in the core's schematic, its CDL copy and its layout alike, so
+both LVS runs still match, and the gradient row fails at every corner (1.45 to 2.18%), because
+the gradient bench places each stack by the port it drains and not by where its gate sits on the
+string. A layout fault, reference_gate_on_string_end, is caught by the core's LVS.
 
 ## Results
 
 doc/views.md, written by `make views`, gives every row's worst figure over its corners in each
 view. The schematic column has every block from its schematic (`signoff sim --schematic`). The
-extracted column has kurib_core from its extracted layout, capacitance only, with kurib_bias and
-kurib_buffer from their schematics and estimated wire loads, as the sign-off run simulates them
-(signoff calls this mixed netlist "the schematic" in its row lines). The model column holds the
-rows that the model speaks to. The sign-off run of this commit on a clean clone, which CI makes,
-gives the same figures as the extracted column. Per-corner figures are in doc/datasheet.md.
+extracted column has kurib_core from its extracted layout, capacitance only, with kurib_bias,
+kurib_shift and kurib_buffer from their schematics and estimated wire loads, as the sign-off run
+simulates them (signoff calls this mixed netlist "the schematic" in its row lines). The model
+column holds the rows that the model speaks to. The sign-off run of this commit on a clean clone,
+which CI makes, gives the same figures as the extracted column. Per-corner figures are in
+doc/datasheet.md.
 
 | Row | Limit | Schematic | Extracted core | Model |
 |---|---|---|---|---|
-| function_typical | at most 2 % | 0.06836 at tt | 0.06849 at tt | 0.071 at tt gradient_mv=0.0 |
-| function | at most 5 % | 0.2734 at ff_1v32_105 | 0.2738 at ff_1v32_105 | 0.274 at ff_1v32_105 gradient_mv=0.0 |
-| function_disabled | at most 1 uA | 0.2345 at ff_1v32_105 | 0.2345 at ff_1v32_105 |  |
-| startup | at most 500 us | 174.6 at ss_1v08_m40 | 175.8 at ss_1v08_m40 |  |
-| stability | at least 60 deg | 66.88 at ff_1v32_105 | 66.87 at ff_1v32_105 |  |
-| gradient | at most 1 % | 0.1043 at ff_1v32_105 gradient_mv=22.0 | 0.1044 at ff_1v32_105 gradient_mv=22.0 | 0.1118 at ff_1v32_105 gradient_mv=-22.0 |
-| gradient_stretch | at most 0.3 % (stretch) | 0.1043 at ff_1v32_105 gradient_mv=22.0 | 0.1044 at ff_1v32_105 gradient_mv=22.0 | 0.1118 at ff_1v32_105 gradient_mv=-22.0 |
-| mismatch_lane0 | at most 0.015 | 0.007758 at tt, sigma/mean of 30 samples | 0.008373 at tt, sigma/mean of 30 samples | 0.007342 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane1 | at most 0.015 | 0.00705 at tt, sigma/mean of 30 samples | 0.008517 at tt, sigma/mean of 30 samples | 0.006771 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane2 | at most 0.015 | 0.006892 at tt, sigma/mean of 30 samples | 0.007192 at tt, sigma/mean of 30 samples | 0.006373 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane3 | at most 0.015 | 0.005627 at tt, sigma/mean of 30 samples | 0.0062 at tt, sigma/mean of 30 samples | 0.006169 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane4 | at most 0.015 | 0.005315 at tt, sigma/mean of 30 samples | 0.007164 at tt, sigma/mean of 30 samples | 0.006139 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane5 | at most 0.015 | 0.005186 at tt, sigma/mean of 30 samples | 0.007322 at tt, sigma/mean of 30 samples | 0.006398 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane6 | at most 0.015 | 0.005626 at tt, sigma/mean of 30 samples | 0.007639 at tt, sigma/mean of 30 samples | 0.006791 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane7 | at most 0.015 | 0.006902 at tt, sigma/mean of 30 samples | 0.008149 at tt, sigma/mean of 30 samples | 0.007454 at tt, 10,000 samples (make sweeps) |
-| noise | at most 15 pA/rtHz | 5.598 at ff_1v32_105 | 5.587 at ff_1v32_105 |  |
-| noise_stretch | at most 10 pA/rtHz (stretch) | 5.598 at ff_1v32_105 | 5.587 at ff_1v32_105 |  |
-| ripple | at most 20 uA/V | 0.9912 at ff_1v32_105 | 0.9893 at ff_1v32_105 |  |
-| compliance | at most 1 % | 0.2633 at ss_1v08_m40 | 0.2633 at ss_1v08_m40 |  |
-| power | at most 0.8 mA | 0.3851 at tt | 0.3851 at tt |  |
-| model | at most 1 uA | 0.049 at ff_1v32_105 gradient_mv=22.0 | 0.049 at ff_1v32_105 gradient_mv=22.0 |  |
-| sense | at most 10 uV | 0.0009034 at ff_1v32_105 | 0.0009034 at ff_1v32_105 |  |
-| buffer_supply | at most 0.05 V/V | 0.009159 at ff_1v32_105 | 0.009159 at ff_1v32_105 |  |
-| buffer_gain_margin | at least 10 dB | 11.19 at ff_1v32_105 | 11.18 at ff_1v32_105 |  |
-| reference_cascode_headroom | at least 30 mV (stretch) | -30.58 at ff_1v32_105 (missed) | -30.58 at ff_1v32_105 (missed) |  |
-| reference_main_headroom | at least 50 mV (stretch) | -13.75 at ff_1v32_105 (missed) | -13.75 at ff_1v32_105 (missed) |  |
-| core_gradient | at most 1 % | 0.1429 at ff_1v32_105 gradient_mv=22.0 | 0.1421 at ff_1v32_105 gradient_mv=22.0 |  |
+| function_typical | at most 2 % | 0.2292 at tt | 0.2288 at tt | 0.226 at tt gradient_mv=0.0 |
+| function | at most 5 % | 0.4843 at ff_1v32_105 | 0.4832 at ff_1v32_105 | 0.4827 at ff_1v32_105 gradient_mv=0.0 |
+| function_disabled | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
+| startup | at most 500 us | 174.5 at ss_1v08_m40 | 174.8 at ss_1v08_m40 |  |
+| stability | at least 60 deg | 64.95 at ff_1v32_105 | 64.94 at ff_1v32_105 |  |
+| gradient | at most 1 % | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1233 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
+| gradient_stretch | at most 0.3 % (stretch) | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1233 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
+| mismatch_lane0 | at most 0.015 | 0.005477 at tt, sigma/mean of 30 samples | 0.006464 at tt, sigma/mean of 30 samples | 0.006228 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1 | at most 0.015 | 0.005054 at tt, sigma/mean of 30 samples | 0.005688 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2 | at most 0.015 | 0.005824 at tt, sigma/mean of 30 samples | 0.005755 at tt, sigma/mean of 30 samples | 0.005477 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3 | at most 0.015 | 0.00637 at tt, sigma/mean of 30 samples | 0.005819 at tt, sigma/mean of 30 samples | 0.005324 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4 | at most 0.015 | 0.00517 at tt, sigma/mean of 30 samples | 0.006465 at tt, sigma/mean of 30 samples | 0.005291 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5 | at most 0.015 | 0.005931 at tt, sigma/mean of 30 samples | 0.005831 at tt, sigma/mean of 30 samples | 0.005506 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6 | at most 0.015 | 0.005525 at tt, sigma/mean of 30 samples | 0.00521 at tt, sigma/mean of 30 samples | 0.005806 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7 | at most 0.015 | 0.006283 at tt, sigma/mean of 30 samples | 0.006325 at tt, sigma/mean of 30 samples | 0.006336 at tt, 10,000 samples (make sweeps) |
+| noise | at most 15 pA/rtHz | 6.156 at ff_1v32_105 | 6.139 at ff_1v32_105 |  |
+| noise_stretch | at most 10 pA/rtHz (stretch) | 6.156 at ff_1v32_105 | 6.139 at ff_1v32_105 |  |
+| ripple | at most 20 uA/V | 1.712 at ff_1v32_105 | 1.705 at ff_1v32_105 |  |
+| compliance | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1898 at ss_1v08_m40 |  |
+| power | at most 0.8 mA | 0.3908 at tt | 0.3908 at tt |  |
+| model | at most 1 uA | 0.0265 at ss_1v08_m40 gradient_mv=22.0 | 0.0264 at ss_1v08_m40 gradient_mv=22.0 |  |
+| sense | at most 10 uV | 0.0002394 at ff_1v32_105 | 0.0002394 at ff_1v32_105 |  |
+| buffer_supply | at most 0.05 V/V | 0.01756 at ff_1v32_105 | 0.01756 at ff_1v32_105 |  |
+| buffer_gain_margin | at least 10 dB | 11.11 at ff_1v32_105 | 11.12 at ff_1v32_105 |  |
+| reference_loop | at least 60 deg | 74.51 at ss_1v08_m40 | 74.86 at ss_1v08_m40 |  |
+| headroom | at least 30 mV | 30.87 at ss_1v08_m40 | 30.87 at ss_1v08_m40 |  |
+| reference_vds | at most 5 mV | 1.876 at ff_1v32_105 | 1.876 at ff_1v32_105 |  |
+| output_resistance | at least 1 MOhm | 1.121 at ff_1v32_105 | 1.121 at ff_1v32_105 |  |
+| output_floor | at most 0.45 V | 0.3822 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
+| output_floor_budget | at least 0 mV | 67.8 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
+| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.005477 at tt, sigma/mean of 30 samples | 0.006464 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.005054 at tt, sigma/mean of 30 samples | 0.005688 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005824 at tt, sigma/mean of 30 samples | 0.005755 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.00637 at tt, sigma/mean of 30 samples | 0.005819 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.00517 at tt, sigma/mean of 30 samples | 0.006465 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005931 at tt, sigma/mean of 30 samples | 0.005831 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.005525 at tt, sigma/mean of 30 samples | 0.00521 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.006283 at tt, sigma/mean of 30 samples | 0.006325 at tt, sigma/mean of 30 samples |  |
+| core_gradient | at most 1 % | 0.154 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 |  |
 
-The function and headroom benches also print the operating points that the limits rest on, in
-the same run.
+The headroom bench prints the operating point that the headroom rows rest on. The three corners
+come from the sign-off run, the hot crossings from `make crossings` (doc/crossings.txt), all with
+the core extracted. Margins are VDS less PSP's vdss.
 
-| Figure | tt | ss_1v08_m40 | ff_1v32_105 |
-|---|---|---|---|
-| VDD less V(IREF) | 0.48 V | 0.55 V | 0.39 V |
-| Reference gate GA | 0.464 V | 0.495 V | 0.439 V |
-| VCAS | 0.663 V | 0.722 V | 0.575 V |
-| Reference cascode VDS less vdss | 25 mV | 100 mV | -31 mV |
-| Reference main device VDS less vdss | 48 mV | 76 mV | -14 mV |
-| Gate current of lane 3's main device | 0.17 nA | 0.04 nA | 0.96 nA |
-
-At ff_1v32_105 the reference stack runs below PSP's vdss on both devices, because this kit's
-thresholds leave no room for the plan's 30 and 50 mV margins there. Those margins are printed as
-two stretch rows that gate nothing. What they were meant to protect, equal VDS in the reference
-and the lanes, is shown instead by the lane rows with VCAS moved 30 mV up and down at that
-corner (`make vcas-shift`, doc/vcas_shift.txt), which all stay within their limits.
+OP_TABLE
 
 ## Running it
 
@@ -210,10 +218,9 @@ Other targets:
 | `make model` | compiles model/kurib.va into build/kurib.osdi, which every sign-off simulation loads |
 | `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws doc/layout.png (about a minute) |
 | `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (about a minute) |
-| `make views` | runs, outside CI, every bench of the specification's rows on the schematic and on the extracted core, and the model bench, and writes doc/views.md (about three minutes) |
+| `make views` | runs, outside CI, every bench of the specification's rows and of our own rows on the schematic and on the extracted core, and the model bench, and writes doc/views.md (about four and a half minutes) |
 | `make gmid` | sweeps the gm/ID tables |
-| `make crossings` | runs seven benches once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V, ss at 105 C, and ss and ff with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt). Every binding row was met there. The closest were 62.5 degrees of phase margin at ss devices with bcs passives and 11.0 dB of gain margin at ff, 1.08 V |
-| `make vcas-shift` | runs the function, gradient and mismatch benches once, outside CI, at ff_1v32_105 with VCAS moved 30 mV up and down (doc/vcas_shift.txt) |
+| `make crossings` | runs eight benches once, outside CI, at the hot crossings (tt at 105 C; ff at 1.08 V and 105 C; ss at 1.08 V and 105 C) and with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt; about five minutes). Every binding row and every row of our own was met there. The closest were 62.4 degrees of buffer phase margin and 31.1 mV of headroom at ss devices with bcs passives |
 
 ## Layout of the repository
 
@@ -223,9 +230,9 @@ Other targets:
 | model | the Verilog-A model of the macro |
 | layout | the core's layout script and the generated CDL copy for the kit's KLayout LVS |
 | benches | ngspice decks and the Python benches and post scripts of the sign-off run, and the benches behind the datasheet's figures (output, noise_sweep, pins) |
-| kurib | measurement code: stack finder, settling, worst-lane pickers, loop gain and margins, output resistance and compliance, noise density, EN thresholds, model fitting, sweeps and mismatch draws, layout rules |
+| kurib | measurement code: stack finder, headroom of the signal path, loop probes and margins, settling, worst-lane pickers, output resistance and compliance, noise density, EN thresholds, model fitting, sweeps and mismatch draws, layout rules |
 | gmid | the gm/ID sweep, its tables and a lookup script |
-| scripts | the layout picture, KLayout LVS, crossing, VCAS shift, plot, sweep and view scripts |
+| scripts | the layout picture, KLayout LVS, antenna, crossing, plot, sweep and view scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest cases, their inputs in tests/cases and planted faults in tests/faults |
-| doc | the datasheet, design review table, design failures, results by view, crossing and VCAS shift runs, the model's sweeps (doc/sweeps), plots and their figures (doc/plots), layout picture |
+| tests | pytest cases, the inputs that we write in tests/cases, reports of the kit's antenna deck in tests/fixtures, and planted faults in tests/faults |
+| doc | the datasheet, design review table, design failures, results by view, crossing runs, the model's sweeps (doc/sweeps), plots and their figures (doc/plots), layout picture |

@@ -145,7 +145,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Buffer unity-gain frequency | | 4.6 | 5.0 | 4.1 | MHz | Mixed | S |
 | Reference loop phase margin, worse end | at least 60 (design review) | 75.1 | 74.9 | 75.4 | deg | Mixed | S |
 | Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Mixed | S |
-| The same, core alone | 1 | CORE_TT | CORE_SS | CORE_FF | % | Core | C |
+| The same, core alone | 1 | 0.072 | 0.043 | 0.154 | % | Core | C |
 | Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.52 to 0.65 | | | % | Mixed | S |
 | Lane current sigma/mean, 10,000 samples | 1.5 | 0.53 to 0.63 | | | % | Model | M |
 | Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.3 | 6.1 | pA/rtHz | Mixed | S |
