@@ -91,7 +91,7 @@ gate on the same VDD and not left between those levels.
 
 **Outputs.** The floor is the lowest output voltage down to which every lane stays within 1% of
 its current at 0.6 V, which is the band of the specification's compliance row. The ceiling is the
-same band above 0.6 V. Each lane's output resistance at 0.6 V is at least 1.1 MOhm at every corner
+same band above 0.6 V. Each lane's output resistance at 0.6 V is at least 1.09 MOhm at every corner
 and crossing, so the band reaches VDD everywhere, and the floor rises with temperature because the
 main device needs more VDS when hot. The hot crossings come from `make crossings` (run X).
 
@@ -175,7 +175,23 @@ halves of two self-cascodes and the triode replicas of the VCAS and VCP branches
 The three corners come from run S, the hot crossings from run X (tt at 105 C; ss at 1.08 V and
 105 C; ff at 1.08 V and 105 C), all on the mixed view.
 
-OP_TABLE
+| Figure | tt | ss_1v08_m40 | ff_1v32_105 | tt at 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | Unit |
+|---|---|---|---|---|---|---|---|
+| VDD less V(IREF) | 0.495 | 0.559 | 0.410 | 0.461 | 0.511 | 0.410 | V |
+| Reference gate GA | 0.464 | 0.496 | 0.435 | 0.473 | 0.513 | 0.435 | V |
+| VCAS | 0.572 | 0.595 | 0.558 | 0.603 | 0.649 | 0.558 | V |
+| Level shift, DA less GA | 131 | 143 | 120 | 133 | 146 | 119 | mV |
+| Lane main VDS | 0.293 | 0.250 | 0.351 | 0.357 | 0.363 | 0.351 | V |
+| Lane main, VDS less vdss | 43.0 | 43.8 | 43.0 | 45.3 | 47.3 | 43.0 | mV |
+| Lane cascode at 0.6 V, VDS less vdss | 172 | 243 | 82 | 75 | 69 | 82 | mV |
+| Reference main, VDS less vdss | 42.8 | 44.8 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
+| Reference cascode, VDS less vdss | 167.2 | 280.8 | 37.5 | 80.8 | 126.7 | 37.5 | mV |
+| Reference main VDS less the lanes', largest | 0.21 | 0.98 | 1.88 | 0.18 | 2.10 | 1.88 | mV |
+| Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
+| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.7 | 43.5 | 45.8 | mV |
+| Worst device of the level shifts | 203 | 278 | 117 | 149 | 182 | 117 | mV |
+| Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
+| Gate current of lane 3's main device | 0.17 | 0.04 | 0.91 | 0.30 | 0.10 | 0.91 | nA |
 
 The tightest devices are the PMOS mirror's mains, whose VSD has to leave room for their
 low-voltage cascodes, and the reference cascode at ff_1v32_105, which sits under DA. Every lane

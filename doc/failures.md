@@ -254,6 +254,6 @@ only 0.41 MOhm, against 0.80 to 0.87 MOhm at the other corners, because the casc
 at 105 C and the mains sat at their vdss. A lane then rose 1.04% from 0.6 V to 1.32 V and left the
 1% band at 1.273 V, and hot a lane lost 0.85 to 0.88% at 0.4 V. No row was missed, so the range
 was first restated as 0.4 V to 1.27 V. The cascode is now W 160 um L 2 um and the mains sit about
-43 mV above vdss, which gives at least 1.10 MOhm at every corner and hot crossing, so the band
+43 mV above vdss, which gives at least 1.09 MOhm at every corner and hot crossing, so the band
 reaches VDD everywhere. Rows now hold the output resistance (at least 1 MOhm) and the floor (at
 most 0.45 V, and 0.35 V at -40 C).
