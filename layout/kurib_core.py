@@ -2,26 +2,18 @@
 """Layout of kurib_core: ten cascoded stacks in a row, the rhigh interpolation string and the tap capacitors."""
 import argparse
 import math
-import os
-import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+import draw
+from draw import box, cuts, pin, place, ring
 
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Metal3": 30, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
-}
-PIN, TEXT = 2, 25
+ROOT = Path(__file__).resolve().parents[1]
 
 PITCH = 100.0
 STACKS = 10
 LANES = 8
-GRID = 0.005
 
 # heights (um); the stack cell's origin is at y = 0
 CAP_TOP = -45.0         # upper edge of the first MIM in each lane column
@@ -54,88 +46,8 @@ DEVICES = [
 ]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1, datatype=0):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=LAYERS[layer], datatype=datatype))
-
-
-def cuts(cell, layer, size, space, x0, y0, x1, y1):
-    """Fill a box with square cuts, centred, at the minimum pitch."""
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * pitch, bottom + j * pitch
-            box(cell, layer, x, y, x + size, y + size)
-
-
-def place(parent, child, x, y, rotation=0.0):
-    parent.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation))
-
-
-def pin(cell, layer, name, x0, y0, x1, y1):
-    box(cell, layer, x0, y0, x1, y1, datatype=PIN)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=LAYERS[layer], texttype=TEXT))
-
-
 def kit_devices(library):
-    """Make every PCell through the klayout module, write them to GDS and read them back into gdstk."""
-    import klayout.db as pya
-
-    # the kit's PCell code imports pya, which the standalone module does not provide
-    sys.modules["pya"] = pya
-    python = KIT / "libs.tech" / "klayout" / "python"
-    sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    for name, pcell, parameters in DEVICES:
-        proxy = layout.create_cell(pcell, "SG13_dev", parameters)
-        if proxy is None:
-            raise SystemExit(f"kit PCell {pcell} {parameters} was not made")
-        # a static copy under our own name, because the GDS writer names PCell variants alike
-        layout.create_cell(f"kurib_core_{name}").copy_tree(proxy)
-        layout.delete_cell(proxy.cell_index())
-
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    with tempfile.TemporaryDirectory() as scratch:
-        path = os.path.join(scratch, "devices.gds")
-        layout.write(path, options)
-        devices = gdstk.read_gds(path)
-
-    made = {}
-    for cell in devices.cells:
-        made[cell.name.removeprefix("kurib_core_")] = cell
-        library.add(cell)
-    missing = {name for name, _, _ in DEVICES} - set(made)
-    if missing:
-        raise SystemExit(f"kit PCells missing from the device GDS: {sorted(missing)}")
-    return made
-
-
-def ring(cell, x0, y0, x1, y1, width=0.6):
-    """Plain substrate contacts around the stack: p+ Activ, pSD, Cont and Metal1 (no Substrate marker)."""
-    sides = [
-        (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-        (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width),
-    ]
-    for left, bottom, right, top in sides:
-        box(cell, "Activ", left, bottom, right, top)
-        box(cell, "Metal1", left, bottom, right, top)
-        box(cell, "pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
-    # contacts every 0.36 um, which keeps Activ within 6 um of a contact (LU.d1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + width - 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y1 - width + 0.1, x1 - 0.1, y1 - 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + width + 0.1, x0 + width - 0.1, y1 - width - 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x1 - width + 0.1, y0 + width + 0.1, x1 - 0.1, y1 - width - 0.1)
+    return draw.kit_devices(library, "kurib_core", DEVICES)
 
 
 def stack_cell(devices):
