@@ -1,4 +1,4 @@
-"""KLayout LVS of the drawn kurib_core against its committed CDL copy."""
+"""KLayout LVS of each drawn cell against its committed CDL copy."""
 import argparse
 import difflib
 import os
@@ -18,20 +18,23 @@ class LvsFailure(Exception):
     pass
 
 
-def check_cdl_copy():
-    fresh = ROOT / "build" / "kurib_core.cdl"
-    committed = ROOT / "layout" / "kurib_core.cdl"
-    generator = subprocess.run([sys.executable, str(ROOT / "layout" / "kurib_core_cdl.py"), "--out", str(fresh)],
+CELLS = ["kurib_core", "kurib_buffer", "kurib_bias", "kurib_shift"]
+
+
+def check_cdl_copy(cell):
+    fresh = ROOT / "build" / "cdl" / f"{cell}.cdl"
+    committed = ROOT / "layout" / f"{cell}.cdl"
+    generator = subprocess.run([sys.executable, str(ROOT / "layout" / "cdl.py"), "--cell", cell, "--out", str(fresh)],
                                capture_output=True, text=True)
     if generator.returncode != 0:
-        raise LvsFailure(f"layout/kurib_core_cdl.py failed: {generator.stderr.strip()}")
+        raise LvsFailure(f"layout/cdl.py failed: {generator.stderr.strip()}")
     if not committed.is_file():
-        raise LvsFailure("no layout/kurib_core.cdl")
+        raise LvsFailure(f"no layout/{cell}.cdl")
     old, new = committed.read_text(), fresh.read_text()
     if old != new:
         sys.stdout.writelines(difflib.unified_diff(old.splitlines(True), new.splitlines(True),
-                                                   "layout/kurib_core.cdl", "build/kurib_core.cdl"))
-        raise LvsFailure("layout/kurib_core.cdl differs from what layout/kurib_core_cdl.py writes now")
+                                                   f"layout/{cell}.cdl", f"build/cdl/{cell}.cdl"))
+        raise LvsFailure(f"layout/{cell}.cdl differs from what layout/cdl.py writes now")
 
 
 def describe(item):
@@ -124,20 +127,30 @@ def in_project(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="KLayout LVS of kurib_core.")
-    parser.add_argument("--layout", default="build/gds/kurib_core.gds")
-    parser.add_argument("--netlist", default="layout/kurib_core.cdl")
-    parser.add_argument("--top", default="kurib_core")
+    parser = argparse.ArgumentParser(description="KLayout LVS of the drawn cells.")
+    parser.add_argument("--cell", action="append", choices=CELLS, help="one cell (repeatable); every drawn cell by default")
+    parser.add_argument("--layout", help="GDS of a single --cell; default build/gds/CELL.gds")
     parser.add_argument("--run-dir", default="build/lvs_klayout")
     parser.add_argument("--run-mode", choices=["flat", "deep"])
     arguments = parser.parse_args(argv)
-    try:
-        check_cdl_copy()
-        run_lvs(in_project(arguments.layout), in_project(arguments.netlist), arguments.top,
-                in_project(arguments.run_dir),
-                arguments.run_mode)
-    except LvsFailure as error:
-        print(f"lvs-klayout = fail ({error})")
+    cells = arguments.cell or CELLS
+    if arguments.layout and len(cells) != 1:
+        parser.error("--layout goes with exactly one --cell")
+
+    failed = []
+    for cell in cells:
+        layout = in_project(arguments.layout or f"build/gds/{cell}.gds")
+        try:
+            check_cdl_copy(cell)
+            run_lvs(layout, ROOT / "layout" / f"{cell}.cdl", cell, in_project(arguments.run_dir) / cell,
+                    arguments.run_mode)
+        except LvsFailure as error:
+            print(f"lvs-klayout {cell} = fail ({error})")
+            failed.append(cell)
+            continue
+        print(f"lvs-klayout {cell} = pass (netlists match)")
+    if failed:
+        print(f"lvs-klayout = fail ({', '.join(failed)})")
         return 1
     print("lvs-klayout = pass (netlists match)")
     return 0
