@@ -1,6 +1,7 @@
 PYTHON ?= python3
-CONFIGS := signoff/kurib_core.toml signoff/kurib.toml
-GDS := build/gds/kurib_core.gds
+CELLS := kurib_core kurib_buffer kurib_bias kurib_shift
+CONFIGS := $(CELLS:%=signoff/%.toml) signoff/kurib.toml
+GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := build/extracted/kurib_core.spice
 MODEL := build/kurib.osdi
 
@@ -29,19 +30,21 @@ $(MODEL): model/kurib.va
 
 layout: $(GDS)
 
-$(GDS): layout/kurib_core.py | setup
-	$(PYTHON) layout/kurib_core.py --out $@
+build/gds/%.gds: layout/%.py layout/draw.py | setup
+	$(PYTHON) layout/$*.py --out $@
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(GDS) cells/kurib_core.spice
+$(EXTRACTED): build/gds/kurib_core.gds cells/kurib_core.spice
 	signoff extract signoff/kurib_core.toml
 
 lvs-klayout: layout
 	$(PYTHON) scripts/lvs_klayout.py
 
 rules: layout
-	$(PYTHON) -m kurib.rules $(GDS) --top kurib_core
+	@status=0; for cell in $(CELLS); do \
+	  echo "== $$cell"; $(PYTHON) -m kurib.rules build/gds/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
 
 # the kit's antenna deck, which signoff does not run
 antenna: layout

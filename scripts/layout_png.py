@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core for the README, in the kit's layer colours."""
+"""Pictures of the drawn cells for the README and the datasheet, in the kit's layer colours."""
 import argparse
 import os
 from pathlib import Path
@@ -11,17 +11,20 @@ ROOT = Path(__file__).resolve().parents[1]
 COLOURS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / "kurib_core.gds")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "layout.png")
-    parser.add_argument("--width", type=int, default=1600)
-    args = parser.parse_args()
-    if not args.gds.is_file():
-        raise SystemExit(f"{args.gds} is missing; run layout/kurib_core.py first")
+# picture of each drawn cell, and its width in pixels
+PICTURES = {
+    "kurib_core": ("layout.png", 1600),
+    "kurib_buffer": ("layout_buffer.png", 900),
+    "kurib_bias": ("layout_bias.png", 1200),
+    "kurib_shift": ("layout_shift.png", 600),
+}
 
+
+def picture(gds, out, width):
+    if not gds.is_file():
+        raise SystemExit(f"{gds} is missing; run make layout first")
     layout = db.Layout(True)
-    layout.read(str(args.gds))
+    layout.read(str(gds))
     # the PCells' own device names hide the small stack cells at this scale; keep the pin names
     for cell in layout.each_cell():
         if cell.cell_index() == layout.top_cell().cell_index():
@@ -38,13 +41,28 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    box = layout.top_cell().dbbox().enlarged(10.0)
-    height = round(args.width * box.height() / box.width())
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    view.resize(args.width, height)
+    box = layout.top_cell().dbbox().enlarged(0.01 * max(box_size(layout)))
+    height = round(width * box.height() / box.width())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view.resize(width, height)
     view.zoom_box(box)
-    view.save_image(str(args.out), args.width, height)
-    print(f"{args.out}: {args.width} x {height} px, {args.out.stat().st_size // 1024} kB")
+    view.save_image(str(out), width, height)
+    print(f"{out}: {width} x {height} px, {out.stat().st_size // 1024} kB")
+
+
+def box_size(layout):
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", action="append", choices=sorted(PICTURES),
+                        help="one cell (repeatable); every drawn cell by default")
+    arguments = parser.parse_args()
+    for cell in arguments.cell or PICTURES:
+        name, width = PICTURES[cell]
+        picture(ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "doc" / name, width)
 
 
 if __name__ == "__main__":
