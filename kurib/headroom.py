@@ -125,3 +125,24 @@ def vds_difference_mv(references, lanes):
     differences = [1000.0 * (abs(r) - abs(lane)) for r in references for lane in lanes]
     worst = max(differences, key=abs)
     return abs(worst), worst
+
+
+def fingers_of(schematic, extracted, cell, name):
+    """Paths of the devices in the extracted cell that stand for the schematic device name.
+
+    Both arguments map cell names to circuits (netlist.read_file). The match is by terminal nets,
+    which extraction keeps, since an extracted device is one finger under a number for a name.
+    """
+    if cell not in schematic or cell not in extracted:
+        raise HeadroomError(f"no .subckt {cell} in both netlists")
+    wanted = [d for d in flatten(schematic, cell, cell) if d.path == f"{cell}.{name}"]
+    if len(wanted) != 1:
+        raise HeadroomError(f"{cell} has no MOS device named {name}")
+    key = wanted[0].key
+    twins = [d for d in flatten(schematic, cell, cell) if d.key == key]
+    if len(twins) != 1:
+        raise HeadroomError(f"{name} shares its terminal nets with {len(twins) - 1} other devices of {cell}")
+    found = [d.path.removeprefix(f"{cell}.") for d in flatten(extracted, cell, cell) if d.key == key]
+    if not found:
+        raise HeadroomError(f"no device of the extracted {cell} has the nets of {name}")
+    return found

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kurib import deck, mismatch, model, netlist, sweeps  # noqa: E402
+from kurib import deck, headroom, mismatch, model, netlist, sweeps  # noqa: E402
 from kurib import lanes as lane_figures  # noqa: E402
 
 ROOT = deck.ROOT
@@ -382,14 +382,23 @@ def buffer_operating_point(found):
         if not any(i.name == name and i.model == "kurib_buffer" for i in top.instances):
             raise RunError(f"cells/kurib.spice has no kurib_buffer named {name}")
 
+    # an extracted buffer has numbered fingers, found by the nets of each schematic device and summed
+    try:
+        fingers = {d: headroom.fingers_of(netlist.read_file(ROOT / "cells" / "kurib_buffer.spice"),
+                                          netlist.read_file(found.run / "cells.spice"), "kurib_buffer", d)
+                   for d in devices}
+    except headroom.HeadroomError as error:
+        raise RunError(str(error)) from error
+
     kit = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
     control = [f"pre_osdi {KIT_OSDI / name}" for name in kit]
     control += ["set num_threads=1", "set numdgt=10", "op"]
     for end, buffer in buffers.items():
         for device in devices:
             for quantity in mismatch.OPERATING_POINT:
-                control += [f"let value = @n.xdut.{buffer}.{device}.nsg13_lv_{sizes[device][0]}[{quantity}]",
-                            f"echo \"{end}_{device}_{quantity} = $&value\""]
+                terms = [f"@n.xdut.{buffer}.{finger}.nsg13_lv_{sizes[device][0]}[{quantity}]"
+                         for finger in fingers[device]]
+                control += [f"let value = {' + '.join(terms)}", f"echo \"{end}_{device}_{quantity} = $&value\""]
     text = "\n".join([
         "Kurib buffer operating point for the offset sigma",
         f".include {found.run / 'header.spice'}", f".include {found.run / 'cells.spice'}",

@@ -96,3 +96,33 @@ def test_vds_difference_in_either_order():
 def test_garbled_vds_fail(references, lanes):
     with pytest.raises(headroom.HeadroomError):
         headroom.vds_difference_mv(references, lanes)
+
+
+def test_fingers_found_by_nets_in_either_orientation():
+    schematic = netlist.read_file(TOP)
+    extracted = netlist.read_file(CASES / "headroom_extracted_fingers.spice")
+    assert headroom.fingers_of(schematic, extracted, "leaf", "xupper") == ["x2", "x6"]
+    assert headroom.fingers_of(schematic, extracted, "leaf", "xlower") == ["x1"]
+    assert headroom.fingers_of(schematic, extracted, "leaf", "xdiode") == ["x0"]
+
+
+def test_device_missing_from_the_extraction_fails():
+    schematic = netlist.read_file(TOP)
+    extracted = netlist.read_file(CASES / "headroom_extracted_fingers.spice")
+    with pytest.raises(headroom.HeadroomError, match="nets of xload"):
+        headroom.fingers_of(schematic, extracted, "leaf", "xload")
+
+
+def test_unknown_device_or_cell_fails():
+    schematic = netlist.read_file(TOP)
+    extracted = netlist.read_file(CASES / "headroom_extracted_fingers.spice")
+    with pytest.raises(headroom.HeadroomError, match="no MOS device named xfilter"):
+        headroom.fingers_of(schematic, extracted, "leaf", "xfilter")
+    with pytest.raises(headroom.HeadroomError, match="no .subckt kurib"):
+        headroom.fingers_of(schematic, extracted, "kurib", "xleft")
+
+
+def test_twins_on_the_same_nets_fail():
+    twins = netlist.read_file(CASES / "headroom_twins.spice")
+    with pytest.raises(headroom.HeadroomError, match="shares its terminal nets with 1 other"):
+        headroom.fingers_of(twins, twins, "leaf", "xleft")
