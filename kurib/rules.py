@@ -1,4 +1,4 @@
-"""Our own measurement of the latch-up tie distance (LU.b) and the wide-metal spaces on a GDS."""
+"""Our own measurement of the latch-up tie distance (LU.b), the wide-metal spaces and the common centroids on a GDS."""
 import argparse
 import math
 import sys
@@ -16,6 +16,7 @@ class RuleError(ValueError):
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
+    "GatPoly": (5, 0),
     "nSD.block": (7, 21),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -57,7 +58,14 @@ def _spacing_rules():
 
 
 SPACING_RULES = _spacing_rules()
-RULE_NAMES = ["LU.b"] + [rule.name for rule in SPACING_RULES]
+CENTROID = "centroid"
+RULE_NAMES = ["LU.b"] + [rule.name for rule in SPACING_RULES] + [CENTROID]
+
+# GDS property on a placed device reference naming its matched group and member ("GROUP MEMBER"),
+# the attribute number that the layout scripts write (MATCH_PROPERTY in layout/draw.py)
+MATCH_PROPERTY = 1
+CENTROID_LIMIT_UM = 0.1
+MATCHED_AREA_TOLERANCE = 0.01
 
 
 @dataclass
@@ -258,6 +266,124 @@ def check_spacing(layout, rule):
     return result
 
 
+# common centroid
+
+@dataclass
+class Member:
+    """Channel area and first moments of a member's references in top-cell dbu, as the shoelace sums
+    give them: area twice over, moments six times over."""
+    area2: int = 0
+    moment_x6: int = 0
+    moment_y6: int = 0
+
+    def area_um2(self, dbu):
+        return self.area2 / 2 * dbu * dbu
+
+    def centre(self):
+        return self.moment_x6 / (3 * self.area2), self.moment_y6 / (3 * self.area2)
+
+
+def _moments(polygon):
+    """Twice the area and six times the first moments of one polygon with its holes, exact in dbu."""
+    area2 = moment_x6 = moment_y6 = 0
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(n)) for n in range(polygon.holes())]
+    for points in contours:
+        # KLayout turns hulls and holes opposite ways round, so the holes subtract by themselves
+        for a, b in zip(points, points[1:] + points[:1]):
+            cross = a.x * b.y - b.x * a.y
+            area2 += cross
+            moment_x6 += (a.x + b.x) * cross
+            moment_y6 += (a.y + b.y) * cross
+    # hulls run clockwise
+    if area2 < 0:
+        return -area2, -moment_x6, -moment_y6
+    return area2, moment_x6, moment_y6
+
+
+def _channel(layout, cell_index, cache):
+    """GatPoly AND Activ under a cell, in the cell's own coordinates."""
+    if cell_index not in cache:
+        cell = layout.layout.cell(cell_index)
+        layers = [layout.layout.find_layer(*LAYERS[name]) for name in ("GatPoly", "Activ")]
+        regions = [kdb.Region(cell.begin_shapes_rec(index)) if index is not None else kdb.Region()
+                   for index in layers]
+        cache[cell_index] = (regions[0] & regions[1]).merged()
+    return cache[cell_index]
+
+
+def _tag(value, where):
+    if not isinstance(value, str) or len(value.split()) != 2:
+        raise RuleError(f"matched-group property {value!r} on {where} is not 'GROUP MEMBER'")
+    return tuple(value.split())
+
+
+def matched_members(layout):
+    """Every tagged device reference under the top cell, summed by group and member in top coordinates."""
+    groups = {}
+    cache = {}
+
+    def visit(cell, transform, path):
+        for instance in cell.each_inst():
+            child = layout.layout.cell(instance.cell_index)
+            where = f"{path}/{child.name}"
+            value = instance.property(MATCH_PROPERTY)
+            for element in instance.cell_inst.each_cplx_trans():
+                placed = transform * element
+                if value is None:
+                    visit(child, placed, where)
+                    continue
+                group, member = _tag(value, where)
+                channel = _channel(layout, instance.cell_index, cache)
+                if channel.is_empty():
+                    raise RuleError(f"{where} is tagged {value!r} but has no channel area (GatPoly AND Activ)")
+                entry = groups.setdefault(group, {}).setdefault(member, Member())
+                for polygon in channel.transformed(placed).each():
+                    area2, moment_x6, moment_y6 = _moments(polygon)
+                    entry.area2 += area2
+                    entry.moment_x6 += moment_x6
+                    entry.moment_y6 += moment_y6
+
+    visit(layout.top, kdb.ICplxTrans(), layout.top.name)
+    return groups
+
+
+def check_centroid(layout, limit_um=CENTROID_LIMIT_UM):
+    groups = matched_members(layout)
+    result = Result(CENTROID, limit_um, "max", None)
+    if not groups:
+        result.note = f"no device reference carries the matched-group property (GDS attribute {MATCH_PROPERTY})"
+        return result
+
+    dbu = layout.dbu
+    for group in sorted(groups):
+        members = groups[group]
+        if len(members) < 2:
+            raise RuleError(f"matched group {group} has only member {', '.join(members)}")
+        areas = {name: entry.area_um2(dbu) for name, entry in members.items()}
+        smallest, largest = min(areas.values()), max(areas.values())
+        if largest > smallest * (1 + MATCHED_AREA_TOLERANCE):
+            listed = ", ".join(f"{name} {area:.4g} um2" for name, area in sorted(areas.items()))
+            raise RuleError(f"matched group {group} has channel areas differing by more than "
+                            f"{MATCHED_AREA_TOLERANCE:.0%} ({listed})")
+
+        centres = {name: entry.centre() for name, entry in members.items()}
+        group_x = sum(x for x, _ in centres.values()) / len(centres)
+        group_y = sum(y for _, y in centres.values()) / len(centres)
+        for name in sorted(centres):
+            x, y = centres[name]
+            offset = math.hypot(x - group_x, y - group_y) * dbu
+            finding = Finding(offset, x * dbu, y * dbu,
+                              f"member {name} of group {group}, whose centroid is at "
+                              f"({group_x * dbu:.3f}, {group_y * dbu:.3f})")
+            if result.worst is None or finding.value_um > result.worst.value_um:
+                result.worst = finding
+            if finding.value_um > limit_um:
+                result.violations.append(finding)
+    result.value_um = result.worst.value_um
+    return result
+
+
 def run(path, top, names=None):
     """Every selected rule on the file; a rule that cannot be measured comes back as its error."""
     layout = Layout(path, top)
@@ -266,6 +392,8 @@ def run(path, top, names=None):
         try:
             if name == "LU.b":
                 results[name] = check_latchup(layout)
+            elif name == CENTROID:
+                results[name] = check_centroid(layout)
             else:
                 rule = next((r for r in SPACING_RULES if r.name == name), None)
                 if rule is None:
@@ -303,7 +431,7 @@ def report(results, shown=10):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kurib.rules",
-                                     description="Measure LU.b and the wide-metal spaces on a GDS.")
+                                     description="Measure LU.b, the wide-metal spaces and the common centroids on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--top", required=True)
     parser.add_argument("--rule", action="append", choices=RULE_NAMES,

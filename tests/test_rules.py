@@ -88,6 +88,15 @@ def test_nwell_and_uncontacted_pplus_do_not_count(tmp_path):
     assert len(result.violations) == 1
 
 
+def test_pmos_leaf_source_and_nwell_tie_are_outside_lu_b(tmp_path):
+    # The p+ source in the NWell would bring the NMOS to 5 um if taken as a tie, the n+ NWell tie
+    # would measure 26 um if taken as N+, so only the substrate tie's 12 um stands.
+    result = latchup(tmp_path, layouts.nplus_beside_pmos_leaf())
+    assert result.value_um == pytest.approx(12.0, abs=0.003)
+    assert result.passed
+    assert result.worst.shape == "N+ Activ (12.000, 0.000) to (14.000, 2.000)"
+
+
 def test_no_tie_fails(tmp_path):
     with pytest.raises(rules.RuleError, match="substrate tie"):
         latchup(tmp_path, layouts.nplus_only() + [layouts.rect("pSD", 20, 0, 22, 2),
@@ -244,6 +253,144 @@ def test_missing_metal_layer_fails(tmp_path):
         spacing(tmp_path, layouts.wide_beside("Metal2", 0.5, 0.25, 1.1), "M4.e")
 
 
+# common centroid
+
+def centroid(tmp_path, references, cells=None):
+    path = layouts.write(tmp_path / "matched.gds", [], cells=cells or layouts.device_cells(), references=references)
+    return rules.check_centroid(rules.Layout(path, "case"))
+
+
+def test_abba_row_is_common_centroid(tmp_path):
+    result = centroid(tmp_path, layouts.matched_row("ABBA"))
+    assert result.value_um == pytest.approx(0.0, abs=1e-9)
+    assert result.passed
+    assert (result.worst.x_um, result.worst.y_um) == pytest.approx((4.0, 1.0), abs=1e-9)
+
+
+def test_abab_row_is_half_a_pitch_off(tmp_path):
+    # channel centres at x 1, 3, 5, 7 um: A at 3, B at 5, the group at 4
+    result = centroid(tmp_path, layouts.matched_row("ABAB"))
+    assert result.value_um == pytest.approx(1.0, abs=1e-9)
+    assert [(v.x_um, v.y_um) for v in result.violations] == [pytest.approx((3.0, 1.0)), pytest.approx((5.0, 1.0))]
+    assert result.violations[0].shape.startswith("member A of group pair, whose centroid is at (4.000, 1.000)")
+    assert not result.passed
+
+
+@pytest.mark.parametrize("order, worst, x", [("AABCBC", "A", 2.0), ("CCBABA", "C", 2.0)])
+def test_worst_member_of_three(tmp_path, order, worst, x):
+    # AABCBC: A at 2, B at 7, C at 9, the group at 6; CCBABA mirrors the names
+    result = centroid(tmp_path, layouts.matched_row(order))
+    assert result.value_um == pytest.approx(4.0, abs=1e-9)
+    assert result.worst.shape.startswith(f"member {worst} of group pair")
+    assert result.worst.x_um == pytest.approx(x, abs=1e-9)
+    assert sorted(round(v.value_um, 6) for v in result.violations) == [1.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("first, second, worst", [(2.0, 3.0, "second"), (3.0, 2.0, "first")])
+def test_worst_group_in_either_order(tmp_path, first, second, worst):
+    # ABAB is half a pitch off: 1 um at a 2 um pitch, 1.5 um at a 3 um pitch
+    references = (layouts.matched_row("ABAB", pitch=first, group="first")
+                  + layouts.matched_row("ABAB", pitch=second, y=10.0, group="second"))
+    result = centroid(tmp_path, references)
+    assert result.value_um == pytest.approx(1.5, abs=1e-9)
+    assert f"of group {worst}," in result.worst.shape
+    assert sorted(round(v.value_um, 6) for v in result.violations) == [1.0, 1.0, 1.5, 1.5]
+
+
+@pytest.mark.parametrize("rotation, mirror, centre, offset", [
+    (90, False, (5.0, 1.0), 2.0),
+    (180, False, (5.0, -1.0), 5 ** 0.5),
+    (0, True, (7.0, -1.0), 10 ** 0.5),
+])
+def test_turned_reference(tmp_path, rotation, mirror, centre, offset):
+    # A's channel centre (1, 1); B at (6, 0) turned, from its own centre (1, 1)
+    references = [layouts.reference("device", 0, 0, "pair A"),
+                  layouts.reference("device", 6, 0, "pair B", rotation=rotation, mirror=mirror)]
+    result = centroid(tmp_path, references)
+    assert result.value_um == pytest.approx(offset, abs=1e-6)
+    b = next(v for v in result.violations if v.shape.startswith("member B"))
+    assert (b.x_um, b.y_um) == pytest.approx(centre, abs=1e-6)
+
+
+@pytest.mark.parametrize("second, offset", [
+    (layouts.reference("half", 8, 2, rotation=180), 0.0),
+    (layouts.reference("half", 4, 0), 1.0),
+])
+def test_tags_inside_a_placed_cell(tmp_path, second, offset):
+    # the turned copy of AB reads BA, so the row is ABBA; the plain copy makes ABAB
+    cells, references = layouts.matched_halves(second)
+    result = centroid(tmp_path, references, cells)
+    assert result.value_um == pytest.approx(offset, abs=1e-9)
+    assert result.passed == (offset == 0.0)
+
+
+def test_areas_within_one_percent_pass(tmp_path):
+    # B 0.5% wider, so its centre sits 5 nm higher than A's and each is 2.5 nm off
+    cells = layouts.device_cells(wider=2.01)
+    references = layouts.matched_row("A", group="pair") + [
+        layouts.reference("wider", 2.0, 0, "pair B"), layouts.reference("wider", 4.0, 0, "pair B"),
+        layouts.reference("device", 6.0, 0, "pair A")]
+    result = centroid(tmp_path, references, cells)
+    assert result.value_um == pytest.approx(0.0025, abs=1e-6)
+    assert result.passed
+
+
+def test_areas_differing_by_more_than_one_percent_fail(tmp_path):
+    cells = layouts.device_cells(wider=2.05)
+    references = [layouts.reference("device", 0, 0, "pair A"), layouts.reference("wider", 2, 0, "pair B"),
+                  layouts.reference("wider", 4, 0, "pair B"), layouts.reference("device", 6, 0, "pair A")]
+    with pytest.raises(rules.RuleError, match=r"differing by more than 1% \(A 4 um2, B 4\.1 um2\)"):
+        centroid(tmp_path, references, cells)
+
+
+@pytest.mark.parametrize("tag", ["pair", "pair A extra", ""])
+def test_garbled_tag_fails(tmp_path, tag):
+    references = layouts.matched_row("AB") + [layouts.reference("device", 4, 0, tag)]
+    with pytest.raises(rules.RuleError, match="is not 'GROUP MEMBER'"):
+        centroid(tmp_path, references)
+
+
+def test_one_member_group_fails(tmp_path):
+    references = layouts.matched_row("AB") + layouts.matched_row("AA", y=10.0, group="lonely")
+    with pytest.raises(rules.RuleError, match="group lonely has only member A"):
+        centroid(tmp_path, references)
+
+
+def test_tagged_reference_without_channel_fails(tmp_path):
+    cells = {**layouts.device_cells(), "plate": ([layouts.rect("Activ", 0, 0, 2, 2)], [])}
+    references = layouts.matched_row("AB") + [layouts.reference("plate", 4, 0, "pair C")]
+    with pytest.raises(rules.RuleError, match="case/plate is tagged 'pair C' but has no channel area"):
+        centroid(tmp_path, references, cells)
+
+
+def test_channel_with_an_off_centre_hole(tmp_path):
+    # Activ 4 x 4 um under GatPoly with a 1 x 2 um hole at x 0.5 to 1.5, y 1 to 3: 14 um2 centred at x 30/14
+    gate = [layouts.rect("GatPoly", -0.2, -0.2, 4.2, 1), layouts.rect("GatPoly", -0.2, 3, 4.2, 4.2),
+            layouts.rect("GatPoly", -0.2, 1, 0.5, 3), layouts.rect("GatPoly", 1.5, 1, 4.2, 3)]
+    cells = {"ring": ([layouts.rect("Activ", 0, 0, 4, 4)] + gate, [])}
+    references = [layouts.reference("ring", 0, 0, "pair A"), layouts.reference("ring", 10, 0, "pair B", rotation=180)]
+    path = layouts.write(tmp_path / "hole.gds", [], cells=cells, references=references)
+    layout = rules.Layout(path, "case")
+    members = rules.matched_members(layout)["pair"]
+    assert members["A"].area_um2(layout.dbu) == pytest.approx(14.0, abs=1e-9)
+    assert [c * layout.dbu for c in members["A"].centre()] == pytest.approx([30 / 14, 2.0], abs=1e-9)
+    assert [c * layout.dbu for c in members["B"].centre()] == pytest.approx([10 - 30 / 14, -2.0], abs=1e-9)
+
+
+def test_no_tags_is_none(tmp_path):
+    references = [layouts.reference("device", 0, 0), layouts.reference("device", 2, 0)]
+    result = centroid(tmp_path, references)
+    assert result.value_um is None and result.passed
+    assert "matched-group property" in result.note
+
+
+def test_property_number_is_the_layout_scripts_own():
+    spec = importlib.util.spec_from_file_location("draw", ROOT / "layout" / "draw.py")
+    draw = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(draw)
+    assert rules.MATCH_PROPERTY == draw.MATCH_PROPERTY == layouts.MATCH_PROPERTY
+
+
 # command line
 
 def run_command(capsys, *arguments):
@@ -286,6 +433,16 @@ def test_command_fails_on_a_missing_layer(tmp_path, capsys):
     assert values["M4.e"].startswith("error (no Metal4 (50/0)")
     assert values["M4.f"].startswith("error")
     assert lines[-1] == "rules = fail (M4.e, M4.f)"
+
+
+def test_command_names_an_off_centre_member(tmp_path, capsys):
+    path = layouts.write(tmp_path / "abab.gds", [], cells=layouts.device_cells(), references=layouts.matched_row("ABAB"))
+    code, lines = run_command(capsys, path, "--top", "case", "--rule", "centroid")
+    assert code == 1
+    assert lines[0] == ("centroid = 1.000 um (at most 0.1 um, 2 violations, worst at (3.000, 1.000) on member A "
+                        "of group pair, whose centroid is at (4.000, 1.000))")
+    assert lines[2].startswith("  centroid broken: 1.000 um at (5.000, 1.000), member B")
+    assert lines[-1] == "rules = fail (centroid)"
 
 
 def test_command_fails_on_a_missing_file(tmp_path, capsys):

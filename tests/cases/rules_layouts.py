@@ -1,4 +1,5 @@
 """Small GDS layouts of known answer for kurib.rules, written at test time."""
+import math
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import gdstk
 
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -19,17 +21,35 @@ LAYERS = {
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
 
+# GDS attribute that names a reference's matched group and member ("GROUP MEMBER")
+MATCH_PROPERTY = 1
+
 
 def rect(layer, x0, y0, x1, y1):
     return layer, [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
 
 
-def write(path, shapes, top="case"):
+def reference(cell, x, y, tag=None, rotation=0, mirror=False):
+    """A placed cell; rotation in degrees, mirror about the x axis before rotating, as GDS does."""
+    return {"cell": cell, "origin": (x, y), "rotation": rotation, "mirror": mirror, "tag": tag}
+
+
+def write(path, shapes, top="case", cells=None, references=()):
+    """The top cell's shapes and references; cells maps each other cell's name to its (shapes, references)."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell(top)
-    for layer, points in shapes:
-        number, datatype = LAYERS[layer]
-        cell.add(gdstk.Polygon(points, layer=number, datatype=datatype))
+    contents = {top: (shapes, references), **(cells or {})}
+    made = {name: library.new_cell(name) for name in contents}
+    for name, (cell_shapes, cell_references) in contents.items():
+        cell = made[name]
+        for layer, points in cell_shapes:
+            number, datatype = LAYERS[layer]
+            cell.add(gdstk.Polygon(points, layer=number, datatype=datatype))
+        for placed in cell_references:
+            instance = gdstk.Reference(made[placed["cell"]], placed["origin"],
+                                       rotation=math.radians(placed["rotation"]), x_reflection=placed["mirror"])
+            if placed["tag"] is not None:
+                instance.set_gds_property(MATCH_PROPERTY, placed["tag"])
+            cell.add(instance)
     library.write_gds(str(path))
     return path
 
@@ -95,6 +115,22 @@ def nplus_in_nwell_and_loose_pplus():
     return shapes
 
 
+def nwell_tie(x0, y0, width=1.0, length=2.0):
+    """n+ Activ (no pSD) with a contact and Metal1, as the NWell ties of a PMOS leaf are drawn."""
+    cx, cy = x0 + width / 2, y0 + length / 2
+    return [rect("Activ", x0, y0, x0 + width, y0 + length),
+            rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08),
+            rect("Metal1", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)]
+
+
+def nplus_beside_pmos_leaf():
+    """Substrate tie at x 0 to 2 um, NMOS N+ at 12 to 14, then an NWell from 16 to 30 holding a PMOS's
+    contacted p+ source (under pSD) at 17 to 19 and an n+ NWell tie at 27 to 28."""
+    shapes = tie(0, 0) + nplus(12, 0, 14, 2)
+    shapes += [rect("NWell", 16, -1, 30, 3)] + tie(17, 0) + nwell_tie(27, 0)
+    return shapes
+
+
 def tie_only():
     return tie(0, 0)
 
@@ -147,6 +183,32 @@ def every_metal(x0=100.0):
     return [rect(layer, x0, 10 * k, x0 + 0.2, 10 * k + 2) for k, layer in enumerate(METALS)]
 
 
+# common-centroid pieces
+
+def device(width=2.0):
+    """Activ across a 1 um GatPoly finger: a channel of x 0.5 to 1.5 um and y 0 to width um, so its
+    centroid (1, width / 2) lies off the cell's origin and moves when the reference turns."""
+    return [rect("Activ", 0, 0, 2, width), rect("GatPoly", 0.5, -0.2, 1.5, width + 0.2)]
+
+
+def device_cells(**widths):
+    """The 2 um device as cell "device", and one cell of each given channel width under its name."""
+    cells = {"device": (device(), [])}
+    cells.update({name: (device(width), []) for name, width in widths.items()})
+    return cells
+
+
+def matched_row(order, pitch=2.0, y=0.0, group="pair", cell="device"):
+    """One device reference per letter of order along x at the pitch, the letter naming its member."""
+    return [reference(cell, pitch * k, y, f"{group} {letter}") for k, letter in enumerate(order)]
+
+
+def matched_halves(second):
+    """Cell "half" holds A at x 0 and B at x 2 um; the top places it at the origin and again as second."""
+    half = ([], matched_row("AB"))
+    return {"half": half, **device_cells()}, [reference("half", 0, 0), second]
+
+
 CASES = {
     "lu_19": lambda: nplus_beside_tie(19),
     "lu_21": lambda: nplus_beside_tie(21),
@@ -162,8 +224,18 @@ CASES = {
 }
 
 
+MATCHED_CASES = {
+    "centroid_abba": lambda: (device_cells(), matched_row("ABBA")),
+    "centroid_abab": lambda: (device_cells(), matched_row("ABAB")),
+    "centroid_halves": lambda: matched_halves(reference("half", 8, 2, rotation=180)),
+}
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else ".")
     folder.mkdir(parents=True, exist_ok=True)
     for name, shapes in CASES.items():
         write(folder / f"{name}.gds", shapes())
+    for name, case in MATCHED_CASES.items():
+        cells, references = case()
+        write(folder / f"{name}.gds", [], cells=cells, references=references)
