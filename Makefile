@@ -41,10 +41,16 @@ $(EXTRACTED): build/gds/kurib_core.gds cells/kurib_core.spice
 lvs-klayout: layout
 	$(PYTHON) scripts/lvs_klayout.py
 
+# the matched groups that each leaf's layout must tag for the common-centroid measure
+GROUPS_kurib_core :=
+GROUPS_kurib_buffer := --group input --group cascode --group load
+GROUPS_kurib_bias := --group mirror --group mirror_cascode
+GROUPS_kurib_shift := --group sink
+
 rules: layout
-	@status=0; for cell in $(CELLS); do \
-	  echo "== $$cell"; $(PYTHON) -m kurib.rules build/gds/$$cell.gds --top $$cell || status=1; \
-	done; exit $$status
+	@status=0; $(foreach cell,$(CELLS),echo "== $(cell)"; \
+	  $(PYTHON) -m kurib.rules build/gds/$(cell).gds --top $(cell) $(GROUPS_$(cell)) || status=1;) \
+	exit $$status
 
 # the kit's antenna deck, which signoff does not run
 antenna: layout

@@ -348,8 +348,11 @@ def matched_members(layout):
     return groups
 
 
-def check_centroid(layout, limit_um=CENTROID_LIMIT_UM):
+def check_centroid(layout, limit_um=CENTROID_LIMIT_UM, required=()):
     groups = matched_members(layout)
+    missing = sorted(set(required) - set(groups))
+    if missing:
+        raise RuleError(f"no device reference is tagged for matched group {', '.join(missing)}")
     result = Result(CENTROID, limit_um, "max", None)
     if not groups:
         result.note = f"no device reference carries the matched-group property (GDS attribute {MATCH_PROPERTY})"
@@ -384,8 +387,11 @@ def check_centroid(layout, limit_um=CENTROID_LIMIT_UM):
     return result
 
 
-def run(path, top, names=None):
-    """Every selected rule on the file; a rule that cannot be measured comes back as its error."""
+def run(path, top, names=None, groups=()):
+    """Every selected rule on the file; a rule that cannot be measured comes back as its error.
+
+    groups names the matched groups that the centroid measure must find in the layout.
+    """
     layout = Layout(path, top)
     results = {}
     for name in names or RULE_NAMES:
@@ -393,7 +399,7 @@ def run(path, top, names=None):
             if name == "LU.b":
                 results[name] = check_latchup(layout)
             elif name == CENTROID:
-                results[name] = check_centroid(layout)
+                results[name] = check_centroid(layout, required=groups)
             else:
                 rule = next((r for r in SPACING_RULES if r.name == name), None)
                 if rule is None:
@@ -436,9 +442,11 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--rule", action="append", choices=RULE_NAMES,
                         help="measure only this rule (repeatable); all rules by default")
+    parser.add_argument("--group", action="append", default=[],
+                        help="a matched group that the layout must tag (repeatable)")
     arguments = parser.parse_args(argv)
     try:
-        results = run(arguments.gds, arguments.top, arguments.rule)
+        results = run(arguments.gds, arguments.top, arguments.rule, arguments.group)
     except RuleError as error:
         print(f"rules = fail ({error})")
         return 2

@@ -461,3 +461,13 @@ def test_command_fails_on_a_garbled_file(tmp_path, capsys):
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream")
     code, lines = run_command(capsys, path, "--top", "case")
     assert code == 2 and lines[-1].startswith("rules = fail (cannot read")
+
+
+def test_command_fails_on_a_required_group_that_is_not_tagged(tmp_path, capsys):
+    path = layouts.write(tmp_path / "abba.gds", [], cells=layouts.device_cells(), references=layouts.matched_row("ABBA"))
+    code, lines = run_command(capsys, path, "--top", "case", "--rule", "centroid", "--group", "pair")
+    assert code == 0 and lines[0].startswith("centroid = 0.000 um")
+    code, lines = run_command(capsys, path, "--top", "case", "--rule", "centroid", "--group", "pair",
+                              "--group", "load")
+    assert code == 1
+    assert lines[0] == "centroid = error (no device reference is tagged for matched group load)"
