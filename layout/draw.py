@@ -114,3 +114,14 @@ def ring(cell, x0, y0, x1, y1, width=0.6):
     cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y1 - width + 0.1, x1 - 0.1, y1 - 0.1)
     cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + width + 0.1, x0 + width - 0.1, y1 - width - 0.1)
     cuts(cell, "Cont", 0.16, 0.2, x1 - width + 0.1, y0 + width + 0.1, x1 - 0.1, y1 - width - 0.1)
+
+
+def vss_strap(cell, via, x0, x1, xs):
+    """TopMetal2 along the lower side of a cell's substrate ring, where the macro's VSS lands.
+
+    via is a Metal1-to-TopMetal2 via_stack, placed on the ring at each x.
+    """
+    box(cell, "TopMetal2", x0, 0.0, x1, 2.0)
+    for x in xs:
+        box(cell, "Metal1", x - 0.35, 0.3, x + 0.35, 1.31)
+        place(cell, via, x, 1.0)

@@ -147,14 +147,6 @@ def clamp(top, devices):
     return middle
 
 
-def vss_strap(top, devices):
-    """TopMetal2 along the lower ring side, where the macro's VSS lands, as on the core."""
-    box(top, "TopMetal2", 0.0, 0.0, WIDTH, 2.0)
-    for x in (20.0, 40.0):
-        box(top, "Metal1", x - 0.35, 0.3, x + 0.35, 1.31)
-        place(top, devices["via_m1_tm2"], x, 1.0)
-
-
 def pins(top, enb_x):
     pin(top, "Metal1", "VSS", 25.0, 0.0, 35.0, 0.6)
     pin(top, "TopMetal2", "VSS", 27.0, 0.0, 33.0, 2.0)
@@ -175,7 +167,7 @@ def build(path):
     capacitor(top, devices)
     enb_x = clamp(top, devices)
     ring(top, 0.0, 0.0, WIDTH, HEIGHT)
-    vss_strap(top, devices)
+    draw.vss_strap(top, devices["via_m1_tm2"], 0.0, WIDTH, (20.0, 40.0))
     pins(top, enb_x)
 
     path.parent.mkdir(parents=True, exist_ok=True)
