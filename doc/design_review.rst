@@ -20,6 +20,14 @@ operating-point scan of every MOS device at the three corners and three hot cros
 105 C; ss, 1.08 V, 105 C; ff, 1.08 V, 105 C), and then the revised plan with scratch AC and DC
 runs. R20 to R27 come from it. R28 and R29 concern the drawn macro and stand with it.
 
+The buffer, the bias and the level shift are now drawn as the plan's section on drawn leaves
+asks, and every row simulates them extracted. That section brought no finding of its own. Its
+matching (the buffer's input quad, cascodes and mirror load, the bias's mirror input with its two
+1:1 copies and their cascodes) is measured by the common-centroid rule of kurib/rules.py in
+make rules, and the planted fault input_quad_out_of_order, which moves one input half out of
+order while both LVS runs still match, must fail that rule (signoff/kurib_buffer.toml and
+tests/test_layout_faults.py).
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 7 30 25
@@ -133,16 +141,19 @@ runs. R20 to R27 come from it. R28 and R29 concern the drawn macro and stand wit
        drawn.
      - high
      - No deck probes a core device by name. The reference margins moved to the headroom bench,
-       which finds the reference fingers by connectivity.
-     - function rows on the extracted core at every corner; headroom bench (tests/test_margin.py
-       for its margin arithmetic)
+       which finds the reference fingers by connectivity. Since the buffer, the bias and the
+       level shift are drawn too, the same holds for them: the headroom bench and the sweep's
+       buffer operating point find their fingers by terminal nets.
+     - function rows on the extracted core and leaves at every corner; headroom bench
+       (tests/test_headroom.py for its margin arithmetic and for finding fingers by their nets)
    * - R15
      - The kit's KLayout LVS deck reads M, R and C cards, not the X cards that simulation needs,
        and a ptap1 PCell is a device there that the schematic lacks.
      - medium
-     - layout/kurib_core_cdl.py types out a CDL copy of the core in the kit's card format, and
-       the stack rings are plain substrate contacts.
-     - make lvs-klayout in CI, which fails unless the kit's deck reports that the netlists match
+     - layout/cdl.py types out a CDL copy of each drawn cell in the kit's card format, and the
+       substrate and NWell ties are plain contacts with no tap device.
+     - make lvs-klayout in CI on every drawn cell, which fails unless the kit's deck reports that
+       the netlists match
    * - R16
      - A core bench fed from a host sink model leaves GA and GB with no DC path, so
        core_gradient would read dead lanes.

@@ -257,3 +257,17 @@ was first restated as 0.4 V to 1.27 V. The cascode is now W 160 um L 2 um and th
 43 mV above vdss, which gives at least 1.09 MOhm at every corner and hot crossing, so the band
 reaches VDD everywhere. Rows now hold the output resistance (at least 1 MOhm) and the floor (at
 most 0.45 V, and 0.35 V at -40 C).
+
+## Buffer: drive fingers off the layout grid
+The drive is W 148.5 um in 16 fingers, so each finger is 9.28125 um wide, which is not on the
+kit's 5 nm grid. The pmos PCell draws such fingers 9.28 um wide without a warning, 148.48 um in
+all. The drive is drawn as three four-finger units of W 37.12 um and one of W 37.14 um, which
+add up to 148.5 um. The wider unit needs its own Activ: on a strip shared with the others its
+contacts merged into bars (CntB.a1, CntB.b) and left a 5 nm step in the poly (Gat.d).
+
+## Bias: the mirror's middle nodes split over its columns
+The mirror row is drawn as one column per main finger, with that finger's two-finger cascode
+unit above it, so a main's drain meets its cascode's source inside the column. The node between
+them (drain_ra and the like) then came out as twenty separate nets per device, and netgen's LVS
+failed against the schematic, where each device has one. A Metal3 line over the cascodes now
+joins each device's columns.
