@@ -12,8 +12,9 @@ position, so a linear gradient is cancelled with no switching or calibration.
 
 Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, sized from gm/ID tables
 swept from the kit (`make gmid`, tables in gmid/tables). Supply is 1.08 to 1.32 V and the
-temperature range is -40 to 105 C. The core that carries the matching (kurib_core) is drawn by a
-gdstk script, and every row of the sign-off simulates its extracted layout. A Verilog-A model
+temperature range is -40 to 105 C. Every leaf cell (the core, the buffer, the bias and the level
+shift) is drawn by its own gdstk script, and every row of the sign-off simulates their extracted
+layouts. A Verilog-A model
 (model/kurib.va) gives the lane currents against gradient, supply and corner, and carries the
 sweeps too long for CI. The datasheet for integrators is doc/datasheet.md.
 
@@ -52,9 +53,9 @@ of the host current, which is sunk at GA and given back at DA, so the stack stil
 | Cell | File | Contents |
 |---|---|---|
 | kurib_core | cells/kurib_core.spice, layout/kurib_core.py | ten identical cascoded stacks (main W 32 um L 4 um, cascode W 160 um L 2 um), 9 x 100 kOhm rhigh string of 50 kOhm units, three 6.7 pF cap_cmim per lane tap; drawn, with a TopMetal2 VSS rail |
-| kurib_shift | cells/kurib_shift.spice | one end generator's level shift: rppd from DA to GA at a 5 uA copy, 2 pF across it, the sink mirror at GA and a clamp that holds GA at VSS with EN low |
-| kurib_buffer | cells/kurib_buffer.spice | two-stage OTA with an NMOS input pair in weak inversion, NMOS cascodes on the input drains with boost sinks, PMOS second stage, and Cc returned to the INP-side cascode source |
-| kurib_bias | cells/kurib_bias.spice | low-voltage cascode PMOS mirror from IREF (1:1 to IRA and IRB, 1:10 to the buffers, 1:20 to the shifts), VCAS branch that tracks the sink main's vdss, VCP branch, EN inverters and clamps |
+| kurib_shift | cells/kurib_shift.spice, layout/kurib_shift.py | one end generator's level shift: rppd from DA to GA at a 5 uA copy, 2 pF across it, the sink mirror at GA and a clamp that holds GA at VSS with EN low |
+| kurib_buffer | cells/kurib_buffer.spice, layout/kurib_buffer.py | two-stage OTA with an NMOS input pair in weak inversion, NMOS cascodes on the input drains with boost sinks, PMOS second stage, and Cc returned to the INP-side cascode source |
+| kurib_bias | cells/kurib_bias.spice, layout/kurib_bias.py | low-voltage cascode PMOS mirror from IREF (1:1 to IRA and IRB, 1:10 to the buffers, 1:20 to the shifts), VCAS branch that tracks the sink main's vdss, VCP branch, EN inverters and clamps |
 | kurib | cells/kurib.spice | the top level: the three blocks, two buffers, two shifts and estimated wire loads (the kit's Rparasitic and cparasitic) |
 
 | Port | Direction | Function |
@@ -81,18 +82,57 @@ stand in each lane column below the string (107,094 um2 of MIM in all), none wit
 stack. The rail is fed at both ends and in the middle, and its drop between stacks is 22 uV by
 the hand calculation beside it in the script.
 
-| Check | Command | Result |
+### Drawn leaves
+
+| kurib_buffer | kurib_bias | kurib_shift |
 |---|---|---|
-| DRC, kit's KLayout deck | `signoff run signoff/kurib_core.toml` | no violation (density and antenna rules not run there) |
-| LVS, Magic and netgen | same | 62 devices and 16 ports match |
-| Extraction, capacitance only | same | 1413 fF of wiring |
-| LVS, kit's KLayout deck | `make lvs-klayout` | netlists match, against the generated CDL copy layout/kurib_core.cdl |
-| LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 11.3 um at worst (reference A cascode) |
-| Wide-metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) | same | kept; the closest is 1.22 um on Metal1 against 0.22 um |
-| Antenna, kit's KLayout deck with --antenna_only | `make antenna` | no violation |
+| ![kurib_buffer layout](doc/layout_buffer.png) | ![kurib_bias layout](doc/layout_bias.png) | ![kurib_shift layout](doc/layout_shift.png) |
+
+The buffer, the bias and the level shift are drawn the same way as the core (layout/kurib_buffer.py,
+layout/kurib_bias.py, layout/kurib_shift.py, with the drawing helpers in layout/draw.py). Each
+carries the matching its job needs, and each matched device is tagged in the GDS with its group,
+so the rule script can measure the groups' centroids.
+
+- kurib_buffer (158 x 97 um). Each input device is split into two halves placed ABBA in one row
+  with a dummy at each end, and the NMOS cascodes above them in the same order. The PMOS mirror
+  load is interdigitated ABBAABBAABBA between two dummies, with the drive, the damping capacitor
+  and the small PMOS devices in the same NWell. Cc (43 x 43 um) stands beside the pair, not over
+  it. The boost sinks run in six rows of alternating sides, and the bias, tail and second-stage
+  sink are built from one 2.75 um finger in adjacent rows.
+- kurib_bias (298 x 117 um). The mirror row is one column per 10 um main finger with its
+  two-finger cascode unit above it. The mirror input and the 1:1 copies IRA and IRB take 60
+  columns in a mirror-symmetric order between dummies, and the buffer copies and branch feeds
+  stand outside them in the same row. The gate filter's rhigh units and cap_cmim sit beside the
+  row, and the VCP and VCAS branches, the EN inverters and the clamps in two rows below it.
+- kurib_shift (60 x 50 um). The five rppd units stand side by side in one orientation, the 2 pF
+  cap_cmim beside them, and the 5 uA sink mirror is drawn as two halves of each device in ABBA
+  order between dummies.
+
+Every leaf has a ring of plain substrate contacts with a TopMetal2 VSS strap on its lower side,
+and the PMOS devices sit in NWell with plain n+ ties, so neither LVS tool sees a tap device.
+Dummies have every terminal on one rail and both LVS tools drop them.
+
+The checks below were run on this commit's GDS: signoff's by `signoff run` on each cell's
+configuration, the others by the make targets.
+
+| Check | Command | kurib_core | kurib_buffer | kurib_bias | kurib_shift |
+|---|---|---|---|---|---|
+| DRC, kit's KLayout deck (density and antenna rules not run there) | `signoff run signoff/CELL.toml` | clean | clean | clean | clean |
+| LVS, Magic and netgen | same | match | match | match | match |
+| Area (signoff's figure) | same | 285,570 um2 | 15,393 um2 | 34,970 um2 | 3,044 um2 |
+| The cell's own row | same | core_gradient 0.154% (at most 1%) | buffer_offset 50.0 uV (at most 300 uV) | copy_error 0.141% (at most 0.3%) | shift_window 3.7 mV inside (at least 0) |
+| LVS, kit's KLayout deck, against the generated CDL copy layout/CELL.cdl | `make lvs-klayout` | match | match | match | match |
+| Antenna, kit's KLayout deck with --antenna_only | `make antenna` | clean | clean | clean | clean |
+| LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 11.3 um | 17.4 um | 6.3 um | 4.4 um |
+| Wide-metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) | same | kept | kept | kept | kept |
+| Common centroid, each member within 0.1 um of its group's centroid | same | no group | 0.000 um (input, cascode, load) | 0.000 um (mirror, mirror_cascode) | 0.000 um (sink) |
 
 The rule script (kurib/rules.py) measures the whole N+ area, because the kit's own LU.b check
-passes an area that merely touches the 20 um zone around a tie.
+passes an area that merely touches the 20 um zone around a tie. A planted layout fault,
+input_quad_out_of_order, trades two of the buffer's input halves so that ABBA becomes ABAB,
+with the wiring following. Both LVS runs still match, and the centroid measure fails at 6.38 um
+(signoff/kurib_buffer.toml lists it, and tests/test_layout_faults.py runs it with the kit's
+KLayout LVS).
 
 ## Model
 
@@ -138,10 +178,10 @@ string. A layout fault, reference_gate_on_string_end, is caught by the core's LV
 
 doc/views.md, written by `make views`, gives every row's worst figure over its corners in each
 view. The schematic column has every block from its schematic (`signoff sim --schematic`). The
-extracted column has kurib_core from its extracted layout, capacitance only, with kurib_bias,
-kurib_shift and kurib_buffer from their schematics and estimated wire loads, as the sign-off run
-simulates them (signoff calls this mixed netlist "the schematic" in its row lines). The model
-column holds the rows that the model speaks to. The sign-off run of this commit on a clean clone,
+extracted column has kurib_core, kurib_buffer, kurib_bias and kurib_shift from their extracted
+layouts, capacitance only, joined by the top level's estimated wire loads, as the sign-off run
+simulates them. The model column holds the rows that the model speaks to. The last four rows
+are the drawn cells' own rows, each on its cell alone. The sign-off run of this commit on a clean clone,
 which CI makes, gives the same figures as the extracted column. Per-corner figures are in
 doc/datasheet.md.
 
@@ -218,19 +258,19 @@ SIGNOFF OPEN, and CI prints that list.
 
 ```
 make run      # the whole circuit at the typical corner; prints the eight lane currents
-make check    # installs the Python packages, draws the core, builds the model, runs the tests, the layout checks and the whole sign-off run
+make check    # installs the Python packages, draws every cell, builds the model, runs the tests, the layout checks and the whole sign-off run
 ```
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | writes build/gds/kurib_core.gds from layout/kurib_core.py |
+| `make layout` | writes build/gds/CELL.gds for each drawn cell from layout/CELL.py |
 | `make extract` | extracts the drawn core into build/extracted/kurib_core.spice (an input of the stack finder's tests) |
-| `make lvs-klayout` | the kit's KLayout LVS of the drawn core against layout/kurib_core.cdl, which is first checked against its generator |
-| `make rules` | our own LU.b and wide-metal measurements on the GDS |
+| `make lvs-klayout` | the kit's KLayout LVS of every drawn cell against its CDL copy layout/CELL.cdl, which is first checked against its generator (layout/cdl.py); fails unless each report says the netlists match |
+| `make rules` | our own LU.b, wide-metal and common-centroid measurements on every drawn GDS; each leaf must tag its matched groups |
 | `make antenna` | the kit's antenna rules (its KLayout DRC with --antenna_only, on one thread) on every drawn GDS, run folders in build/antenna; fails on any violation and on a log or report that does not say the layout is clean |
-| `make layout-png` | redraws doc/layout.png |
+| `make layout-png` | redraws doc/layout.png and the leaves' pictures (doc/layout_buffer.png, doc/layout_bias.png, doc/layout_shift.png) |
 | `make model` | compiles model/kurib.va into build/kurib.osdi, which every sign-off simulation loads |
 | `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws doc/layout.png (about a minute) |
 | `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (about a minute) |
@@ -244,11 +284,11 @@ Other targets:
 |---|---|
 | cells | the SPICE subcircuits |
 | model | the Verilog-A model of the macro |
-| layout | the core's layout script and the generated CDL copy for the kit's KLayout LVS |
+| layout | the layout script of each drawn cell, the drawing helpers they share, and the generated CDL copies for the kit's KLayout LVS with their generator |
 | benches | ngspice decks and the Python benches and post scripts of the sign-off run, and the benches behind the datasheet's figures (output, noise_sweep, pins) |
 | kurib | measurement code: stack finder, headroom of the signal path, loop probes and margins, settling, worst-lane pickers, output resistance and compliance, noise density, EN thresholds, model fitting, sweeps and mismatch draws, layout rules |
 | gmid | the gm/ID sweep, its tables and a lookup script |
 | scripts | the layout picture, KLayout LVS, antenna, crossing, plot, sweep and view scripts |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations (kurib.toml of kind models for the whole circuit, and one of kind analog for each drawn cell with its own row), the locked limits, the leaves' own limits and the pending list |
 | tests | pytest cases, the inputs that we write in tests/cases, reports of the kit's antenna deck in tests/fixtures, and planted faults in tests/faults |
 | doc | the datasheet, design review table, design failures, results by view, crossing runs, the model's sweeps (doc/sweeps), plots and their figures (doc/plots), layout picture |
