@@ -229,25 +229,25 @@ doc/datasheet.md.
 
 The headroom bench prints the operating point that the headroom rows rest on. The three corners
 come from the sign-off run, the hot crossings from `make crossings` (doc/crossings.txt), all with
-the core extracted. Margins are VDS less PSP's vdss.
+the core, buffers, bias and level shifts extracted. Margins are VDS less PSP's vdss.
 
 | Figure | tt | ss_1v08_m40 | ff_1v32_105 | tt at 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | Unit |
 |---|---|---|---|---|---|---|---|
 | VDD less V(IREF) | 0.495 | 0.559 | 0.410 | 0.461 | 0.511 | 0.410 | V |
 | Reference gate GA | 0.464 | 0.496 | 0.435 | 0.473 | 0.513 | 0.435 | V |
 | VCAS | 0.572 | 0.595 | 0.558 | 0.603 | 0.649 | 0.558 | V |
-| Level shift, DA less GA | 131 | 143 | 120 | 133 | 146 | 119 | mV |
+| Level shift, DA less GA | 131 | 142 | 119 | 133 | 146 | 119 | mV |
 | Lane main VDS | 0.293 | 0.250 | 0.351 | 0.357 | 0.363 | 0.351 | V |
 | Lane main, VDS less vdss | 43.0 | 43.8 | 43.0 | 45.3 | 47.3 | 43.0 | mV |
 | Lane cascode at 0.6 V, VDS less vdss | 172 | 243 | 82 | 75 | 69 | 82 | mV |
-| Reference main, VDS less vdss | 42.8 | 44.8 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
-| Reference cascode, VDS less vdss | 167.2 | 280.8 | 37.5 | 80.8 | 126.7 | 37.5 | mV |
-| Reference main VDS less the lanes', largest | 0.21 | 0.98 | 1.88 | 0.18 | 2.10 | 1.88 | mV |
+| Reference main, VDS less vdss | 42.7 | 44.7 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
+| Reference cascode, VDS less vdss | 167.0 | 280.5 | 37.4 | 80.7 | 126.5 | 37.4 | mV |
+| Reference main VDS less the lanes', largest | 0.22 | 0.97 | 1.88 | 0.17 | 2.10 | 1.89 | mV |
 | Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
 | Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.7 | 43.5 | 45.8 | mV |
-| Worst device of the level shifts | 203 | 278 | 117 | 149 | 182 | 117 | mV |
+| Worst device of the level shifts | 213 | 290 | 125 | 159 | 194 | 125 | mV |
 | Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Gate current of lane 3's main device | 0.17 | 0.04 | 0.91 | 0.30 | 0.10 | 0.91 | nA |
+| Gate current of lane 3's main device | 0.17 | 0.04 | 0.92 | 0.30 | 0.10 | 0.91 | nA |
 
 ## Running it
 
@@ -276,7 +276,7 @@ Other targets:
 | `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (about a minute) |
 | `make views` | runs, outside CI, every bench of the specification's rows and of our own rows on the schematic and on the extracted core, and the model bench, and writes doc/views.md (about four and a half minutes) |
 | `make gmid` | sweeps the gm/ID tables |
-| `make crossings` | runs eight benches once, outside CI, at the hot crossings (tt at 105 C; ff at 1.08 V and 105 C; ss at 1.08 V and 105 C) and with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt; about five minutes). Every binding row and every row of our own was met there. The closest were 62.4 degrees of buffer phase margin and 31.1 mV of headroom at ss devices with bcs passives |
+| `make crossings` | runs eight benches once, outside CI, at the hot crossings (tt at 105 C; ff at 1.08 V and 105 C; ss at 1.08 V and 105 C) and with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt; about five minutes). Every binding row and every row of our own was met there. The closest were 61.6 degrees of buffer phase margin and 31.1 mV of headroom at ss devices with bcs passives, and 10.8 dB of gain margin at ff, 1.08 V, 105 C |
 
 ## Layout of the repository
 

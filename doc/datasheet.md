@@ -39,9 +39,23 @@ each sees the same density and wiring. Each reference is diode-connected through
 100 squares of rppd carry a 5 uA copy of the host current from DA down to GA, where the shift's
 own sink takes it out again, so DA sits 0.12 to 0.15 V above GA and the reference stack works at
 the lanes' terminal voltages. VCAS follows the main device's saturation voltage over the corners,
-so the mains sit about 43 mV above it everywhere. The core layout is shown in doc/layout.png.
+so the mains sit about 43 mV above it everywhere. Every leaf is drawn, and the figures below
+come from their extracted layouts unless a row says otherwise.
 
 ![kurib_core layout](layout.png)
+
+| Cell | Size (um) | Area (um2) | Matching drawn in | DRC, LVS (both tools), antenna |
+|---|---|---|---|---|
+| kurib_core | 970 x 294 | 285,570 | ten identical stacks on a 100 um pitch, 18 string units in one orientation | clean, match |
+| kurib_buffer | 158 x 97 | 15,393 | input halves and cascodes ABBA, mirror load ABBAABBAABBA, dummies at the ends | clean, match |
+| kurib_bias | 298 x 117 | 34,970 | mirror input and 1:1 copies in 60 mirror-symmetric columns with their cascodes, dummies at the ends | clean, match |
+| kurib_shift | 60 x 50 | 3,044 | sink mirror halves ABBA between dummies, five rppd units in one orientation | clean, match |
+
+Areas are signoff's figures (runs C and L), and the checks are those of CI on this commit.
+
+| kurib_buffer | kurib_bias | kurib_shift |
+|---|---|---|
+| ![kurib_buffer layout](layout_buffer.png) | ![kurib_bias layout](layout_bias.png) | ![kurib_shift layout](layout_shift.png) |
 
 ## Pins
 
@@ -114,6 +128,8 @@ Runs:
   which ended SIGNOFF PASS.
 - **C**: the sign-off run of the drawn core (`signoff run signoff/kurib_core.toml`, as CI runs it),
   which ended SIGNOFF PASS (DRC clean, LVS 62 devices and 16 ports matched).
+- **L**: the sign-off runs of the drawn buffer, bias and level shift (`signoff run
+  signoff/kurib_buffer.toml` and likewise, as CI runs them), each of which ended SIGNOFF PASS.
 - **P**: `make plots`, which runs `signoff sim` of the pins and output benches (and the benches
   behind the plots) at tt, ss_1v08_m40 and ff_1v32_105 on the same circuits as S, and records the
   figures in doc/plots/figures.txt. No row reads the pins bench, so `signoff run` skips it.
@@ -123,13 +139,17 @@ Runs:
   corner (results in doc/sweeps).
 
 Views:
-- **Mixed**: kurib_core from its extracted layout (capacitance only), with kurib_bias, the two
-  kurib_shift and the two kurib_buffer instances from their schematics and the top level's
-  estimated wire loads. signoff's row lines call this netlist "the schematic".
+- **Extracted**: kurib_core, kurib_bias and the two instances each of kurib_buffer and
+  kurib_shift from their extracted layouts (capacitance only), joined by the top level's
+  estimated wire loads.
 - **Core**: the extracted kurib_core alone, with no buffers. The bench feeds 100 uA into each
   reference drain and joins each drain to its gate through a kurib_shift cell fed as the bias
   feeds it, and ties each string end to its reference gate.
-- **Model**: model/kurib.va, fitted at its corner from block simulations of the mixed view.
+- **Leaf**: one extracted leaf alone, its pins held at the voltages that the whole circuit gives
+  them at that corner (the buffer in unity gain with its input at GA and the first string
+  segment as its load; the bias with its outputs at their pins' voltages; the level shift with
+  DA held and 5 uA into its sink mirror).
+- **Model**: model/kurib.va, fitted at its corner from block simulations of the extracted view.
 
 Limits are maxima unless marked "at least". Gradient rows are the worse of +22 and -22 mV from
 end to end, which gave equal figures. Lane outputs are at 0.6 V unless a row says otherwise. The
@@ -137,32 +157,37 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 
 | Parameter | Limit | tt | ss_1v08_m40 | ff_1v32_105 | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| Worst lane error from 100 uA | 2 at tt, 5 | 0.23 | 0.18 | 0.48 | % | Mixed | S |
-| Lane current with EN at 0 V | 1 | 0.0071 | 0.00005 | 0.28 | uA | Mixed | S |
-| EN rising to every lane within 1% of final | 500 | 106 | 175 | 57 | us | Mixed | S |
-| Buffer phase margin, worse buffer | at least 60 | 66.3 | 67.8 | 64.9 | deg | Mixed | S |
-| Buffer gain margin, worse buffer | at least 10 (design review) | 11.5 | 12.2 | 11.1 | dB | Mixed | S |
-| Buffer unity-gain frequency | | 4.6 | 5.0 | 4.1 | MHz | Mixed | S |
-| Reference loop phase margin, worse end | at least 60 (design review) | 75.1 | 74.9 | 75.4 | deg | Mixed | S |
-| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Mixed | S |
+| Worst lane error from 100 uA | 2 at tt, 5 | 0.21 | 0.16 | 0.46 | % | Extracted | S |
+| Lane current with EN at 0 V | 1 | 0.0071 | 0.00005 | 0.28 | uA | Extracted | S |
+| EN rising to every lane within 1% of final | 500 | 106 | 175 | 57 | us | Extracted | S |
+| Buffer phase margin, worse buffer | at least 60 | 65.6 | 67.1 | 64.1 | deg | Extracted | S |
+| Buffer gain margin, worse buffer | at least 10 (design review) | 11.2 | 11.9 | 10.8 | dB | Extracted | S |
+| Buffer unity-gain frequency | | 4.5 | 5.0 | 4.1 | MHz | Extracted | S |
+| Reference loop phase margin, worse end | at least 60 (design review) | 76.3 | 76.1 | 76.4 | deg | Extracted | S |
+| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Extracted | S |
 | The same, core alone | 1 | 0.072 | 0.043 | 0.154 | % | Core | C |
-| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.52 to 0.65 | | | % | Mixed | S |
+| Buffer systematic input offset in unity gain, input at GA | 300 (design review) | 3.2 | 50.0 | 49.6 | uV | Leaf | L |
+| IRA and IRB against the current drawn from IREF, larger error | 0.3 (design review) | 0.087 | 0.114 | 0.141 | % | Leaf | L |
+| Level shift alone, DA less GA | 116 to 155 (design review) | 130.9 | 142.4 | 119.7 | mV | Leaf | L |
+| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.50 to 0.70 | | | % | Extracted | S |
 | Lane current sigma/mean, 10,000 samples | 1.5 | 0.53 to 0.63 | | | % | Model | M |
-| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.3 | 6.1 | pA/rtHz | Mixed | S |
-| Lane change per volt of 1 MHz VDD ripple | 20 | 1.20 | 0.91 | 1.70 | uA/V | Mixed | S |
-| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.018 | V/V | Mixed | S |
-| Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % | Mixed | S |
-| Output resistance at 0.6 V, lowest lane | at least 1 (design review) | 1.18 | 1.20 | 1.12 | MOhm | Mixed | S |
-| Output compliance floor | 0.45, 0.35 at -40 C (design review) | 0.315 | 0.264 | 0.382 | V | Mixed | S |
-| Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV | Mixed | S |
-| Reference main VDS less the lanes' | 5 (design review) | 0.21 | 0.98 | 1.88 | mV | Mixed | S |
-| Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.391 | 0.394 | 0.390 | mA | Mixed | S at tt, P |
-| VDD current with EN low, beyond the host's 100 uA | | 0.024 | 0.0005 | 0.98 | uA | Mixed | P |
-| Buffer input less its reference gate | 10 (design review) | 0.00004 | 0.00001 | 0.0002 | uV | Mixed | S |
-| Model against transistors, worst lane, 22 mV gradient | 1 | 0.018 | 0.026 | 0.020 | uA | Model, Mixed | S |
+| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.3 | 6.1 | pA/rtHz | Extracted | S |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 1.34 | 1.03 | 1.91 | uA/V | Extracted | S |
+| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.018 | V/V | Extracted | S |
+| Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % | Extracted | S |
+| Output resistance at 0.6 V, lowest lane | at least 1 (design review) | 1.17 | 1.20 | 1.12 | MOhm | Extracted | S |
+| Output compliance floor | 0.45, 0.35 at -40 C (design review) | 0.315 | 0.264 | 0.382 | V | Extracted | S |
+| Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV | Extracted | S |
+| Reference main VDS less the lanes' | 5 (design review) | 0.22 | 0.97 | 1.88 | mV | Extracted | S |
+| Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.391 | 0.394 | 0.390 | mA | Extracted | S at tt, P |
+| VDD current with EN low, beyond the host's 100 uA | | 0.024 | 0.0005 | 0.98 | uA | Extracted | P |
+| Buffer input less its reference gate | 10 (design review) | 0.00004 | 0.00001 | 0.0002 | uV | Extracted | S |
+| Model against transistors, worst lane, 22 mV gradient | 1 | 0.018 | 0.026 | 0.020 | uA | Model, Extracted | S |
 
-The mismatch row runs at tt only, lane 6 being the best and lane 4 the worst. Its aim of 0.7% is
-the design's own and is printed by stretch rows that gate nothing. The compliance row runs at
+The mismatch row runs at tt only, lane 4 being the best and lane 1 the worst. Its aim of 0.7% is
+the design's own and is printed by stretch rows that gate nothing. With the leaves extracted,
+every finger draws its own mismatch, and lane 1 reads 0.7006%, just over that aim (its stretch row
+is missed in run S). The compliance row runs at
 ss_1v08_m40 only and the power row at tt only, as the specification asks. The VDD current with EN
 high is the supply current row plus the 100 uA that leaves through IREF (491 uA at tt).
 
@@ -173,25 +198,25 @@ VDS less PSP's vdss at the operating point with the lanes at 0.6 V. Devices gate
 logic, MOS capacitors and the devices whose comment says they are meant for triode (the lower
 halves of two self-cascodes and the triode replicas of the VCAS and VCP branches) are left out.
 The three corners come from run S, the hot crossings from run X (tt at 105 C; ss at 1.08 V and
-105 C; ff at 1.08 V and 105 C), all on the mixed view.
+105 C; ff at 1.08 V and 105 C), all on the extracted view.
 
 | Figure | tt | ss_1v08_m40 | ff_1v32_105 | tt at 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | Unit |
 |---|---|---|---|---|---|---|---|
 | VDD less V(IREF) | 0.495 | 0.559 | 0.410 | 0.461 | 0.511 | 0.410 | V |
 | Reference gate GA | 0.464 | 0.496 | 0.435 | 0.473 | 0.513 | 0.435 | V |
 | VCAS | 0.572 | 0.595 | 0.558 | 0.603 | 0.649 | 0.558 | V |
-| Level shift, DA less GA | 131 | 143 | 120 | 133 | 146 | 119 | mV |
+| Level shift, DA less GA | 131 | 142 | 119 | 133 | 146 | 119 | mV |
 | Lane main VDS | 0.293 | 0.250 | 0.351 | 0.357 | 0.363 | 0.351 | V |
 | Lane main, VDS less vdss | 43.0 | 43.8 | 43.0 | 45.3 | 47.3 | 43.0 | mV |
 | Lane cascode at 0.6 V, VDS less vdss | 172 | 243 | 82 | 75 | 69 | 82 | mV |
-| Reference main, VDS less vdss | 42.8 | 44.8 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
-| Reference cascode, VDS less vdss | 167.2 | 280.8 | 37.5 | 80.8 | 126.7 | 37.5 | mV |
-| Reference main VDS less the lanes', largest | 0.21 | 0.98 | 1.88 | 0.18 | 2.10 | 1.88 | mV |
+| Reference main, VDS less vdss | 42.7 | 44.7 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
+| Reference cascode, VDS less vdss | 167.0 | 280.5 | 37.4 | 80.7 | 126.5 | 37.4 | mV |
+| Reference main VDS less the lanes', largest | 0.22 | 0.97 | 1.88 | 0.17 | 2.10 | 1.89 | mV |
 | Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
 | Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.7 | 43.5 | 45.8 | mV |
-| Worst device of the level shifts | 203 | 278 | 117 | 149 | 182 | 117 | mV |
+| Worst device of the level shifts | 213 | 290 | 125 | 159 | 194 | 125 | mV |
 | Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Gate current of lane 3's main device | 0.17 | 0.04 | 0.91 | 0.30 | 0.10 | 0.91 | nA |
+| Gate current of lane 3's main device | 0.17 | 0.04 | 0.92 | 0.30 | 0.10 | 0.91 | nA |
 
 The tightest devices are the PMOS mirror's mains, whose VSD has to leave room for their
 low-voltage cascodes, and the reference cascode at ff_1v32_105, which sits under DA. Every lane
@@ -200,8 +225,12 @@ hot, and the reference main's VDS stays within 2.1 mV of the lanes'.
 
 Outside CI the shortest benches were also run at the passive crossings (ss devices with bcs
 passives, ff devices with wcs passives) in run X. Every binding row and every row of the design
-review was met there. The closest were 62.4 degrees of buffer phase margin and a buffer device
-34.4 mV above vdss at ss devices with bcs passives.
+review was met there. The closest were 61.6 degrees of buffer phase margin and a buffer device
+34.4 mV above vdss at ss devices with bcs passives, and 10.8 dB of buffer gain margin at ff,
+1.08 V, 105 C. The leaves' own rows (buffer offset, copy error, shift window) run at the three
+corners only, in run L. At the crossings the leaves are exercised inside the whole circuit, where
+the shift reads 116.7 mV at ss devices with bcs passives, inside its window but with 0.7 mV to
+spare, while the reference cascode it protects has 255 mV of margin there.
 
 ## Model
 
@@ -287,9 +316,9 @@ With the sink main device at gm/ID of about 7 /V, a lane's current moves about 0
 
 A 1 mV bow costs 0.24% on the end lanes whatever the linear gradient, so a bow of about 4 mV
 would use up the whole 1% of the gradient row by itself. The string makes a small bow of its own.
-Sink gate leakage (0.91 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the
-string and sags the middle taps, which is why the function row at that corner reads 99.71 uA on
-lanes 0 and 7 and 99.52 uA on lanes 3 and 4 (run S, mixed view). In the model sweep (run M) a bow of +3.9 mV or
+Sink gate leakage (0.92 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the
+string and sags the middle taps, which is why the function row at that corner reads 99.73 uA on
+lanes 0 and 7 and 99.54 uA on lanes 3 and 4 (run S, extracted view). In the model sweep (run M) a bow of +3.9 mV or
 -4.4 mV takes the worst lane to 1%, with or without the 22 mV gradient, and the single-reference
 mirror fares the same. The plot shows a 5 mV bow.
 
@@ -302,26 +331,26 @@ The plots are made by `make plots` (run P) and `make sweeps` (run M).
 ![Lane currents along the row at +22 and -22 mV, extracted core and model](plots/gradient.png)
 
 Lane currents along the row under both gradient signs at the three corners, from the gradient
-bench on the mixed view (solid) and from the model bench's model (dashed).
+bench on the extracted view (solid) and from the model bench's model (dashed).
 
 ![Lane currents after EN rises](plots/startup.png)
 
-Lane currents after EN rises at the three corners (startup bench, mixed view).
+Lane currents after EN rises at the three corners (startup bench, extracted view).
 
 ![Loop gain of each buffer](plots/loop_gain.png)
 
 Loop gain magnitude and phase of buffers A and B in the whole circuit at the three corners
-(stability bench, mixed view). The reference loops' margins are in the table above.
+(stability bench, extracted view). The reference loops' margins are in the table above.
 
 ![Lane current against output voltage](plots/output.png)
 
-Lane current against output voltage from 0.2 V to VDD at the three corners (output bench, mixed
+Lane current against output voltage from 0.2 V to VDD at the three corners (output bench, extracted
 view). The right panel gives each corner's output resistance at 0.6 V and the range that keeps
 the lane within 1% of its 0.6 V current.
 
 ![Lane current noise against frequency](plots/noise.png)
 
-Lane current noise density against frequency at the three corners (noise_sweep bench, mixed view).
+Lane current noise density against frequency at the three corners (noise_sweep bench, extracted view).
 
 ![Model lanes over supply](plots/supply.png)
 
