@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots and figures, from signoff sims of the extracted core at the three corners."""
+"""The datasheet's plots and figures, from signoff sims of the extracted cells at the three corners."""
 import argparse
 import re
 import shlex
@@ -28,7 +28,7 @@ COLOURS = {"tt": "#333333", "ss_1v08_m40": "#1f77b4", "ff_1v32_105": "#d62728"}
 GRADIENTS_MV = (22.0, -22.0)
 LANE_COUNT = 8
 PITCH_UM = 100.0
-EXTRACTED_MARK = "kurib_core, extracted by Magic"
+EXTRACTED_MARKS = [f"{cell}, extracted by Magic" for cell in ("kurib_core", "kurib_buffer", "kurib_bias", "kurib_shift")]
 SIZE_IN = (6.4, 4.2)
 DPI = 100
 MAX_BYTES = 100_000
@@ -115,8 +115,8 @@ class Runs:
                     raise PlotError(f"{self.bench} {where} failed: {lines[0].groups()[-1]}")
                 folder = self._folder(corner, gradient)
                 cells = folder / "cells.spice"
-                if not cells.is_file() or EXTRACTED_MARK not in cells.read_text():
-                    raise PlotError(f"{folder} did not simulate kurib_core from its extracted layout")
+                if not cells.is_file() or not all(mark in cells.read_text() for mark in EXTRACTED_MARKS):
+                    raise PlotError(f"{folder} did not simulate every drawn cell from its extracted layout")
                 found[(corner, gradient)] = folder
         return found
 
@@ -388,8 +388,8 @@ def source_line():
 def write_figures(path, runs, outputs, pins, settled, points, loops):
     lines = [
         "# Figures for the datasheet, written by scripts/plots.py (make plots); do not edit.",
-        f"# From {source_line()}: kurib_core from its extracted layout, kurib_bias and kurib_buffer",
-        "# from their schematics, as the sign-off run simulates them. Runs, each left under build/plots/BENCH:",
+        f"# From {source_line()}: kurib_core, kurib_buffer, kurib_bias and kurib_shift from their",
+        "# extracted layouts, as the sign-off run simulates them. Runs, each left under build/plots/BENCH:",
     ]
     lines += [f"#   {shlex.join(r.command)}" for r in runs]
     lines += ["", "# Output bench: Rout from a line over 0.55 to 0.65 V, the lowest lane; the output range that keeps",

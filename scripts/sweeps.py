@@ -226,7 +226,7 @@ def gradient_sweep():
         "# limit is 1% at +22 and -22 mV, on transistors.",
         f"# The +22 mV point with interpolation is within {check:.4f} uA of the model bench's own model lanes.",
         f"# Rows marked transistors come from `{command}`",
-        "# (bias and buffers schematic, core extracted), which shifts every main and cascode device.",
+        "# (every drawn cell extracted), which shifts every main and cascode device.",
         "#",
         "# Worst deviation (%)        " + "".join(f"{g:>+6d} mV" for g in TRANSISTOR_GRADIENTS_MV),
     ]
@@ -349,7 +349,7 @@ def supply_sweep():
         f"# worst error from 100 uA at most {max(e[0] for e in errors):.4f}%. Lanes 0 and 7 carry the same model",
         "# current to the printed digits, so the worst lane flips between them.",
         f"# Rows marked transistors come from `{command}`",
-        "# (bias and buffers schematic, core extracted). Their lane mean is within "
+        "# (every drawn cell extracted). Their lane mean is within "
         f"{apart:.4f} uA of the model's at {', '.join(f'{v:g}' for v in TRANSISTOR_SUPPLIES_V)} V.",
         "#",
     ]
@@ -530,7 +530,7 @@ def mismatch_sweep():
     outside = [k for k in range(sweeps.LANES) if not low[k] <= transistor_sigma[k] <= high[k]]
     lines += ["#", "# Transistor figures come from the mismatch run named on the first line:"
               f" {TRANSISTOR_SAMPLES} seeded samples",
-              "# of the whole circuit at tt, core from its extracted layout. Their sigma/mean is signoff's",
+              "# of the whole circuit at tt, every drawn cell from its extracted layout. Their sigma/mean is signoff's",
               "# (spec/values.csv), and their worst lanes are taken from each sample's lane currents",
               "# (spec/mismatch/tt_sample_N/run.log).",
               f"# Model range: 2.5 to 97.5 percentile of sigma/mean over the {SAMPLES // TRANSISTOR_SAMPLES} sets of"

@@ -1,4 +1,4 @@
-"""The plot script's refusals: failed runs, runs not on the extracted core, missing data and series."""
+"""The plot script's refusals: failed runs, runs not on the extracted cells, missing data and series."""
 import importlib.util
 from pathlib import Path
 
@@ -13,16 +13,22 @@ spec.loader.exec_module(plots)
 GOOD = "lane0_ua=100.06, worst_dev_pct=0.04761, worst_lane=7"
 
 
-def lay_runs(base, lines, extracted=True, gradients=(22.0, -22.0)):
-    """A signoff sim log of the gradient bench and its run folders, as signoff leaves them."""
+CELLS = ("kurib_bias", "kurib_buffer", "kurib_core", "kurib_shift")
+
+
+def lay_runs(base, lines, extracted=CELLS, gradients=(22.0, -22.0)):
+    """A signoff sim log of the gradient bench and its run folders, as signoff leaves them.
+
+    extracted lists the cells that the run took from their layouts; the others are schematic.
+    """
     base.mkdir(parents=True, exist_ok=True)
     (base / "gradient.log").write_text("\n".join(lines) + "\nNot a sign-off.\n")
     for corner in plots.CORNERS:
         for gradient in gradients:
             folder = base / "gradient" / "spec" / "gradient" / f"{corner}_gradient_mv_{gradient!r}"
             folder.mkdir(parents=True, exist_ok=True)
-            mark = "* kurib_core, extracted by Magic" if extracted else "* kurib_core"
-            (folder / "cells.spice").write_text(f"* The cells of bench gradient\n{mark}\n")
+            marks = [f"* {cell}, extracted by Magic" if cell in extracted else f"* {cell}" for cell in CELLS]
+            (folder / "cells.spice").write_text("* The cells of bench gradient\n" + "\n".join(marks) + "\n")
 
 
 def summary(result=GOOD, skip=None):
@@ -53,8 +59,14 @@ def test_a_missing_result_or_log_stops_the_script(tmp_path):
 
 
 def test_a_run_on_the_schematic_core_is_refused(tmp_path):
-    lay_runs(tmp_path, summary(), extracted=False)
+    lay_runs(tmp_path, summary(), extracted=())
     with pytest.raises(plots.PlotError, match="extracted layout"):
+        plots.Runs("gradient", 2, (22.0, -22.0), base=tmp_path).folders()
+
+
+def test_a_run_with_a_schematic_leaf_is_refused(tmp_path):
+    lay_runs(tmp_path, summary(), extracted=("kurib_bias", "kurib_core", "kurib_shift"))
+    with pytest.raises(plots.PlotError, match="every drawn cell from its extracted layout"):
         plots.Runs("gradient", 2, (22.0, -22.0), base=tmp_path).folders()
 
 

@@ -148,7 +148,7 @@ of the netlists that sign-off simulates: kurib_bias feeding both buffers, and ku
 each reference joined to its gate through its kurib_shift. The bench then runs the model and the
 whole circuit on transistors at +22 and -22 mV and prints the worst lane difference (the model
 row) and every fitted parameter. Its worst lane difference is 0.018 uA at tt, 0.026 uA at
-ss_1v08_m40 and 0.020 uA at ff_1v32_105, against 1 uA (sign-off run, extracted core). Past three
+ss_1v08_m40 and 0.020 uA at ff_1v32_105, against 1 uA (sign-off run, extracted core and leaves). Past three
 units of their exponent, the IREF pin law and the sink law continue as straight lines, so that
 ngspice cannot settle on a far point where the currents are kiloamperes.
 
@@ -272,9 +272,9 @@ Other targets:
 | `make antenna` | the kit's antenna rules (its KLayout DRC with --antenna_only, on one thread) on every drawn GDS, run folders in build/antenna; fails on any violation and on a log or report that does not say the layout is clean |
 | `make layout-png` | redraws doc/layout.png and the leaves' pictures (doc/layout_buffer.png, doc/layout_bias.png, doc/layout_shift.png) |
 | `make model` | compiles model/kurib.va into build/kurib.osdi, which every sign-off simulation loads |
-| `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws doc/layout.png (about a minute) |
+| `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core and leaves (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws the layout pictures (about a minute) |
 | `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (about a minute) |
-| `make views` | runs, outside CI, every bench of the specification's rows and of our own rows on the schematic and on the extracted core, and the model bench, and writes doc/views.md (about four and a half minutes) |
+| `make views` | runs, outside CI, every bench of the specification's rows and of our own rows, the drawn cells' own rows among them, on the schematic and on the extracted layouts, and the model bench, and writes doc/views.md (about four and a half minutes) |
 | `make gmid` | sweeps the gm/ID tables |
 | `make crossings` | runs eight benches once, outside CI, at the hot crossings (tt at 105 C; ff at 1.08 V and 105 C; ss at 1.08 V and 105 C) and with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt; about five minutes). Every binding row and every row of our own was met there. The closest were 61.6 degrees of buffer phase margin and 31.1 mV of headroom at ss devices with bcs passives, and 10.8 dB of gain margin at ff, 1.08 V, 105 C |
 

@@ -328,7 +328,7 @@ mirror fares the same. The plot shows a 5 mV bow.
 
 The plots are made by `make plots` (run P) and `make sweeps` (run M).
 
-![Lane currents along the row at +22 and -22 mV, extracted core and model](plots/gradient.png)
+![Lane currents along the row at +22 and -22 mV, extracted layout and model](plots/gradient.png)
 
 Lane currents along the row under both gradient signs at the three corners, from the gradient
 bench on the extracted view (solid) and from the model bench's model (dashed).
