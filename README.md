@@ -185,47 +185,50 @@ are the drawn cells' own rows, each on its cell alone. The sign-off run of this 
 which CI makes, gives the same figures as the extracted column. Per-corner figures are in
 doc/datasheet.md.
 
-| Row | Limit | Schematic | Extracted core | Model |
+| Row | Limit | Schematic | Extracted layout | Model |
 |---|---|---|---|---|
-| function_typical | at most 2 % | 0.2292 at tt | 0.2288 at tt | 0.226 at tt gradient_mv=0.0 |
-| function | at most 5 % | 0.4843 at ff_1v32_105 | 0.4832 at ff_1v32_105 | 0.4827 at ff_1v32_105 gradient_mv=0.0 |
+| function_typical | at most 2 % | 0.2292 at tt | 0.2118 at tt | 0.2094 at tt gradient_mv=0.0 |
+| function | at most 5 % | 0.4843 at ff_1v32_105 | 0.4579 at ff_1v32_105 | 0.4572 at ff_1v32_105 gradient_mv=0.0 |
 | function_disabled | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
-| startup | at most 500 us | 174.5 at ss_1v08_m40 | 174.8 at ss_1v08_m40 |  |
-| stability | at least 60 deg | 64.95 at ff_1v32_105 | 64.94 at ff_1v32_105 |  |
-| gradient | at most 1 % | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1233 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
-| gradient_stretch | at most 0.3 % (stretch) | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1233 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
-| mismatch_lane0 | at most 0.015 | 0.005477 at tt, sigma/mean of 30 samples | 0.006464 at tt, sigma/mean of 30 samples | 0.006228 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane1 | at most 0.015 | 0.005054 at tt, sigma/mean of 30 samples | 0.005688 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane2 | at most 0.015 | 0.005824 at tt, sigma/mean of 30 samples | 0.005755 at tt, sigma/mean of 30 samples | 0.005477 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane3 | at most 0.015 | 0.00637 at tt, sigma/mean of 30 samples | 0.005819 at tt, sigma/mean of 30 samples | 0.005324 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane4 | at most 0.015 | 0.00517 at tt, sigma/mean of 30 samples | 0.006465 at tt, sigma/mean of 30 samples | 0.005291 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane5 | at most 0.015 | 0.005931 at tt, sigma/mean of 30 samples | 0.005831 at tt, sigma/mean of 30 samples | 0.005506 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane6 | at most 0.015 | 0.005525 at tt, sigma/mean of 30 samples | 0.00521 at tt, sigma/mean of 30 samples | 0.005806 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane7 | at most 0.015 | 0.006283 at tt, sigma/mean of 30 samples | 0.006325 at tt, sigma/mean of 30 samples | 0.006336 at tt, 10,000 samples (make sweeps) |
-| noise | at most 15 pA/rtHz | 6.156 at ff_1v32_105 | 6.139 at ff_1v32_105 |  |
-| noise_stretch | at most 10 pA/rtHz (stretch) | 6.156 at ff_1v32_105 | 6.139 at ff_1v32_105 |  |
-| ripple | at most 20 uA/V | 1.712 at ff_1v32_105 | 1.705 at ff_1v32_105 |  |
+| startup | at most 500 us | 174.5 at ss_1v08_m40 | 175.2 at ss_1v08_m40 |  |
+| stability | at least 60 deg | 64.95 at ff_1v32_105 | 64.15 at ff_1v32_105 |  |
+| gradient | at most 1 % | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1232 at ff_1v32_105 gradient_mv=-22.0 | 0.1114 at ff_1v32_105 gradient_mv=-22.0 |
+| gradient_stretch | at most 0.3 % (stretch) | 0.1236 at ff_1v32_105 gradient_mv=22.0 | 0.1232 at ff_1v32_105 gradient_mv=-22.0 | 0.1114 at ff_1v32_105 gradient_mv=-22.0 |
+| mismatch_lane0 | at most 0.015 | 0.005477 at tt, sigma/mean of 30 samples | 0.006604 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1 | at most 0.015 | 0.005054 at tt, sigma/mean of 30 samples | 0.007006 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2 | at most 0.015 | 0.005824 at tt, sigma/mean of 30 samples | 0.006018 at tt, sigma/mean of 30 samples | 0.005477 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3 | at most 0.015 | 0.00637 at tt, sigma/mean of 30 samples | 0.00541 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4 | at most 0.015 | 0.00517 at tt, sigma/mean of 30 samples | 0.004991 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5 | at most 0.015 | 0.005931 at tt, sigma/mean of 30 samples | 0.00504 at tt, sigma/mean of 30 samples | 0.005506 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6 | at most 0.015 | 0.005525 at tt, sigma/mean of 30 samples | 0.005747 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7 | at most 0.015 | 0.006283 at tt, sigma/mean of 30 samples | 0.005589 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
+| noise | at most 15 pA/rtHz | 6.156 at ff_1v32_105 | 6.14 at ff_1v32_105 |  |
+| noise_stretch | at most 10 pA/rtHz (stretch) | 6.156 at ff_1v32_105 | 6.14 at ff_1v32_105 |  |
+| ripple | at most 20 uA/V | 1.712 at ff_1v32_105 | 1.915 at ff_1v32_105 |  |
 | compliance | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1898 at ss_1v08_m40 |  |
-| power | at most 0.8 mA | 0.3908 at tt | 0.3908 at tt |  |
-| model | at most 1 uA | 0.0265 at ss_1v08_m40 gradient_mv=22.0 | 0.0264 at ss_1v08_m40 gradient_mv=22.0 |  |
-| sense | at most 10 uV | 0.0002394 at ff_1v32_105 | 0.0002394 at ff_1v32_105 |  |
-| buffer_supply | at most 0.05 V/V | 0.01756 at ff_1v32_105 | 0.01756 at ff_1v32_105 |  |
-| buffer_gain_margin | at least 10 dB | 11.11 at ff_1v32_105 | 11.12 at ff_1v32_105 |  |
-| reference_loop | at least 60 deg | 74.51 at ss_1v08_m40 | 74.86 at ss_1v08_m40 |  |
+| power | at most 0.8 mA | 0.3908 at tt | 0.3909 at tt |  |
+| model | at most 1 uA | 0.0265 at ss_1v08_m40 gradient_mv=22.0 | 0.026 at ss_1v08_m40 gradient_mv=22.0 |  |
+| sense | at most 10 uV | 0.0002394 at ff_1v32_105 | 0.0002406 at ff_1v32_105 |  |
+| buffer_supply | at most 0.05 V/V | 0.01756 at ff_1v32_105 | 0.01774 at ff_1v32_105 |  |
+| buffer_gain_margin | at least 10 dB | 11.11 at ff_1v32_105 | 10.79 at ff_1v32_105 |  |
+| reference_loop | at least 60 deg | 74.51 at ss_1v08_m40 | 76.14 at ss_1v08_m40 |  |
 | headroom | at least 30 mV | 30.87 at ss_1v08_m40 | 30.87 at ss_1v08_m40 |  |
-| reference_vds | at most 5 mV | 1.876 at ff_1v32_105 | 1.876 at ff_1v32_105 |  |
-| output_resistance | at least 1 MOhm | 1.121 at ff_1v32_105 | 1.121 at ff_1v32_105 |  |
-| output_floor | at most 0.45 V | 0.3822 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
-| output_floor_budget | at least 0 mV | 67.8 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
-| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.005477 at tt, sigma/mean of 30 samples | 0.006464 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.005054 at tt, sigma/mean of 30 samples | 0.005688 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005824 at tt, sigma/mean of 30 samples | 0.005755 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.00637 at tt, sigma/mean of 30 samples | 0.005819 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.00517 at tt, sigma/mean of 30 samples | 0.006465 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005931 at tt, sigma/mean of 30 samples | 0.005831 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.005525 at tt, sigma/mean of 30 samples | 0.00521 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.006283 at tt, sigma/mean of 30 samples | 0.006325 at tt, sigma/mean of 30 samples |  |
+| reference_vds | at most 5 mV | 1.876 at ff_1v32_105 | 1.879 at ff_1v32_105 |  |
+| output_resistance | at least 1 MOhm | 1.121 at ff_1v32_105 | 1.12 at ff_1v32_105 |  |
+| output_floor | at most 0.45 V | 0.3822 at ff_1v32_105 | 0.3823 at ff_1v32_105 |  |
+| output_floor_budget | at least 0 mV | 67.8 at ff_1v32_105 | 67.7 at ff_1v32_105 |  |
+| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.005477 at tt, sigma/mean of 30 samples | 0.006604 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.005054 at tt, sigma/mean of 30 samples | 0.007006 at tt, sigma/mean of 30 samples (missed) |  |
+| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005824 at tt, sigma/mean of 30 samples | 0.006018 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.00637 at tt, sigma/mean of 30 samples | 0.00541 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.00517 at tt, sigma/mean of 30 samples | 0.004991 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005931 at tt, sigma/mean of 30 samples | 0.00504 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.005525 at tt, sigma/mean of 30 samples | 0.005747 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.006283 at tt, sigma/mean of 30 samples | 0.005589 at tt, sigma/mean of 30 samples |  |
 | core_gradient | at most 1 % | 0.154 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 |  |
+| buffer_offset | at most 300 uV | 49.95 at ss_1v08_m40 | 49.95 at ss_1v08_m40 |  |
+| copy_error | at most 0.3 % | 0.1607 at ff_1v32_105 | 0.1409 at ff_1v32_105 |  |
+| shift_window | at least 0 mV | 3.877 at ff_1v32_105 | 3.734 at ff_1v32_105 |  |
 
 The headroom bench prints the operating point that the headroom rows rest on. The three corners
 come from the sign-off run, the hot crossings from `make crossings` (doc/crossings.txt), all with
