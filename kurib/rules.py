@@ -87,6 +87,13 @@ class Result:
     violations: list = field(default_factory=list)
     note: str = ""
 
+    def add(self, finding):
+        """Keep a finding of a rule whose value may not exceed its limit."""
+        if self.worst is None or finding.value_um > self.worst.value_um:
+            self.worst = finding
+        if finding.value_um > self.limit_um:
+            self.violations.append(finding)
+
     @property
     def passed(self):
         return not self.violations
@@ -220,10 +227,7 @@ def check_latchup(layout, limit_um=LATCHUP_LIMIT_UM):
         centre = left.center()
         finding = Finding(reach * layout.dbu, centre.x * layout.dbu, centre.y * layout.dbu,
                           f"N+ Activ {_describe(polygon.bbox(), layout.dbu)}")
-        if result.worst is None or finding.value_um > result.worst.value_um:
-            result.worst = finding
-        if finding.value_um > limit_um:
-            result.violations.append(finding)
+        result.add(finding)
     result.value_um = result.worst.value_um
     return result
 
@@ -379,10 +383,7 @@ def check_centroid(layout, limit_um=CENTROID_LIMIT_UM, required=()):
             finding = Finding(offset, x * dbu, y * dbu,
                               f"member {name} of group {group}, whose centroid is at "
                               f"({group_x * dbu:.3f}, {group_y * dbu:.3f})")
-            if result.worst is None or finding.value_um > result.worst.value_um:
-                result.worst = finding
-            if finding.value_um > limit_um:
-                result.violations.append(finding)
+            result.add(finding)
     result.value_um = result.worst.value_um
     return result
 

@@ -1,4 +1,5 @@
 """Drawing helpers shared by the layout scripts: shapes on the kit's layers, its PCells, ties and pins."""
+import argparse
 import os
 import sys
 import tempfile
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import gdstk
 
+ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 LAYERS = {
@@ -99,21 +101,28 @@ def kit_devices(library, prefix, devices):
     return made
 
 
-def ring(cell, x0, y0, x1, y1, width=0.6):
-    """Plain substrate contacts around a box: p+ Activ, pSD, Cont and Metal1 (no Substrate marker)."""
+def tie(cell, x0, y0, x1, y1, well=False):
+    """Plain contact strip: p+ to the substrate, or n+ inside an NWell (no pSD), contacts every 0.36 um.
+
+    The contact pitch keeps Activ within 6 um of a contact (LU.d1).
+    """
+    box(cell, "Activ", x0, y0, x1, y1)
+    box(cell, "Metal1", x0, y0, x1, y1)
+    if not well:
+        box(cell, "pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+def ring(cell, x0, y0, x1, y1, width=0.6, well=False):
+    """Plain ties around a box: substrate contacts (no Substrate marker), or NWell ties with their NWell."""
     sides = [
         (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
         (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width),
     ]
-    for left, bottom, right, top in sides:
-        box(cell, "Activ", left, bottom, right, top)
-        box(cell, "Metal1", left, bottom, right, top)
-        box(cell, "pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
-    # contacts every 0.36 um, which keeps Activ within 6 um of a contact (LU.d1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + width - 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y1 - width + 0.1, x1 - 0.1, y1 - 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + width + 0.1, x0 + width - 0.1, y1 - width - 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x1 - width + 0.1, y0 + width + 0.1, x1 - 0.1, y1 - width - 0.1)
+    for side in sides:
+        tie(cell, *side, well=well)
+    if well:
+        box(cell, "NWell", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
 
 
 def vss_strap(cell, via, x0, x1, xs):
@@ -125,3 +134,17 @@ def vss_strap(cell, via, x0, x1, xs):
     for x in xs:
         box(cell, "Metal1", x - 0.35, 0.3, x + 0.35, 1.31)
         place(cell, via, x, 1.0)
+
+
+def write(library, top, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{path}: {top.name} {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def main(build, cell, description):
+    """Command line of a layout script: build(path) writes the cell's GDS, by default build/gds/CELL.gds."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / f"{cell}.gds")
+    build(parser.parse_args().out)

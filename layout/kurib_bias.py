@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
 """Layout of kurib_bias: the cascoded PMOS mirror row, the gate filter and rows of the branch devices."""
-import argparse
-from pathlib import Path
 
 import gdstk
 
 import draw
 from draw import box, cuts, pin, place, ring
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # mirror row: one column per main finger, its two-finger cascode unit above
 PITCH = 3.4
@@ -144,19 +140,6 @@ class Channel:
             box(cell, "Metal3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
 
 
-def well_ring(cell, x0, y0, x1, y1, width=0.6):
-    """NWell ties around a box: n+ Activ (no pSD), Cont every 0.36 um and Metal1."""
-    sides = [
-        (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-        (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width),
-    ]
-    for left, bottom, right, top in sides:
-        box(cell, "Activ", left, bottom, right, top)
-        box(cell, "Metal1", left, bottom, right, top)
-        cuts(cell, "Cont", 0.16, 0.2, left + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
-    box(cell, "NWell", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-
-
 def via1(cell, x, y):
     cuts(cell, "Via1", 0.19, 0.22, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
@@ -231,7 +214,7 @@ def mirror_row(top, devices, lower, upper, middle):
 
     # NWell ties around the row, joined to the VDD plate along both sides
     x0, x1 = left - 1.6, right + 1.6
-    well_ring(top, x0, WELL_TIES[0], x1, WELL_TIES[1])
+    ring(top, x0, WELL_TIES[0], x1, WELL_TIES[1], well=True)
     box(top, "Metal2", x0, VDD_PLATE[0], x1, VDD_PLATE[1])
     for x in (x0 + 0.3, x1 - 0.3):
         cuts(top, "Via1", 0.19, 0.22, x - 0.1, VDD_PLATE[0] + 0.1, x + 0.1, VDD_PLATE[1] - 0.1)
@@ -272,7 +255,7 @@ def finger_row(top, devices, fingers, y, lower, upper, well):
     # ties: n+ in the NWell for PMOS, p+ substrate contacts for NMOS, tapped to their rail above
     x0, y0, x1, y1 = ARRAY_X - 1.4, y - 2.2, x - FINGER_GAP + 1.4, y + tallest + 1.6
     if well:
-        well_ring(top, x0, y0, x1, y1)
+        ring(top, x0, y0, x1, y1, well=True)
     else:
         ring(top, x0, y0, x1, y1)
     via1(top, x0 + 0.3, y1 - 0.3)
@@ -378,17 +361,8 @@ def build(path):
     for channel in channels + [middle]:
         channel.draw(top)
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{path}: kurib_bias {x1 - x0:.1f} x {y1 - y0:.1f} um")
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "kurib_bias.gds")
-    build(parser.parse_args().out)
+    draw.write(library, top, path)
 
 
 if __name__ == "__main__":
-    main()
+    draw.main(build, "kurib_bias", __doc__)

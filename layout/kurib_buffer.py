@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
 """Layout of kurib_buffer: input quad under its cascodes, the PMOS row in one NWell, Cc beside the pair."""
-import argparse
 import math
-from pathlib import Path
 
 import gdstk
 
 import draw
-from draw import box, cuts, pin, place, ring
-
-ROOT = Path(__file__).resolve().parents[1]
+from draw import box, cuts, pin, place, ring, tie
 
 WIDTH, HEIGHT = 158.0, 97.1
 
@@ -158,15 +154,6 @@ class Drawing:
                 x += width + 0.04
         if x == x0:
             raise SystemExit(f"gate bar {x0:.2f} to {x1:.2f} too short for a contact")
-
-
-def tie(cell, x0, y0, x1, y1, well=False):
-    """Plain contact strip: p+ to the substrate, or n+ inside the NWell (no pSD)."""
-    box(cell, "Activ", x0, y0, x1, y1)
-    box(cell, "Metal1", x0, y0, x1, y1)
-    if not well:
-        box(cell, "pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    cuts(cell, "Cont", 0.16, 0.2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
 
 
 def sinks(d):
@@ -356,15 +343,6 @@ def pmos_row(d):
             "OUT": [y + levels["OUT"]], "cascode_gate": y + 2.9, "enable": y + 8.6, "pad": load_pad}
 
 
-def wells(cell):
-    box(cell, "NWell", *WELL)
-    x0, y0, x1, y1 = WELL[0] + 0.5, WELL[1] + 0.5, WELL[2] - 0.5, WELL[3] - 0.5
-    tie(cell, x0, y0, x1, y0 + 0.6, well=True)
-    tie(cell, x0, y1 - 0.6, x1, y1, well=True)
-    tie(cell, x0, y0 + 0.6, x0 + 0.6, y1 - 0.6, well=True)
-    tie(cell, x1 - 0.6, y0 + 0.6, x1, y1 - 0.6, well=True)
-
-
 def small_row(d):
     """Enable switches, level shifter and its sink beside the pair: gates on pads below, strips up to M2 tracks."""
     y = SMALL_Y
@@ -504,7 +482,7 @@ def build(path):
     draw.vss_strap(top, devices["via_m1_tm2"], 0.0, WIDTH, (40.0, 80.0, 120.0))
     for y in TIES_Y:
         tie(top, 0.6, y, 88.0, y + 0.6)
-    wells(top)
+    ring(top, WELL[0] + 0.5, WELL[1] + 0.5, WELL[2] - 0.5, WELL[3] - 0.5, well=True)
 
     drain_vias, mirror_vias = sinks(d)
     cascode_pad = pair(d)
@@ -516,17 +494,8 @@ def build(path):
     lanes(d, drain_vias, mirror_vias, pmos, small, cascode_pad, decap_pad, resistor_y)
     pins(top)
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{path}: kurib_buffer {x1 - x0:.1f} x {y1 - y0:.1f} um")
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "kurib_buffer.gds")
-    build(parser.parse_args().out)
+    draw.write(library, top, path)
 
 
 if __name__ == "__main__":
-    main()
+    draw.main(build, "kurib_buffer", __doc__)

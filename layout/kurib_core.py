@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
 """Layout of kurib_core: ten cascoded stacks in a row, the rhigh interpolation string and the tap capacitors."""
-import argparse
 import math
-from pathlib import Path
 
 import gdstk
 
 import draw
 from draw import box, cuts, pin, place, ring
-
-ROOT = Path(__file__).resolve().parents[1]
 
 PITCH = 100.0
 STACKS = 10
@@ -220,17 +216,8 @@ def build(path):
     rail(top, devices)
     pins(top)
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{path}: kurib_core {x1 - x0:.1f} x {y1 - y0:.1f} um")
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "kurib_core.gds")
-    build(parser.parse_args().out)
+    draw.write(library, top, path)
 
 
 if __name__ == "__main__":
-    main()
+    draw.main(build, "kurib_core", __doc__)

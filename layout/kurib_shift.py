@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
 """Layout of kurib_shift: the rppd shift string, the loop capacitor, the 5 uA sink mirror and the disable clamp."""
-import argparse
-from pathlib import Path
 
 import gdstk
 
 import draw
 from draw import box, cuts, pin, place, ring
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # ring, outer edges (um)
 WIDTH, HEIGHT = 60.2, 50.2
@@ -170,17 +166,8 @@ def build(path):
     draw.vss_strap(top, devices["via_m1_tm2"], 0.0, WIDTH, (20.0, 40.0))
     pins(top, enb_x)
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{path}: kurib_shift {x1 - x0:.1f} x {y1 - y0:.1f} um")
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "kurib_shift.gds")
-    build(parser.parse_args().out)
+    draw.write(library, top, path)
 
 
 if __name__ == "__main__":
-    main()
+    draw.main(build, "kurib_shift", __doc__)
