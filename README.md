@@ -159,7 +159,7 @@ on reference A alone (the single-reference mirror that interpolation replaces) p
 3.7 mV. A bowed threshold profile is not corrected and takes the worst lane to 1% at about 4 mV
 of bow. From 1.08 to 1.32 V the lane mean moves by 0.051 uA. Ten thousand mismatch samples drawn
 from the kit's mismatch figures give 0.53 to 0.63% sigma/mean per lane, led by the buffers'
-offset of 0.78 mV sigma, against 0.52 to 0.65% from the 30 transistor samples and the
+offset of 0.78 mV sigma, against 0.50 to 0.70% from the 30 transistor samples and the
 specification's 1.5%.
 
 A planted circuit fault, string_ends_swapped (tests/faults), wires the core's string ends the

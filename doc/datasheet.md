@@ -84,7 +84,7 @@ are at their wcs corner, at ff_1v32_105 at bcs.
 | EN input low threshold (VIL) | 0.542 | 0.504 | 0.576 | V |
 | EN switching point | 0.617 | 0.546 | 0.684 | V |
 | EN input high threshold (VIH) | 0.692 | 0.591 | 0.792 | V |
-| EN input current, largest at 0 V or VDD | 34 | 4.9 | 343 | pA |
+| EN input current, largest at 0 V or VDD | 30 | 4.3 | 331 | pA |
 | Output compliance floor | 0.315 | 0.264 | 0.382 | V |
 | Output compliance ceiling | 1.20 (VDD) | 1.08 (VDD) | 1.32 (VDD) | V |
 
@@ -180,7 +180,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV | Extracted | S |
 | Reference main VDS less the lanes' | 5 (design review) | 0.22 | 0.97 | 1.88 | mV | Extracted | S |
 | Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.391 | 0.394 | 0.390 | mA | Extracted | S at tt, P |
-| VDD current with EN low, beyond the host's 100 uA | | 0.024 | 0.0005 | 0.98 | uA | Extracted | P |
+| VDD current with EN low, beyond the host's 100 uA | | 0.023 | 0.0005 | 0.97 | uA | Extracted | P |
 | Buffer input less its reference gate | 10 (design review) | 0.00004 | 0.00001 | 0.0002 | uV | Extracted | S |
 | Model against transistors, worst lane, 22 mV gradient | 1 | 0.018 | 0.026 | 0.020 | uA | Model, Extracted | S |
 
@@ -261,23 +261,23 @@ string's end currents, and the sink current against a common gate voltage (30 mV
 | ff_1v32_105 | 0.020 uA | 0.435 V | 5.6 /V | -48.8 uV | 0.92 nA | 562 kOhm |
 
 The model has no term for the cascodes' share of the threshold profile, which tilts the
-transistors' lanes by 0.02 uA from end to end at 22 mV. Its supply dependence is linear, from the
+transistors' lanes by 0.033 uA from end to end at 22 mV (run M). Its supply dependence is linear, from the
 fit's 50 mV steps.
 
 The long sweeps run on the model at tt (run M, doc/sweeps). With interpolation the worst lane
 stays at 0.042% from -50 to +50 mV, which is the sag of the gate current alone, and the
-transistors read 0.055 to 0.056% at 22 and 50 mV. The single-reference mirror that interpolation
+transistors read 0.054 to 0.055% at 22 and 50 mV. The single-reference mirror that interpolation
 replaces, with every lane gate on reference A, passes 1% at 3.7 mV of gradient and reads 5.8 to
-6.3% at 22 mV. From 1.08 to 1.32 V the lane mean moves from 99.778 to 99.829 uA, and the
-transistors agree within 0.005 uA at 1.08, 1.2 and 1.32 V.
+6.3% at 22 mV. From 1.08 to 1.32 V the lane mean moves from 99.795 to 99.846 uA, and the
+transistors agree within 0.006 uA at 1.08, 1.2 and 1.32 V.
 
 Ten thousand mismatch samples drawn from the kit's mismatch figures give 0.53 to 0.63%
-sigma/mean per lane, against 0.52 to 0.65% from the 30 transistor samples of the sign-off run.
+sigma/mean per lane, against 0.50 to 0.70% from the 30 transistor samples of the sign-off run.
 Every transistor lane lies inside the range that sets of 30 model samples give 95% of the time.
 The buffers' input offset, 0.78 mV sigma each by the sweep's estimate from the first-stage
 devices, dominates, so the end lanes vary most. Note that the worst lane of a single part lies
-more than 1% from its lane mean in 3.2% of the model samples, because random mismatch is not
-corrected by interpolation.
+more than 1% from its lane mean in 3.2% of the model samples (and in none of the 30 transistor
+samples), because random mismatch is not corrected by interpolation.
 
 ![Worst lane deviation against gradient, with and without interpolation](plots/gradient_sweep.png)
 
@@ -287,10 +287,10 @@ corrected by interpolation.
 
 Each lane tap carries three 6.7 pF cap_cmim (66.8 x 66.8 um), so the drawn core holds 24 of them,
 107,094 um2 of MIM. The SG13G2 Layout Rules (Section 6.11, MIM, rule MIM.gR) recommend at most
-174,800 um2 of MIM on a whole chip, and the core alone takes 61% of that. The blocks not drawn
-yet add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 43 um Cc in each buffer
-and a 36.5 um loop capacitor in each level shift, which brings the macro to 117,919 um2, 67% of
-the recommendation. A chip that carries Kurib therefore has 56,881 um2 of MIM left for everything
+174,800 um2 of MIM on a whole chip, and the core alone takes 61% of that. The other drawn
+leaves add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 43 um Cc in each
+buffer and a 36.5 um loop capacitor in each level shift, which brings the macro to 117,919 um2,
+67% of the recommendation. A chip that carries Kurib therefore has 56,881 um2 of MIM left for everything
 else, supply decoupling included, before it exceeds the recommended total. The tap capacitors set
 the lane noise (Kurib design review, R4) and the string's ripple filtering, so they cannot be cut
 without rerunning those rows.
