@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CELLS := kurib_core kurib_buffer kurib_bias kurib_shift
-CONFIGS := $(CELLS:%=signoff/%.toml) signoff/kurib.toml
-GDS := $(CELLS:%=build/gds/%.gds)
-EXTRACTED := build/extracted/kurib_core.spice
+CONFIGS := $(CELLS:%=signoff/%.toml) signoff/kurib.toml signoff/kurib_macro.toml
+LEAF_GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(LEAF_GDS) build/gds/kurib.gds
+EXTRACTED := build/extracted/kurib_core.spice build/extracted/kurib.spice
 MODEL := build/kurib.osdi
 
-.PHONY: all run check setup test signoff model layout extract lvs-klayout rules antenna layout-png plots sweeps views gmid gmid-check crossings clean
+.PHONY: all run check setup test signoff model layout extract lvs-klayout rules antenna layout-png plots sweeps views gmid gmid-check crossings clean wires wires-check lef lef-check xschem-tb stub
 
 all: check
 
@@ -13,12 +14,12 @@ all: check
 run: setup layout model
 	signoff sim signoff/kurib.toml function --corner tt
 
-check: test gmid-check lvs-klayout rules antenna signoff
+check: test gmid-check wires-check lef-check stub xschem-tb lvs-klayout rules antenna signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# the extracted core is an input of the stack finder's tests
+# the extracted core and macro are inputs of the stack finders' tests
 test: setup extract
 	$(PYTHON) -m pytest -q
 
@@ -33,10 +34,45 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/draw.py | setup
 	$(PYTHON) layout/$*.py --out $@
 
+# the macro places the drawn leaves
+build/gds/kurib.gds: $(LEAF_GDS)
+
+# wire loads of the drawn routes (cells/kurib_wires.spice) and the macro's LVS copy (layout/kurib.spice)
+wires:
+	$(PYTHON) scripts/wire_loads.py
+
+# the committed loads and LVS copy must be what the route table gives now
+wires-check:
+	@mkdir -p build/wires
+	$(PYTHON) scripts/wire_loads.py --include build/wires/kurib_wires.spice --bare build/wires/kurib.spice
+	diff cells/kurib_wires.spice build/wires/kurib_wires.spice
+	diff layout/kurib.spice build/wires/kurib.spice
+
+lef: build/gds/kurib.gds
+	$(PYTHON) scripts/lef.py build/gds/kurib.gds --out layout/kurib.lef
+
+# the committed abstract must be what the GDS gives now
+lef-check: build/gds/kurib.gds
+	@mkdir -p build/views
+	$(PYTHON) scripts/lef.py build/gds/kurib.gds --out build/views/kurib.lef
+	diff layout/kurib.lef build/views/kurib.lef
+
+# the integrators' xschem testbench, netlisted in batch and run at tt
+xschem-tb: setup
+	$(PYTHON) scripts/xschem_tb.py
+
+# the Verilog stub as a digital top level reads it
+stub:
+	@mkdir -p build/views
+	yosys -q -p "read_slang cells/kurib.v; hierarchy -top kurib; write_json build/views/kurib.json"
+
 extract: $(EXTRACTED)
 
-$(EXTRACTED): build/gds/kurib_core.gds cells/kurib_core.spice
+build/extracted/kurib_core.spice: build/gds/kurib_core.gds cells/kurib_core.spice
 	signoff extract signoff/kurib_core.toml
+
+build/extracted/kurib.spice: build/gds/kurib.gds layout/kurib.spice
+	signoff extract signoff/kurib_macro.toml
 
 lvs-klayout: layout
 	$(PYTHON) scripts/lvs_klayout.py
@@ -46,9 +82,11 @@ GROUPS_kurib_core :=
 GROUPS_kurib_buffer := --group input --group cascode --group load
 GROUPS_kurib_bias := --group mirror --group mirror_cascode
 GROUPS_kurib_shift := --group sink
+# the two buffers' members share their names in the macro, so centroids are measured in each leaf
+GROUPS_kurib := --skip centroid
 
 rules: layout
-	@status=0; $(foreach cell,$(CELLS),echo "== $(cell)"; \
+	@status=0; $(foreach cell,$(CELLS) kurib,echo "== $(cell)"; \
 	  $(PYTHON) -m kurib.rules build/gds/$(cell).gds --top $(cell) $(GROUPS_$(cell)) || status=1;) \
 	exit $$status
 

@@ -13,10 +13,15 @@ TOP = deck.ROOT / "cells" / "kurib.spice"
 SWEEP = "ac dec 40 10 1g"
 
 
+def top_text():
+    """The top level with its wire loads put in place, so that the probes can cut a wire."""
+    return "\n".join(probe.expand(TOP, [TOP.parent])) + "\n"
+
+
 def stability_deck(header, cells, top):
     """The bench's deck text and its probes, with the probed top level written beside it as top."""
     ports = {name: circuit.ports for name, circuit in netlist.read_file(cells).items()}
-    text, probes = probe.insert_probes(TOP.read_text(), ports)
+    text, probes = probe.insert_probes(top_text(), ports)
     Path(top).write_text(text)
 
     # The host's supply carries AC for the ripple bench; it is zeroed so that each record holds

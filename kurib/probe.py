@@ -10,15 +10,8 @@ CORE = "kurib_core"
 SHIFT = "kurib_shift"
 
 
-def _one_wire(circuit, ends):
-    wires = [i for i in circuit.instances if i.model in WIRES and set(i.nodes) == set(ends)]
-    if len(wires) != 1:
-        raise netlist.NetlistError(f"{len(wires)} resistors join {' and '.join(sorted(ends))}, not one")
-    return wires[0]
-
-
 def buffer_loops(circuit, buffer="kurib_buffer"):
-    """(instance, load node, wire) of every buffer: the one wire from its OUT back to its INN."""
+    """(instance, load node, wire) of every buffer: the one wire that reaches its INN."""
     buffers = [i for i in circuit.instances if i.model == buffer]
     if not buffers:
         raise netlist.NetlistError(f"{circuit.name} holds no {buffer}")
@@ -26,8 +19,11 @@ def buffer_loops(circuit, buffer="kurib_buffer"):
     for instance in buffers:
         if len(instance.nodes) != 7:
             raise netlist.NetlistError(f"{instance.name} has {len(instance.nodes)} nodes, not 7")
-        inn, out = instance.nodes[5], instance.nodes[6]
-        loops.append((instance.name, inn, _one_wire(circuit, {inn, out})))
+        inn = instance.nodes[5]
+        wires = [i for i in circuit.instances if i.model in WIRES and inn in i.nodes]
+        if len(wires) != 1:
+            raise netlist.NetlistError(f"{len(wires)} resistors reach {instance.name}'s INN ({inn}), not one")
+        loops.append((instance.name, inn, wires[0]))
     return loops
 
 
@@ -64,7 +60,7 @@ def reference_loops(circuit, ports):
 def insert_probes(text, ports=None, top="kurib"):
     """The top-level text with a series voltage and a shunt current injection in each loop.
 
-    Every buffer loop is broken in the wire from its OUT to its INN, and, where ports (cell name to
+    Every buffer loop is broken in the wire that reaches its INN, and, where ports (cell name to
     port list) is given, every reference loop in the wire from its level shift's GA to the core's
     gate pin. That wire's load end is moved to a new node probe_N, a voltage source from the load
     node (+) to probe_N (-) closes the loop again, and a current source feeds probe_N; both start
@@ -122,6 +118,9 @@ def expand(path, roots):
     for line in path.read_text().splitlines():
         match = re.match(r"^\.include\s+(\S+)", line.strip(), re.I)
         target = Path(match[1].strip("'\"")) if match else None
+        if target is not None and not target.is_absolute():
+            # as ngspice does, beside the including file
+            target = path.parent / target
         if target is not None and any(target.resolve().is_relative_to(Path(r).resolve()) for r in roots):
             lines += expand(target, roots)
         else:

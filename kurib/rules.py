@@ -443,11 +443,16 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--rule", action="append", choices=RULE_NAMES,
                         help="measure only this rule (repeatable); all rules by default")
+    parser.add_argument("--skip", action="append", default=[], choices=RULE_NAMES,
+                        help="leave this rule out (repeatable)")
     parser.add_argument("--group", action="append", default=[],
                         help="a matched group that the layout must tag (repeatable)")
     arguments = parser.parse_args(argv)
     try:
-        results = run(arguments.gds, arguments.top, arguments.rule, arguments.group)
+        names = [name for name in arguments.rule or RULE_NAMES if name not in arguments.skip]
+        for name in arguments.skip:
+            print(f"{name} = skipped (--skip)")
+        results = run(arguments.gds, arguments.top, names, arguments.group)
     except RuleError as error:
         print(f"rules = fail ({error})")
         return 2

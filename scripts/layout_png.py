@@ -17,6 +17,7 @@ PICTURES = {
     "kurib_buffer": ("layout_buffer.png", 900),
     "kurib_bias": ("layout_bias.png", 1200),
     "kurib_shift": ("layout_shift.png", 600),
+    "kurib": ("layout_macro.png", 1600),
 }
 
 

@@ -329,7 +329,7 @@ def startup_data(folders, supplies):
 
 
 def loop_data(folders):
-    _, probes = probe.insert_probes(TOP.read_text())
+    _, probes = probe.insert_probes("\n".join(probe.expand(TOP, [TOP.parent])) + "\n")
     loops = {}
     for (corner, _), folder in folders.items():
         for instance, inn, node, voltage, _current in probes:
