@@ -18,7 +18,7 @@ from reading the first landing's netlists and results.
 A third round read the circuit that stood once the model and datasheet had landed, with an
 operating-point scan of every MOS device at the three corners and three hot crossings (tt at
 105 C; ss, 1.08 V, 105 C; ff, 1.08 V, 105 C), and then the revised plan with scratch AC and DC
-runs. R20 to R27 come from it. R28 and R29 concern the drawn macro and stand with it.
+runs. R20 to R27 come from it. R28 and R29 concern the drawn macro.
 
 The buffer, the bias and the level shift are now drawn as the plan's section on drawn leaves
 asks, and every row simulates them extracted. That section brought no finding of its own. Its
@@ -27,6 +27,13 @@ matching (the buffer's input quad, cascodes and mirror load, the bias's mirror i
 make rules, and the planted fault input_quad_out_of_order, which moves one input half out of
 order while both LVS runs still match, must fail that rule (signoff/kurib_buffer.toml and
 tests/test_layout_faults.py).
+
+The macro is drawn too (layout/kurib.py). It places the four leaves on the floorplan and joins
+them with straight segments from one route table, and R28 and R29 below are covered with it. The
+route table is also what tests/test_macro_layout.py reads to check that the wires carrying the
+bias's currents keep clear of every matched row (the ten stacks' rings, the buffers' input,
+cascode and load groups, the bias's mirror and the shifts' sink mirrors), and that no MIM lies
+within 20 um of a stack.
 
 .. list-table::
    :header-rows: 1
@@ -253,14 +260,25 @@ tests/test_layout_faults.py).
        no longer ports, the bias's NMOS devices gated by VCAS look like cascodes, and the stack
        finder stops.
      - medium
-     - A macro-level finder that picks the stacks by their drains and leaves every other device
-       alone.
-     - not built yet (the drawn macro, signoff/pending)
+     - A macro-level finder (kurib/macro.py) picks each stack from its drain (DA, OUT0 to OUT7,
+       DB): the NMOS device on the drain is the cascode and the one between its other diffusion
+       and VSS is the main. Every other device is left alone, the bias's NMOS devices on VCAS
+       and the disable clamps that drain DA and DB among them.
+     - macro_gradient row on the whole extracted macro at every corner (signoff/kurib_macro.toml);
+       pytest cases on small flat macro-style netlists (fingers apart and renumbered, bias
+       devices on VCAS left out, a missing lane, a narrow main, a split cascode gate and a
+       stray device on a middle node failing)
    * - R29
      - Once the top level is drawn, a bare top level would leave the kind-models rows with
        neither estimated nor extracted top-level wires (44 Ohm and 75 fF a 500 um wire, part of
        DA's capacitance in the reference loop).
      - medium
-     - The simulated top level keeps its wire loads, measured from the drawn routes; the macro's
-       LVS compares against the same connectivity without them.
-     - not built yet (the drawn macro, signoff/pending)
+     - The simulated top level (cells/kurib.spice) includes cells/kurib_wires.spice, which
+       scripts/wire_loads.py writes from the route table of layout/kurib.py, each wire's
+       resistance and capacitance from its layer, length and width. The same script writes the
+       LVS copy layout/kurib.spice, with every wire's two ends on one net.
+     - every kind-models row on the four extracted leaves with the measured loads (run S); the
+       macro's LVS in both tools (run G, make lvs-klayout); make wires-check, which fails where
+       the committed loads differ from the route table; pytest cases on the load arithmetic,
+       the joined names and the LVS copy; the planted fault macro_input_on_string_end, a route
+       drawn on the wrong track, caught by the macro's LVS

@@ -39,8 +39,9 @@ each sees the same density and wiring. Each reference is diode-connected through
 100 squares of rppd carry a 5 uA copy of the host current from DA down to GA, where the shift's
 own sink takes it out again, so DA sits 0.12 to 0.15 V above GA and the reference stack works at
 the lanes' terminal voltages. VCAS follows the main device's saturation voltage over the corners,
-so the mains sit about 43 mV above it everywhere. Every leaf is drawn, and the figures below
-come from their extracted layouts unless a row says otherwise.
+so the mains sit about 43 mV above it everywhere. Every leaf is drawn, and so is the macro that
+joins them. The figures below come from the extracted leaves joined by the loads of the drawn
+wires unless a row says otherwise.
 
 ![kurib_core layout](layout.png)
 
@@ -56,6 +57,30 @@ Areas are signoff's figures (runs C and L), and the checks are those of CI on th
 | kurib_buffer | kurib_bias | kurib_shift |
 |---|---|---|
 | ![kurib_buffer layout](layout_buffer.png) | ![kurib_bias layout](layout_bias.png) | ![kurib_shift layout](layout_shift.png) |
+
+## Macro
+
+![kurib macro layout](layout_macro.png)
+
+The macro is 1356.2 x 448.0 um (607,580 um2, run G), with the core's row along its top edge and
+an end generator (level shift and buffer) beyond each end of the row. Its LEF abstract
+(layout/kurib.lef, CLASS BLOCK) carries the pins below and every other metal as obstructions,
+and signoff's lef check passes it. DRC runs without the density rules, because fill is the
+chip's. Positions are from the macro's lower-left corner.
+
+| Pin | Layer | Shape (um) | Position of its lower-left corner (um) |
+|---|---|---|---|
+| OUTk (k = 0 to 7) | Metal2 | 0.6 x 1.0, top edge | x = 327.8 + 100 k, y = 447.0 |
+| VDD | TopMetal2 | 15 x 5, bottom edge | x = 558.1, y = 0 |
+| VSS | TopMetal2 | two of 20 x 5, bottom edge | x = 458.1 and 878.1, y = 0 |
+| EN | Metal2 | 1 x 1, bottom edge | x = 485.6, y = 0 |
+| IREF | Metal2 | 1 x 1, bottom edge | x = 517.6, y = 0 |
+
+The lanes' front ends belong 100 um apart in line with the OUT pins, because the gradient that
+the macro cancels is the one along its own row. Both VSS pins must be joined, since each feeds
+half of the bus that holds the core's rail, and the supplies should be decoupled at the macro.
+Other wiring should keep off the core's stack row and the leaves' matched rows. The top level's
+wires are drawn, and their loads (cells/kurib_wires.spice) are in every figure below.
 
 ## Pins
 
@@ -79,8 +104,8 @@ are at their wcs corner, at ff_1v32_105 at bcs.
 | VDD | 1.20 | 1.08 | 1.32 | V |
 | Temperature | 27 | -40 | 105 | C |
 | Host sink current out of IREF | 100 | 100 | 100 | uA |
-| IREF pin voltage, EN high | 0.705 | 0.521 | 0.910 | V |
-| IREF pin voltage, EN low, host still sinking | 1.122 | 1.000 | 1.243 | V |
+| IREF pin voltage, EN high | 0.702 | 0.519 | 0.906 | V |
+| IREF pin voltage, EN low, host still sinking | 1.119 | 0.998 | 1.239 | V |
 | EN input low threshold (VIL) | 0.542 | 0.504 | 0.576 | V |
 | EN switching point | 0.617 | 0.546 | 0.684 | V |
 | EN input high threshold (VIH) | 0.692 | 0.591 | 0.792 | V |
@@ -137,11 +162,14 @@ Runs:
   the same circuits as S (doc/crossings.txt).
 - **M**: `make sweeps`, the model's long sweeps, with parameters fitted by the model bench at each
   corner (results in doc/sweeps).
+- **G**: the sign-off run of the drawn macro (`signoff run signoff/kurib_macro.toml`, as CI runs
+  it), which ended SIGNOFF PASS (DRC clean, LVS matched, lef passed).
 
 Views:
 - **Extracted**: kurib_core, kurib_bias and the two instances each of kurib_buffer and
-  kurib_shift from their extracted layouts (capacitance only), joined by the top level's
-  estimated wire loads.
+  kurib_shift from their extracted layouts (capacitance only), joined by the top level's wire
+  loads measured from the drawn routes.
+- **Macro**: the whole macro extracted flat by Magic (capacitance only), top-level wires and all.
 - **Core**: the extracted kurib_core alone, with no buffers. The bench feeds 100 uA into each
   reference drain and joins each drain to its gate through a kurib_shift cell fed as the bias
   feeds it, and ties each string end to its reference gate.
@@ -165,6 +193,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Buffer unity-gain frequency | | 4.5 | 5.0 | 4.1 | MHz | Extracted | S |
 | Reference loop phase margin, worse end | at least 60 (design review) | 76.3 | 76.1 | 76.4 | deg | Extracted | S |
 | Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Extracted | S |
+| The same, whole macro | 1 | 0.055 | 0.033 | 0.123 | % | Macro | G |
 | The same, core alone | 1 | 0.072 | 0.043 | 0.154 | % | Core | C |
 | Buffer systematic input offset in unity gain, input at GA | 300 (design review) | 3.2 | 50.0 | 49.6 | uV | Leaf | L |
 | IRA and IRB against the current drawn from IREF, larger error | 0.3 (design review) | 0.087 | 0.114 | 0.141 | % | Leaf | L |
@@ -202,7 +231,7 @@ The three corners come from run S, the hot crossings from run X (tt at 105 C; ss
 
 | Figure | tt | ss_1v08_m40 | ff_1v32_105 | tt at 105 C | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | Unit |
 |---|---|---|---|---|---|---|---|
-| VDD less V(IREF) | 0.495 | 0.559 | 0.410 | 0.461 | 0.511 | 0.410 | V |
+| VDD less V(IREF) | 0.498 | 0.561 | 0.413 | 0.465 | 0.514 | 0.413 | V |
 | Reference gate GA | 0.464 | 0.496 | 0.435 | 0.473 | 0.513 | 0.435 | V |
 | VCAS | 0.572 | 0.595 | 0.558 | 0.603 | 0.649 | 0.558 | V |
 | Level shift, DA less GA | 131 | 142 | 119 | 133 | 146 | 119 | mV |
@@ -213,7 +242,7 @@ The three corners come from run S, the hot crossings from run X (tt at 105 C; ss
 | Reference cascode, VDS less vdss | 167.0 | 280.5 | 37.4 | 80.7 | 126.5 | 37.4 | mV |
 | Reference main VDS less the lanes', largest | 0.22 | 0.97 | 1.88 | 0.17 | 2.10 | 1.89 | mV |
 | Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.7 | 43.5 | 45.8 | mV |
+| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.5 | 41.9 | 45.5 | mV |
 | Worst device of the level shifts | 213 | 290 | 125 | 159 | 194 | 125 | mV |
 | Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
 | Gate current of lane 3's main device | 0.17 | 0.04 | 0.92 | 0.30 | 0.10 | 0.91 | nA |
@@ -225,8 +254,8 @@ hot, and the reference main's VDS stays within 2.1 mV of the lanes'.
 
 Outside CI the shortest benches were also run at the passive crossings (ss devices with bcs
 passives, ff devices with wcs passives) in run X. Every binding row and every row of the design
-review was met there. The closest were 61.6 degrees of buffer phase margin and a buffer device
-34.4 mV above vdss at ss devices with bcs passives, and 10.8 dB of buffer gain margin at ff,
+review was met there. The closest were 61.4 degrees of buffer phase margin and a buffer device
+34.2 mV above vdss at ss devices with bcs passives, and 10.8 dB of buffer gain margin at ff,
 1.08 V, 105 C. The leaves' own rows (buffer offset, copy error, shift window) run at the three
 corners only, in run L. At the crossings the leaves are exercised inside the whole circuit, where
 the shift reads 116.7 mV at ss devices with bcs passives, inside its window but with 0.7 mV to

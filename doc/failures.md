@@ -271,3 +271,23 @@ unit above it, so a main's drain meets its cascode's source inside the column. T
 them (drain_ra and the like) then came out as twenty separate nets per device, and netgen's LVS
 failed against the schematic, where each device has one. A Metal3 line over the cascodes now
 joins each device's columns.
+
+## Macro: reference feeds at twice the resistance the schematic assumed
+The first route table drew every top-level wire 1 um wide on Metal3 and Metal4 with the kit's
+2 x 2 via stacks. scripts/wire_loads.py gave 83 Ohm for IRA and 112 Ohm for IRB, against the
+44 Ohm that the estimated loads had assumed, of which the via stacks alone were 11 Ohm. At 100 uA
+that is 8 to 11 mV off the PMOS copies' headroom, which had 30.9 mV of margin against 30 mV at
+ss_1v08_m40. The reference feeds and the buffers' supply now run 3 um wide with 4 x 4 via stacks
+at their bends, and each reference feed is kept nearest the bias, which gives 34 and 42 Ohm. The
+headroom row reads 30.88 mV at ss_1v08_m40 again.
+
+## Macro: the shift feed crossed the sink mirror
+The shift's ISINK pad sits just above its sink mirror row, and the first route reached it from
+below, across the row. tests/test_macro_layout.py, which checks every current-carrying route
+against the boxes of the leaves' matched groups, failed on it for both shifts. The feed now runs
+round the shift's far side and reaches the pad from the side, 1.2 um above the row.
+
+## Macro: leaves' spare cells as extra top cells
+The macro first copied every cell of each leaf's GDS, including kit PCells that the leaf made but
+never placed, and via cells of its own that no route used. KLayout then found several top cells
+and the picture script stopped. The macro now writes only the top cell and the cells below it.
