@@ -88,7 +88,7 @@ tagged groups and the stacks' rings), and no MIM lies within 20 um of a stack.
 scripts/wire_loads.py reads the route table and writes each wire's resistance and capacitance
 (the kit's typical sheet resistance, via cuts and capacitance per area and edge, from its Magic
 extraction rules) into cells/kurib_wires.spice, which the simulated top level cells/kurib.spice
-includes. The reference feeds run 3 um wide and come to 34 Ohm (IRA) and 42 Ohm (IRB), the 5 and
+includes (`make wires`, whose printout gives the figures here). The reference feeds run 3 um wide and come to 34 Ohm (IRA) and 42 Ohm (IRB), the 5 and
 10 uA feeds 72 to 112 Ohm, and the sense wires about 20 Ohm. The same script writes the LVS copy
 layout/kurib.spice, in which each wire's two ends are one net, and solves the VSS straps: with
 100 uA in each stack the ten sources lie within 15 uV of each other, against the core's budget

@@ -187,11 +187,11 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 |---|---|---|---|---|---|---|---|
 | Worst lane error from 100 uA | 2 at tt, 5 | 0.21 | 0.16 | 0.46 | % | Extracted | S |
 | Lane current with EN at 0 V | 1 | 0.0071 | 0.00005 | 0.28 | uA | Extracted | S |
-| EN rising to every lane within 1% of final | 500 | 106 | 175 | 57 | us | Extracted | S |
-| Buffer phase margin, worse buffer | at least 60 | 65.6 | 67.1 | 64.1 | deg | Extracted | S |
-| Buffer gain margin, worse buffer | at least 10 (design review) | 11.2 | 11.9 | 10.8 | dB | Extracted | S |
+| EN rising to every lane within 1% of final | 500 | 106 | 175 | 58 | us | Extracted | S |
+| Buffer phase margin, worse buffer | at least 60 | 65.4 | 67.0 | 64.0 | deg | Extracted | S |
+| Buffer gain margin, worse buffer | at least 10 (design review) | 11.1 | 11.8 | 10.8 | dB | Extracted | S |
 | Buffer unity-gain frequency | | 4.5 | 5.0 | 4.1 | MHz | Extracted | S |
-| Reference loop phase margin, worse end | at least 60 (design review) | 76.3 | 76.1 | 76.4 | deg | Extracted | S |
+| Reference loop phase margin, worse end | at least 60 (design review) | 76.1 | 75.8 | 76.2 | deg | Extracted | S |
 | Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Extracted | S |
 | The same, whole macro | 1 | 0.055 | 0.033 | 0.123 | % | Macro | G |
 | The same, core alone | 1 | 0.072 | 0.043 | 0.154 | % | Core | C |
@@ -201,7 +201,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.50 to 0.70 | | | % | Extracted | S |
 | Lane current sigma/mean, 10,000 samples | 1.5 | 0.53 to 0.63 | | | % | Model | M |
 | Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.3 | 6.1 | pA/rtHz | Extracted | S |
-| Lane change per volt of 1 MHz VDD ripple | 20 | 1.34 | 1.03 | 1.91 | uA/V | Extracted | S |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 1.34 | 1.03 | 1.92 | uA/V | Extracted | S |
 | Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.018 | V/V | Extracted | S |
 | Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % | Extracted | S |
 | Output resistance at 0.6 V, lowest lane | at least 1 (design review) | 1.17 | 1.20 | 1.12 | MOhm | Extracted | S |
@@ -210,7 +210,7 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 | Reference main VDS less the lanes' | 5 (design review) | 0.22 | 0.97 | 1.88 | mV | Extracted | S |
 | Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.391 | 0.394 | 0.390 | mA | Extracted | S at tt, P |
 | VDD current with EN low, beyond the host's 100 uA | | 0.023 | 0.0005 | 0.97 | uA | Extracted | P |
-| Buffer input less its reference gate | 10 (design review) | 0.00004 | 0.00001 | 0.0002 | uV | Extracted | S |
+| Buffer input less its reference gate | 10 (design review) | 0.0005 | 0.0001 | 0.0027 | uV | Extracted | S |
 | Model against transistors, worst lane, 22 mV gradient | 1 | 0.018 | 0.026 | 0.020 | uA | Model, Extracted | S |
 
 The mismatch row runs at tt only, lane 4 being the best and lane 1 the worst. Its aim of 0.7% is
