@@ -2,7 +2,7 @@
 .subckt kurib VDD VSS EN IREF OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
 
 * Floorplan (layout/kurib.py): the core's row runs from x = 0 (reference A) to 900 um (reference B).
-* Each end generator, its level shift above its buffer, stands 60 um beyond its reference stack,
+* Each end generator, its level shift above its buffer, stands 70 um beyond its reference stack,
 * across a channel of risers, and kurib_bias sits below the middle of the row. Every wire between
 * the cells is drawn, and its load comes from the route table (kurib_wires.spice).
 
