@@ -83,12 +83,12 @@ def test_a_net_with_two_kept_names_fails(loads):
 
 def test_bare_copy_joins_wire_ends_and_drops_the_loads(loads):
     top = (CASES / "wires_top.spice").read_text()
-    text = loads.bare_text(top, {"ref": ("ira", "da"), "sense": ("inn", "va")}, [CASES / "wires_leaf.spice"])
+    text = loads.bare_text(top, {"ref": ("ira", "da"), "sense": ("inn", "va")}, ["wires_leaf.spice"])
     assert "xleaf da inn va VSS wires_leaf" not in text
     assert "xleaf da va va VSS wires_leaf" in text
     assert "xbias ira VSS wires_bias" not in text and "xbias da VSS wires_bias" in text
     assert "kurib_wires.spice" not in text
-    assert ".subckt wires_leaf" in text
+    assert text.rstrip().endswith(".include wires_leaf.spice")
 
 
 def test_bare_copy_needs_the_include(loads):
