@@ -357,5 +357,5 @@ Other targets:
 | gmid | the gm/ID sweep, its tables and a lookup script |
 | scripts | the layout picture, KLayout LVS, antenna, wire-load, LEF, xschem testbench, crossing, plot, sweep and view scripts |
 | signoff | the sign-off configurations (kurib.toml of kind models for the whole circuit, and one of kind analog for each drawn cell and for the macro with its own row), the locked limits, our own limits and the pending list |
-| tests | pytest cases, the inputs that we write in tests/cases, reports of the kit's antenna deck in tests/fixtures, and planted faults in tests/faults |
+| tests | pytest cases, the inputs that we write in tests/cases, and planted faults in tests/faults; the antenna reader's tests run the kit's deck on a small gate of their own |
 | doc | the datasheet, design review table, design failures, results by view, crossing runs, the model's sweeps (doc/sweeps), plots and their figures (doc/plots), layout picture |
