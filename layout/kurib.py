@@ -136,6 +136,23 @@ def side_a():
         route(wire, "Metal4", (x, band_y(wire)), (x, top))
         via(wire, "m3_m4", x, band_y(wire))
 
+    def to_pad(wire, pad, width=ESCAPE):
+        """Up the channel from the band, then on Metal2 to a leaf's pad."""
+        x = CHANNEL[wire]
+        riser(wire, pad[1])
+        via(wire, "m2_m4", x, pad[1])
+        route(wire, "Metal2", (x, pad[1]), pad, width=width)
+
+    def to_core(wire, pad, y, end_x, end_via):
+        """From a leaf's pad on Metal2 into the channel, along it to height y, then on Metal3 to the core."""
+        x = CHANNEL[wire]
+        route(wire, "Metal2", pad, (x, pad[1]), width=ESCAPE)
+        via(wire, "m2_m4", x, pad[1])
+        route(wire, "Metal4", (x, pad[1]), (x, y))
+        via(wire, "m3_m4", x, y)
+        route(wire, "Metal3", (x, y), (end_x, y))
+        via(wire, end_via, end_x, y)
+
     # reference current into DA, clear of the stack's ring (its top edge at y = 32.8 um)
     riser("ira", IRA_Y)
     via("ira", "m3_m4", CHANNEL["ira"], IRA_Y)
@@ -144,9 +161,7 @@ def side_a():
 
     # shift feed into the shift's own DA pad, so that DA's link to the core carries no current
     da_x, da_y = shift_pad(16.0, 32.5)
-    riser("ida", da_y)
-    via("ida", "m2_m4", CHANNEL["ida"], da_y)
-    route("ida", "Metal2", (CHANNEL["ida"], da_y), (da_x, da_y), width=ESCAPE)
+    to_pad("ida", (da_x, da_y))
     route("da_link", "Metal2", (da_x, da_y), (da_x, TOP_EDGE - 1.0), width=ESCAPE)
     via("da_link", "m2_m3", da_x, TOP_EDGE - 1.0)
     route("da_link", "Metal3", (da_x, TOP_EDGE - 1.0), (0.0, TOP_EDGE - 1.0))
@@ -158,41 +173,20 @@ def side_a():
     route("vcas", "Metal3", (CHANNEL["vcas"], 30.1), (-35.0, 30.1))
 
     # enable to the shift's clamp (a Metal1 pad) and down to the buffer's pad
-    enb_x, enb_y = shift_pad(2.805, 10.8)
-    riser("enb_a", enb_y)
-    via("enb_a", "m2_m4", CHANNEL["enb_a"], enb_y)
-    route("enb_a", "Metal2", (CHANNEL["enb_a"], enb_y), (enb_x, enb_y), width=0.3)
-    via("enb_a", "via1", enb_x, enb_y)
+    enb = shift_pad(2.805, 10.8)
+    to_pad("enb_a", enb, width=0.3)
+    via("enb_a", "via1", *enb)
     buffer_enb = buffer_pad(108.9, 8.8)
     branch_y = BUFFER_ORIGIN[1] - 3.0
     via("enb_a", "m2_m4", CHANNEL["enb_a"], branch_y)
     route("enb_a", "Metal2", (CHANNEL["enb_a"], branch_y), (buffer_enb[0], branch_y), buffer_enb, width=ESCAPE)
 
     # gate A from the shift, and the buffer's input sensing it at the core's pin
-    ga_x, ga_y = shift_pad(11.0, 7.9)
-    route("ga_shift", "Metal2", (ga_x, ga_y), (CHANNEL["ga_shift"], ga_y), width=ESCAPE)
-    via("ga_shift", "m2_m4", CHANNEL["ga_shift"], ga_y)
-    route("ga_shift", "Metal4", (CHANNEL["ga_shift"], ga_y), (CHANNEL["ga_shift"], -27.0))
-    via("ga_shift", "m3_m4", CHANNEL["ga_shift"], -27.0)
-    route("ga_shift", "Metal3", (CHANNEL["ga_shift"], -27.0), (0.0, -27.0))
-    via("ga_shift", "m2_m3", 0.0, -27.0)
-
-    inp_x, inp_y = buffer_pad(5.5, 54.25)
-    route("inp_a", "Metal2", (inp_x, inp_y), (CHANNEL["inp_a"], inp_y), width=ESCAPE)
-    via("inp_a", "m2_m4", CHANNEL["inp_a"], inp_y)
-    route("inp_a", "Metal4", (CHANNEL["inp_a"], inp_y), (CHANNEL["inp_a"], -25.0))
-    via("inp_a", "m3_m4", CHANNEL["inp_a"], -25.0)
-    route("inp_a", "Metal3", (CHANNEL["inp_a"], -25.0), (0.0, -25.0))
-    via("inp_a", "m2_m3", 0.0, -25.0)
+    to_core("ga_shift", shift_pad(11.0, 7.9), -27.0, 0.0, "m2_m3")
+    to_core("inp_a", buffer_pad(5.5, 54.25), -25.0, 0.0, "m2_m3")
 
     # string end A: the buffer senses it on one wire and drives it on another (Kelvin)
-    inn_x, inn_y = buffer_pad(5.5, 55.25)
-    route("inn_a", "Metal2", (inn_x, inn_y), (CHANNEL["inn_a"], inn_y), width=ESCAPE)
-    via("inn_a", "m2_m4", CHANNEL["inn_a"], inn_y)
-    route("inn_a", "Metal4", (CHANNEL["inn_a"], inn_y), (CHANNEL["inn_a"], -30.0))
-    via("inn_a", "m3_m4", CHANNEL["inn_a"], -30.0)
-    route("inn_a", "Metal3", (CHANNEL["inn_a"], -30.0), (4.0, -30.0))
-    via("inn_a", "m1_m3", 4.0, -30.0)
+    to_core("inn_a", buffer_pad(5.5, 55.25), -30.0, 4.0, "m1_m3")
 
     out_x, out_y = buffer_pad(70.5, 78.2)
     lane = -18.0        # between the buffer's top and the shift's bottom
@@ -204,15 +198,8 @@ def side_a():
     route("out_a", "Metal1", (CHANNEL["out_a"], -30.0), (-1.0, -30.0), width=0.96)
 
     # buffer supply and bias current
-    vdd_x, vdd_y = buffer_pad(4.1, 83.1)
-    riser("vdd_a", vdd_y)
-    via("vdd_a", "m2_m4", CHANNEL["vdd_a"], vdd_y)
-    route("vdd_a", "Metal2", (CHANNEL["vdd_a"], vdd_y), (vdd_x, vdd_y), width=ESCAPE)
-
-    iba_x, iba_y = buffer_pad(9.5, 41.65)
-    riser("iba", iba_y)
-    via("iba", "m2_m4", CHANNEL["iba"], iba_y)
-    route("iba", "Metal2", (CHANNEL["iba"], iba_y), (iba_x, iba_y), width=ESCAPE)
+    to_pad("vdd_a", buffer_pad(4.1, 83.1))
+    to_pad("iba", buffer_pad(9.5, 41.65))
 
     # shift sink current, along the lane above the buffer and round the shift's far side, so that it
     # reaches its pad without crossing the sink mirror's row
