@@ -1,5 +1,5 @@
-"""Macro stack finder and bench deck lines. Running this file as a script rewrites tests/cases/macro_*.spice."""
-import math
+"""Macro stack finder and bench deck lines, on the cases of tests/cases/write_macro.py."""
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -11,145 +11,17 @@ from kurib import gradient, macro, netlist  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted" / "kurib.spice"
-PORTS = "VDD VSS EN IREF OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7"
-FINGERS = {"cascode": 3, "main": 2}
-CASCODE = "w=20u l=2u ad=3.8p pd=20.38u as=3.8p ps=20.38u"
-MAIN = "w=8u l=4u ad=1.52p pd=8.38u as=1.52p ps=8.38u"
-VARIANTS = {
-    "macro_flat": "",
-    "macro_missing_lane": "lane 5's stack is left out",
-    "macro_narrow_main": "one finger of lane 3's main is 6 um wide",
-    "macro_narrow_cascode": "reference A's cascode lacks its last finger",
-    "macro_lane_second_gate": "a clamp on enb drains OUT2",
-    "macro_split_cascode_gate": "lane 6's cascode is gated by a net of its own",
-    "macro_reference_off_gate": "reference B's cascode is gated by a net of its own",
-    "macro_middle_stray": "a buffer device has its gate on lane 1's middle node",
-    "macro_two_mains": "a second NMOS device joins lane 4's middle node to VSS",
-    "macro_drain_renamed": "the reference A drain net came out under the bias's name",
-    "macro_garbled_continuation": "a continuation line comes first",
-    "macro_garbled_unit": "a main finger's width has an unknown unit",
-}
 
 
-# case writer
-
-def stack_nets(stack):
-    """Drain, main gate and middle net of stack 0 (reference A) to 9 (reference B)."""
-    drain = "da" if stack == 0 else "db" if stack == 9 else f"OUT{stack - 1}"
-    gate = "ga" if stack == 0 else "gb" if stack == 9 else f"xcore_tap{stack - 1}"
-    return drain, gate, f"xcore_n{(7 * stack + 3) % 10}"
+def load_writer():
+    spec = importlib.util.spec_from_file_location("write_macro", CASES / "write_macro.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def stack_lines(variant):
-    """Every stack finger as (stack, role, line without its name)."""
-    rows = []
-    for stack in range(10):
-        if variant == "macro_missing_lane" and stack == 6:
-            continue
-        drain, gate, middle = stack_nets(stack)
-        cascode_gate = "vcas"
-        if (variant, stack) in (("macro_split_cascode_gate", 7), ("macro_reference_off_gate", 9)):
-            cascode_gate = f"xcore_vcas_{stack}"
-        for role, (a, g, b), size in (("cascode", (drain, cascode_gate, middle), CASCODE),
-                                      ("main", (middle, gate, "VSS"), MAIN)):
-            for finger in range(FINGERS[role]):
-                if variant == "macro_narrow_cascode" and stack == 0 and role == "cascode" and finger == 2:
-                    continue
-                line_size = size
-                if variant == "macro_narrow_main" and stack == 4 and role == "main" and finger == 1:
-                    line_size = size.replace("w=8u", "w=6u")
-                if variant == "macro_garbled_unit" and stack == 2 and role == "main" and finger == 0:
-                    line_size = size.replace("w=8u", "w=8q")
-                # alternate fingers come out with drain and source swapped
-                nets = (b, g, a) if finger % 2 else (a, g, b)
-                rows.append((stack, role, f"{' '.join(nets)} VSS sg13_lv_nmos {line_size}"))
-    return rows
-
-
-def other_lines(variant):
-    """Bias, buffer, shift and string devices, none of them part of a stack."""
-    nmos = "VSS sg13_lv_nmos"
-    lines = [
-        # bias: NMOS cascode bias gated by vcas, clamps on vcas and on both reference drains
-        f"vcas vcas xbias_drain_nc {nmos} w=2u l=2u",
-        f"xbias_drain_nc vcas VSS {nmos} w=3.7u l=4u",
-        f"VSS vcas VSS {nmos} w=10u l=10u",
-        f"vcas enb VSS {nmos} w=1u l=0.5u",
-        f"da enb xbias_clamp_ra {nmos} w=0.3u l=0.13u",
-        f"xbias_clamp_ra enb VSS {nmos} w=0.3u l=0.13u",
-        f"xbias_clamp_db enb db {nmos} w=0.3u l=0.13u",
-        f"VSS enb xbias_clamp_db {nmos} w=0.3u l=0.13u",
-        "da xbias_vcp xbias_drain_ra VDD sg13_lv_pmos w=12u l=0.5u",
-        "xbias_drain_ra xbias_pg VDD VDD sg13_lv_pmos w=10u l=2u",
-        "xbias_drain_rb xbias_vcp db VDD sg13_lv_pmos w=12u l=0.5u",
-        "vcas xbias_vcp xbias_drain_nf VDD sg13_lv_pmos w=12u l=0.5u",
-    ]
-    for side, gate, end, bias in (("a", "ga", "va", "iba"), ("b", "gb", "vb", "ibb")):
-        lines += [
-            # buffer: input pair, tail, output sink and drive
-            f"xbuffer_{side}_comp {gate} xbuffer_{side}_tail {nmos} w=6.5u l=6u",
-            f"xbuffer_{side}_tail {end} xbuffer_{side}_drain_n {nmos} w=6.5u l=6u",
-            f"xbuffer_{side}_tail {bias} VSS {nmos} w=2.75u l=4u",
-            f"{end} {bias} VSS {nmos} w=2.75u l=4u",
-            f"{end} xbuffer_{side}_stage1 VDD VDD sg13_lv_pmos w=9.28u l=2.25u",
-            # shift: sink mirror at the gate, clamp and rppd from drain to gate
-            f"{gate} is{side} VSS {nmos} w=4u l=8u",
-            f"is{side} is{side} VSS {nmos} w=4u l=8u",
-            f"{gate} enb xshift_{side}_clamp_mid {nmos} w=0.3u l=0.13u",
-            f"d{side} xshift_{side}_shift_1 VSS rppd w=1u l=20u b=0",
-            f"xshift_{side}_shift_1 {gate} VSS rppd w=1u l=20u b=0",
-        ]
-    nodes = ["va"]
-    for lane in range(8):
-        nodes += [f"xcore_s{lane}", f"xcore_tap{lane}"]
-    nodes += ["xcore_s8", "vb"]
-    lines += [f"{nodes[k]} {nodes[k + 1]} VSS rhigh l=33.7u w=1u b=0" for k in range(18)]
-    lines += [f"xcore_tap{lane} VSS cap_cmim l=66.8u w=66.8u" for lane in range(8)]
-
-    if variant == "macro_lane_second_gate":
-        lines += [f"OUT2 enb xbias_clamp_x {nmos} w=0.3u l=0.13u", f"xbias_clamp_x enb VSS {nmos} w=0.3u l=0.13u"]
-    if variant == "macro_middle_stray":
-        lines.append(f"xbuffer_a_tail {stack_nets(2)[2]} VSS {nmos} w=1u l=1u")
-    if variant == "macro_two_mains":
-        lines.append(f"{stack_nets(5)[2]} xcore_tap3 VSS {nmos} w=8u l=4u")
-    return lines
-
-
-def numbered(variant):
-    """Every device line with its scrambled name, and the stack fingers as {(stack, role): [names]}."""
-    stacks = stack_lines(variant)
-    others = other_lines(variant)
-    total = len(stacks) + len(others)
-    # 37 k + 11 mod total is a permutation only while 37 does not divide the total
-    assert math.gcd(37, total) == 1
-    names = [f"X{(37 * k + 11) % total}" for k in range(total)]
-    owners = {}
-    lines = []
-    for name, (stack, role, body) in zip(names, stacks):
-        owners.setdefault((stack, role), []).append(name.lower())
-        lines.append((int(name[1:]), f"{name} {body}"))
-    for name, body in zip(names[len(stacks):], others):
-        lines.append((int(name[1:]), f"{name} {body}"))
-    return [line for _, line in sorted(lines)], owners
-
-
-def text(variant):
-    note = VARIANTS[variant]
-    lines, _ = numbered(variant)
-    lines += ["C0 xcore_n3 VSS 1.92f", "C1 da VSS 12.1f", "C2 vcas VSS 31.4f"]
-    if variant == "macro_drain_renamed":
-        lines = [" ".join("xbias_ira" if word == "da" else word for word in line.split()) for line in lines]
-    head = [f"* test input: flat macro-style kurib{', ' + note if note else ''}",
-            "* generated by tests/test_macro.py"]
-    if variant == "macro_garbled_continuation":
-        head.append("+ w=8u l=4u")
-    body = [f".subckt kurib {PORTS}"] + lines + [".ends kurib"]
-    return "\n".join(head + body) + "\n"
-
-
-def write_cases():
-    for variant in VARIANTS:
-        (CASES / f"{variant}.spice").write_text(text(variant))
+writer = load_writer()
+VARIANTS = writer.VARIANTS
 
 
 # helpers
@@ -158,9 +30,9 @@ def flat(variant):
     return macro.macro_circuit(CASES / f"{variant}.spice")
 
 
-def test_cases_are_what_this_file_writes():
+def test_cases_are_what_their_writer_writes():
     for variant in VARIANTS:
-        assert (CASES / f"{variant}.spice").read_text() == text(variant), variant
+        assert (CASES / f"{variant}.spice").read_text() == writer.text(variant), variant
 
 
 # the good case
@@ -176,7 +48,7 @@ def test_ten_stacks_at_their_drains():
 
 def test_finger_sets_are_exact():
     stacks = macro.find_stacks(flat("macro_flat"))
-    _, owners = numbered("macro_flat")
+    _, owners = writer.numbered("macro_flat")
     for k, stack in enumerate(stacks):
         assert sorted(stack.cascode.fingers) == sorted(owners[(k, "cascode")])
         assert sorted(stack.main.fingers) == sorted(owners[(k, "main")])
@@ -305,7 +177,3 @@ def test_missing_netlist_and_missing_top_fail(tmp_path):
     with pytest.raises(netlist.NetlistError, match="holds no kurib"):
         macro.macro_circuit(other)
 
-
-if __name__ == "__main__":
-    write_cases()
-    sys.exit(0)
