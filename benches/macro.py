@@ -24,7 +24,8 @@ def main():
         reads += [f"let value = v(xdut.{stack.drain})", f"echo \"d{name}_v = $&value\"",
                   f"let value = v(xdut.{stack.main.gate})", f"echo \"g{name}_v = $&value\""]
     body, fingers = macro.lane_deck(stacks, gradient.gradient_mv(), reads)
-    log = deck.run(folder, "macro", macro.compose(header, cells, body))
+    # the flat macro is the top level itself
+    log = deck.run(folder, "macro", deck.compose("Kurib macro gradient", header, cells, None, body))
 
     gradient.print_deviation(log)
     print(f"fingers_shifted = {fingers}")

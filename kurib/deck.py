@@ -27,9 +27,13 @@ def signoff_inputs():
 
 
 def compose(title, header, netlist, top, body):
-    """A whole deck: title, corner header, cells, top level, fixture and the bench's own lines."""
-    lines = [title, f".include {header}", f".include {netlist}", f".include {top}",
-             f".include {ROOT / 'benches' / 'host.spice'}"]
+    """A whole deck: title, corner header, cells, top level, fixture and the bench's own lines.
+
+    top is None where the cell netlist is the top level itself (the flat extracted macro).
+    """
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [] if top is None else [f".include {top}"]
+    lines += [f".include {ROOT / 'benches' / 'host.spice'}"]
     return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
 
 

@@ -40,9 +40,14 @@ def alter_lines(stacks, instance_path, gradient):
 def lane_deck(cells, top_file, shift_mv, extra=()):
     """Bench lines for the whole circuit with its lanes at 0.6 V, EN high and every finger shifted."""
     alters = alter_lines(core_stacks(cells), core_path(top_file), shift_mv)
+    return lane_body(alters, extra), len(alters)
+
+
+def lane_body(alters, extra=()):
+    """Lanes at 0.6 V and EN high, the alter lines, an operating point and the lane reads."""
     lines = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k",
-             ".control"] + alters + ["op"] + lane_reads() + list(extra) + [".endc"]
-    return "\n".join(lines), len(alters)
+             ".control"] + list(alters) + ["op"] + lane_reads() + list(extra) + [".endc"]
+    return "\n".join(lines)
 
 
 def lane_reads(lanes=8):

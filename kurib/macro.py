@@ -2,7 +2,7 @@
 import re
 from collections import defaultdict
 
-from kurib import deck, gradient, netlist
+from kurib import gradient, netlist
 from kurib.netlist import NetlistError
 
 TOP = "kurib"
@@ -123,13 +123,4 @@ def alter_lines(stacks, gradient_mv, instance="xdut"):
 def lane_deck(stacks, gradient_mv, extra=()):
     """Bench lines for the flat macro with its lanes at 0.6 V, EN high and every stack finger shifted."""
     alters = alter_lines(stacks, gradient_mv)
-    lines = [f".include {deck.ROOT / 'benches' / 'lanes.spice'}", "ven en_source 0 {vdd}", "ren en_source en 1k",
-             ".control"] + alters + ["op"] + gradient.lane_reads() + list(extra) + [".endc"]
-    return "\n".join(lines), len(alters)
-
-
-def compose(header, cells, body):
-    """The whole macro deck: the flat macro itself is the top level, so no cell level is included."""
-    lines = ["Kurib macro gradient", f".include {header}", f".include {cells}",
-             f".include {deck.ROOT / 'benches' / 'host.spice'}"]
-    return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+    return gradient.lane_body(alters, extra), len(alters)
