@@ -88,7 +88,8 @@ tagged groups and the stacks' rings), and no MIM lies within 20 um of a stack.
 scripts/wire_loads.py reads the route table and writes each wire's resistance and capacitance
 (the kit's typical sheet resistance, via cuts and capacitance per area and edge, from its Magic
 extraction rules) into cells/kurib_wires.spice, which the simulated top level cells/kurib.spice
-includes (`make wires`, whose printout gives the figures here). The reference feeds run 3 um wide and come to 34 Ohm (IRA) and 42 Ohm (IRB), the 5 and
+includes. Its printout (`make wires`, computed from the drawn routes, no simulation) gives the
+figures here. The reference feeds run 3 um wide and come to 34 Ohm (IRA) and 42 Ohm (IRB), the 5 and
 10 uA feeds 72 to 112 Ohm, and the sense wires about 20 Ohm. The same script writes the LVS copy
 layout/kurib.spice, in which each wire's two ends are one net, and solves the VSS straps: with
 100 uA in each stack the ten sources lie within 15 uV of each other, against the core's budget
@@ -114,7 +115,8 @@ The integrator provides:
   keep-out for other wiring over the core's stack row and the leaves' matched rows.
 
 For a schematic, xschem/kurib.sym is the macro's symbol, and xschem/kurib_tb.sch a testbench
-that `make xschem-tb` netlists in batch and runs at tt (99.8 uA a lane). For a digital top level,
+that `make xschem-tb` netlists in batch and runs at tt (99.8 uA a lane, on the leaves'
+schematics, in CI). For a digital top level,
 cells/kurib.v is a Verilog stub with the same ports and no logic.
 
 ### Drawn core
@@ -175,7 +177,7 @@ flat, whose bench finds the ten stacks by their drains.
 | LVS, Magic and netgen | same | match | match | match | match | match, against layout/kurib.spice |
 | LEF abstract, signoff's lef check | same | | | | | pass (layout/kurib.lef) |
 | Area (signoff's figure) | same | 285,570 um2 | 15,393 um2 | 34,970 um2 | 3,044 um2 | 607,580 um2 |
-| The cell's own row | same | core_gradient 0.154% (at most 1%) | buffer_offset 50.0 uV (at most 300 uV) | copy_error 0.141% (at most 0.3%) | shift_window 3.7 mV inside (at least 0) | macro_gradient 0.123% (at most 1%) |
+| The cell's own row | same | core_gradient 0.154% (at most 1%) | buffer_offset 50.0 uV (at most 300 uV) | copy_error 0.141% (at most 0.3%) | shift_window 3.7 mV inside (at least 0) | macro_gradient 0.123% (at most 1%), extracted macro |
 | LVS, kit's KLayout deck, against the generated CDL copy layout/CELL.cdl | `make lvs-klayout` | match | match | match | match | match |
 | Antenna, kit's KLayout deck with --antenna_only | `make antenna` | clean | clean | clean | clean | clean |
 | LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 11.3 um | 17.4 um | 6.3 um | 4.4 um | 17.4 um |

@@ -274,12 +274,13 @@ joins each device's columns.
 
 ## Macro: reference feeds at twice the resistance the schematic assumed
 The first route table drew every top-level wire 1 um wide on Metal3 and Metal4 with the kit's
-2 x 2 via stacks. scripts/wire_loads.py gave 83 Ohm for IRA and 112 Ohm for IRB, against the
+2 x 2 via stacks. scripts/wire_loads.py, computing from the drawn routes, gave 83 Ohm for IRA and 112 Ohm for IRB, against the
 44 Ohm that the estimated loads had assumed, of which the via stacks alone were 11 Ohm. At 100 uA
 that is 8 to 11 mV off the PMOS copies' headroom, which had 30.9 mV of margin against 30 mV at
 ss_1v08_m40. The reference feeds and the buffers' supply now run 3 um wide with 4 x 4 via stacks
 at their bends, and each reference feed is kept nearest the bias, which gives 34 and 42 Ohm. The
-headroom row reads 30.88 mV at ss_1v08_m40 again.
+headroom row reads 30.88 mV at ss_1v08_m40 again (sign-off run, extracted leaves with the
+measured loads).
 
 ## Macro: the shift feed crossed the sink mirror
 The shift's ISINK pad sits just above its sink mirror row, and the first route reached it from
