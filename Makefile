@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := kurib_core kurib_buffer kurib_bias kurib_shift
+CELLS := kurib_core kurib_buffer kurib_bias kurib_shift kurib_switch
 CONFIGS := $(CELLS:%=signoff/%.toml) signoff/kurib.toml signoff/kurib_macro.toml
 LEAF_GDS := $(CELLS:%=build/gds/%.gds)
 GDS := $(LEAF_GDS) build/gds/kurib.gds
@@ -82,6 +82,8 @@ GROUPS_kurib_core :=
 GROUPS_kurib_buffer := --group input --group cascode --group load
 GROUPS_kurib_bias := --group mirror --group mirror_cascode
 GROUPS_kurib_shift := --group sink
+# the switch is drawn in Metal1 and Metal2 alone, so the upper metals' rules have nothing to measure
+GROUPS_kurib_switch := $(foreach rule,M3.e M3.f M4.e M4.f M5.e M5.f TM2.bR,--skip $(rule))
 # the two buffers' members share their names in the macro, so centroids are measured in each leaf
 GROUPS_kurib := --skip centroid
 
@@ -115,6 +117,8 @@ signoff: layout model
 	@status=0; grep -v '^\s*\(#\|$$\)' signoff/pending || status=$$?; \
 	if [ $$status -eq 1 ]; then echo "(none)"; elif [ $$status -ne 0 ]; then exit $$status; fi
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	# the whole circuit again in the three-point mode (MID high)
+	signoff run signoff/kurib.toml -D mode=three
 
 gmid: setup
 	$(PYTHON) gmid/sweep.py --out gmid/tables

@@ -1,11 +1,20 @@
 * kurib_bias: reference mirror, cascode biases, enable decode and clamps
-.subckt kurib_bias VDD VSS EN IREF IRA IRB IBA IBB IDA IDB ISA ISB VCAS ENB
+.subckt kurib_bias VDD VSS EN IREF IRA IRB IBA IBB IDA IDB ISA ISB VCAS ENB MID IRM IBM IDM ISM MIDEN MIDENB
 
 * enable decode
 xinv_enb_p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xinv_enb_n ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xinv_en_p en_buf ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xinv_en_n en_buf ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* mode decode, static: MIDEN = MID and EN. MID is ignored while EN is low.
+* The NAND's series NMOS are 2 um each, so that the pair pulls down like the decode's 1 um NMOS.
+xnand_mid_p MIDENB MID VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xnand_en_p MIDENB en_buf VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xnand_mid_n MIDENB MID nand_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xnand_en_n nand_mid en_buf VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_mid_p MIDEN MIDENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xinv_mid_n MIDEN MIDENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * mirror input, low-voltage cascode
 * The input cascode only has VSG(main) - VSD(main) to work with, so the main runs at a fairly high
@@ -37,6 +46,36 @@ xmain_ba drain_ba PG VDD VDD sg13_lv_pmos w=20u l=2u ng=2
 xcas_ba IBA VCP drain_ba VDD sg13_lv_pmos w=48u l=0.5u ng=4
 xmain_bb drain_bb PG VDD VDD sg13_lv_pmos w=20u l=2u ng=2
 xcas_bb IBB VCP drain_bb VDD sg13_lv_pmos w=48u l=0.5u ng=4
+
+* middle generator copies (three-point mode), the same devices as the A and B copies in the same
+* rows: IRM 1:1, IBM 1:10, IDM and ISM 1:20. With MIDEN high their mains take PG through a pass
+* device (PGM) and their cascodes VCP through a transmission gate (VCPM). The gates draw no DC
+* current to speak of, so each copy sees the bias of the A and B copies.
+* With MIDEN low both gates are pulled to VDD. Left on PG with their drains at VDD, the off mains
+* would draw about twice their running gate current through the 100 kOhm filter (2.3 nA for the
+* 1:1 main at ff_1v32_105) and pull every copy 0.17% low there.
+xmain_rm drain_rm PGM VDD VDD sg13_lv_pmos w=200u l=2u ng=20
+xcas_rm IRM VCPM drain_rm VDD sg13_lv_pmos w=480u l=0.5u ng=40
+xmain_bm drain_bm PGM VDD VDD sg13_lv_pmos w=20u l=2u ng=2
+xcas_bm IBM VCPM drain_bm VDD sg13_lv_pmos w=48u l=0.5u ng=4
+xmain_dm drain_dm PGM VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+xcas_dm IDM VCPM drain_dm VDD sg13_lv_pmos w=24u l=0.5u ng=2
+xmain_sm drain_sm PGM VDD VDD sg13_lv_pmos w=10u l=2u ng=1
+xcas_sm ISM VCPM drain_sm VDD sg13_lv_pmos w=24u l=0.5u ng=2
+
+* VCPM switch: pass gate from VCP, and a pull-up that holds the middle cascodes off. L 0.5 um on
+* the pull-up keeps its off leakage into VCPM small while the mode runs.
+xcpm_pass_n VCP MIDEN VCPM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xcpm_pass_p VCP MIDENB VCPM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xcpm_off VCPM MIDEN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+
+* PGM switch: NMOS only, because any PMOS across it would leak from VDD into PG with the mode off
+* (a 1 um, 0.5 um one 0.7 nA at ff_1v32_105). Off, the NMOS has its gate 0.9 V below both ends and
+* leaks a few pA. On, it has only VDD - PG (0.41 V at ff_1v32_105) above its source, so it is wide:
+* the middle mains' gate current then drops 0.01% of copy across it. The pull-up is long and narrow
+* for the same leakage reason, and only has to charge the middle mains' gates.
+xpgm_pass PG MIDEN PGM VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xpgm_off PGM MIDEN VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 
 * level shift currents, 1:20
 * One copy is given back at the reference drain (IDA, IDB) and one feeds the shift's sink
@@ -116,5 +155,12 @@ xclamp_sa ISA ENB clamp_sa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclamp_sa_low clamp_sa ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclamp_sb ISB ENB clamp_sb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclamp_sb_low clamp_sb ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The middle generator's are held by MIDENB, so they clamp whenever the mode is off.
+xclamp_rm IRM MIDENB clamp_rm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_rm_low clamp_rm MIDENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_dm IDM MIDENB clamp_dm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_dm_low clamp_dm MIDENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_sm ISM MIDENB clamp_sm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xclamp_sm_low clamp_sm MIDENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends kurib_bias

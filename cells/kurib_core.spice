@@ -1,7 +1,7 @@
-* kurib_core: ten cascoded stacks, interpolation string and tap capacitors
-.subckt kurib_core OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DA GA DB GB VA VB VCAS VSS
+* kurib_core: eleven cascoded stacks, interpolation string and tap capacitors
+.subckt kurib_core OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DA GA DB GB VA VB VCAS VSS DM GM VM
 
-* Stack sizes are shared by all ten stacks, so reference and lanes see the same density and VDS.
+* Stack sizes are shared by all eleven stacks, so reference and lanes see the same density and VDS.
 * main: W 32 um, L 4 um, gm/ID 7 at 100 uA (tables tt, L 4 um), WL 128 um2 for 0.34 mV sigma(Vth)
 * cascode: W 160 um, L 2 um, gm/ID 17 (tables tt, L 2 um); L 2 um for at least 1 MOhm a lane at 0.6 V (1.10 to
 * 1.28 MOhm in a stack scan with the main 40 to 60 mV above vdss), W for a low VGS and floor
@@ -26,6 +26,11 @@ xmain_2 mid_2 tap2 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 xcas_3 OUT3 VCAS mid_3 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_3 mid_3 tap3 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
+* reference M, x = 450 um, the middle generator's stack for the three-point mode (MID high). With
+* MID low the bias gives DM no current and the middle level shift holds GM at VSS.
+xcas_rm DM VCAS mid_rm VSS sg13_lv_nmos w=160u l=2u ng=8
+xmain_rm mid_rm GM VSS VSS sg13_lv_nmos w=32u l=4u ng=4
+
 * lane 4, x = 500 um
 xcas_4 OUT4 VCAS mid_4 VSS sg13_lv_nmos w=160u l=2u ng=8
 xmain_4 mid_4 tap4 VSS VSS sg13_lv_nmos w=32u l=4u ng=4
@@ -48,7 +53,8 @@ xmain_rb mid_rb GB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * Interpolation string, 9 x 100 kOhm, each segment two identical 50 kOhm rhigh units (w 1 um, l 33.7 um).
 * 100 kOhm, not 200 kOhm, because each sink gate leaks about 1.2 nA at ff and 105 C and the string
-* would otherwise sag 1.5 mV at the middle taps.
+* would otherwise sag 1.5 mV at the middle taps. The inner node of the segment between lanes 3 and 4
+* is VM, which the middle generator drives in the three-point mode; it has no capacitor.
 xr0_0 VA str0 VSS rhigh w=1u l=33.7u
 xr0_1 str0 tap0 VSS rhigh w=1u l=33.7u
 xr1_0 tap0 str1 VSS rhigh w=1u l=33.7u
@@ -57,8 +63,8 @@ xr2_0 tap1 str2 VSS rhigh w=1u l=33.7u
 xr2_1 str2 tap2 VSS rhigh w=1u l=33.7u
 xr3_0 tap2 str3 VSS rhigh w=1u l=33.7u
 xr3_1 str3 tap3 VSS rhigh w=1u l=33.7u
-xr4_0 tap3 str4 VSS rhigh w=1u l=33.7u
-xr4_1 str4 tap4 VSS rhigh w=1u l=33.7u
+xr4_0 tap3 VM VSS rhigh w=1u l=33.7u
+xr4_1 VM tap4 VSS rhigh w=1u l=33.7u
 xr5_0 tap4 str5 VSS rhigh w=1u l=33.7u
 xr5_1 str5 tap5 VSS rhigh w=1u l=33.7u
 xr6_0 tap5 str6 VSS rhigh w=1u l=33.7u

@@ -30,7 +30,10 @@ DEVICES = [
     ("p_clamp", "pmos", {"w": "1u", "l": "0.5u", "ng": 1}),
     ("p_diode", "pmos", {"w": "8u", "l": "0.5u", "ng": 1}),
     ("p_decap", "pmos", {"w": "10u", "l": "20u", "ng": 1}),
+    ("p_pullup", "pmos", {"w": "0.3u", "l": "2u", "ng": 1}),
     ("n_inverter", "nmos", {"w": "1u", "l": "0.13u", "ng": 1}),
+    ("n_nand", "nmos", {"w": "2u", "l": "0.13u", "ng": 1}),
+    ("n_pass", "nmos", {"w": "4u", "l": "0.13u", "ng": 1}),
     ("n_clamp_vcas", "nmos", {"w": "1u", "l": "0.5u", "ng": 1}),
     ("n_clamp", "nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}),
     ("n_sink", "nmos", {"w": "2u", "l": "4u", "ng": 1}),
@@ -52,7 +55,8 @@ DEVICES = [
 # finger L and W (um) of the rows below the mirror
 SIZES = {
     "main": (2.0, 10.0), "p_inverter": (0.13, 2.0), "p_clamp_iref": (0.5, 10.0), "p_clamp": (0.5, 1.0),
-    "p_diode": (0.5, 8.0), "p_decap": (20.0, 10.0), "n_inverter": (0.13, 1.0), "n_clamp_vcas": (0.5, 1.0),
+    "p_diode": (0.5, 8.0), "p_decap": (20.0, 10.0), "p_pullup": (2.0, 0.3), "n_inverter": (0.13, 1.0),
+    "n_nand": (0.13, 2.0), "n_pass": (0.13, 4.0), "n_clamp_vcas": (0.5, 1.0),
     "n_clamp": (0.13, 0.3), "n_sink": (4.0, 2.0), "n_sink_upper": (4.0, 8.0), "n_decap_sink": (20.0, 10.0),
     "n_diode": (2.0, 2.0), "n_triode": (4.0, 3.7), "n_decap": (10.0, 10.0),
 }
@@ -61,9 +65,15 @@ SIZES = {
 PMOS_FINGERS = [
     ("p_inverter", "VDD", "EN", "ENB"),                 # xinv_enb_p
     ("p_inverter", "VDD", "ENB", "en_buf"),             # xinv_en_p
+    ("p_inverter", "VDD", "MID", "MIDENB"),             # xnand_mid_p
+    ("p_inverter", "VDD", "en_buf", "MIDENB"),          # xnand_en_p
+    ("p_inverter", "VDD", "MIDENB", "MIDEN"),           # xinv_mid_p
     ("p_clamp_iref", "VDD", "en_buf", "IREF"),          # xclamp_iref
     ("p_clamp", "VDD", "en_buf", "PG"),                 # xclamp_pg
     ("p_clamp", "VDD", "en_buf", "VCP"),                # xclamp_pc
+    ("p_inverter", "VCP", "MIDENB", "VCPM"),            # xcpm_pass_p
+    ("p_clamp", "VDD", "MIDEN", "VCPM"),                # xcpm_off
+    ("p_pullup", "VDD", "MIDEN", "PGM"),                # xpgm_off
     ("p_diode", "drain_pc", "VCP", "VCP"),              # xpc_diode
     ("main", "VDD", "VCP", "drain_pc"),                 # xpc_triode, three fingers
     ("main", "VDD", "VCP", "drain_pc"),
@@ -74,10 +84,18 @@ PMOS_FINGERS = [
 NMOS_FINGERS = [
     ("n_inverter", "VSS", "EN", "ENB"),                 # xinv_enb_n
     ("n_inverter", "VSS", "ENB", "en_buf"),             # xinv_en_n
+    ("n_nand", "nand_mid", "MID", "MIDENB"),            # xnand_mid_n
+    ("n_nand", "VSS", "en_buf", "nand_mid"),            # xnand_en_n
+    ("n_inverter", "VSS", "MIDENB", "MIDEN"),           # xinv_mid_n
+    ("n_inverter", "VCP", "MIDEN", "VCPM"),             # xcpm_pass_n
+    ("n_pass", "PG", "MIDEN", "PGM"),                   # xpgm_pass, two fingers
+    ("n_pass", "PG", "MIDEN", "PGM"),
     ("n_clamp_vcas", "VSS", "ENB", "VCAS"),             # xclamp_vcas
-] + [finger for copy in ("ra", "rb", "da", "db", "sa", "sb") for finger in (
-    ("n_clamp", f"clamp_{copy}", "ENB", "I" + copy.upper()),     # xclamp_<copy>
-    ("n_clamp", "VSS", "ENB", f"clamp_{copy}"),                  # xclamp_<copy>_low
+] + [finger for copy, gate in (("ra", "ENB"), ("rb", "ENB"), ("da", "ENB"), ("db", "ENB"), ("sa", "ENB"),
+                               ("sb", "ENB"), ("rm", "MIDENB"), ("dm", "MIDENB"), ("sm", "MIDENB"))
+     for finger in (
+    ("n_clamp", f"clamp_{copy}", gate, "I" + copy.upper()),      # xclamp_<copy>
+    ("n_clamp", "VSS", gate, f"clamp_{copy}"),                   # xclamp_<copy>_low
 )] + [
     ("n_sink", "VSS", "feed_pf", "feed_bot"),           # xsink_ref
     ("n_sink_upper", "feed_bot", "feed_pf", "feed_pf"),  # xsink_ref2
@@ -91,27 +109,42 @@ NMOS_FINGERS = [
 ]
 
 
+# copies of the middle generator: mains on PGM, cascodes on VCPM
+MIDDLE_COPIES = ("rm", "bm", "dm", "sm")
+MATCHED = ("xmain_in", "xmain_ra", "xmain_rb", "xmain_rm")
+
+
 def mirror_columns():
     """Column table of the mirror row: (kind, main, cascode, gate net, drain net), left to right.
 
-    The three matched devices take 60 columns in a mirror-symmetric order between two dummies;
+    The four matched devices take 80 columns in a mirror-symmetric order between two dummies;
     the other copies and the feeds sit outside them, with a dummy at each end of the row.
     """
-    matched = {"in": "IREF", "ra": "IRA", "rb": "IRB"}
+    matched = {"in": "IREF", "ra": "IRA", "rb": "IRB", "rm": "IRM"}
     half = []
     for index in range(10):
-        half += ["ra", "in", "rb"] if index % 2 == 0 else ["rb", "in", "ra"]
+        half += ["ra", "in", "rm", "rb"] if index % 2 == 0 else ["rb", "rm", "in", "ra"]
     order = half + half[::-1]
 
     def pair(name, drain, gate="PG"):
+        if name in MIDDLE_COPIES:
+            gate = "PGM"
         return ("pair", f"xmain_{name}", f"xcas_{name}", gate, drain)
 
     dummy = ("dummy", None, None, "VDD", "VDD")
     left = [("feed", "xmain_pf", None, "IREF", "feed_pf"), pair("ba", "IBA"), pair("ba", "IBA"),
-            pair("da", "IDA"), pair("sa", "ISA"), pair("nf", "VCAS")]
-    right = [pair("nf", "VCAS"), pair("sb", "ISB"), pair("db", "IDB"), pair("bb", "IBB"), pair("bb", "IBB")]
+            pair("da", "IDA"), pair("sa", "ISA"), pair("dm", "IDM"), pair("sm", "ISM"), pair("nf", "VCAS")]
+    right = [pair("nf", "VCAS"), pair("bm", "IBM"), pair("bm", "IBM"), pair("sb", "ISB"), pair("db", "IDB"),
+             pair("bb", "IBB"), pair("bb", "IBB")]
     core = [pair(name, matched[name], "IREF" if name == "in" else "PG") for name in order]
     return [dummy] + left + [dummy] + core + [dummy] + right + [dummy]
+
+
+def cascode_gate(entry):
+    kind, main = entry[0], entry[1]
+    if kind == "pair" and main.removeprefix("xmain_") in MIDDLE_COPIES:
+        return "VCPM"
+    return "VCP"
 
 
 class Channel:
@@ -150,7 +183,7 @@ def column(top, devices, x, entry, lower, upper, middle):
 
     # main: source left with Via1 to the VDD plate, drain right
     reference = place(top, devices["main"], x, 0.0)
-    if main in ("xmain_in", "xmain_ra", "xmain_rb"):
+    if main in MATCHED:
         draw.matched(reference, "mirror", main)
     box(top, "Metal1", x, 0.0, x + 0.3, 10.0)
     cuts(top, "Via1", 0.19, 0.22, x + 0.05, 0.6, x + 0.25, VDD_PLATE[1] - 0.1)
@@ -176,7 +209,7 @@ def column(top, devices, x, entry, lower, upper, middle):
 
     # cascode: sources on the main's drain strip and on a left strip joined by the mid bar
     reference = place(top, devices["cascode"], x + 0.62, CASCODE_Y)
-    if cascode in ("xcas_in", "xcas_ra", "xcas_rb"):
+    if main in MATCHED:
         draw.matched(reference, "mirror_cascode", cascode)
     box(top, "Metal1", x + 0.62, MID_BAR[0], x + 0.92, CASCODE_Y + 12.0)
     box(top, "Metal1", x + 0.62, MID_BAR[0], x + 2.68, MID_BAR[1])
@@ -202,15 +235,33 @@ def column(top, devices, x, entry, lower, upper, middle):
     place(top, devices["gate_bar"], x + 1.65, sum(VCP_LINE) / 2)
 
 
+def cascode_lines(top, table, upper):
+    """Metal1 over the cascode gates, one piece for each run of columns on the same net.
+
+    The middle copies' columns sit among the matched ones, so VCP is cut around each of them, and
+    every piece is tapped up to its net's track on Metal2 beside the column's drain stub.
+    """
+    runs = []
+    for index, entry in enumerate(table):
+        net = cascode_gate(entry)
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = index
+        else:
+            runs.append([net, index, index])
+    for net, first, last in runs:
+        x0, x1 = ARRAY_X + PITCH * first, ARRAY_X + PITCH * last
+        box(top, "Metal1", x0 + 0.62, VCP_LINE[0], x1 + 2.68, VCP_LINE[1])
+        via1(top, x0 + 0.77, sum(VCP_LINE) / 2)
+        upper.stub(top, net, x0 + 0.77, VCP_LINE[0])
+
+
 def mirror_row(top, devices, lower, upper, middle):
     table = mirror_columns()
     for index, entry in enumerate(table):
         column(top, devices, ARRAY_X + PITCH * index, entry, lower, upper, middle)
     left = ARRAY_X
     right = ARRAY_X + PITCH * (len(table) - 1) + 2.68
-
-    # VCP line over the cascode gates
-    box(top, "Metal1", left + 0.62, VCP_LINE[0], right, VCP_LINE[1])
+    cascode_lines(top, table, upper)
 
     # NWell ties around the row, joined to the VDD plate along both sides
     x0, x1 = left - 1.6, right + 1.6
@@ -316,13 +367,13 @@ def risers(top, channels):
                 channel.reach(net, x)
 
 
-def pins(top, devices, where):
-    """Ports on Metal2 pads under Via2 stacks, on one track of each port net, left of the rows."""
+def pins(top, devices, where, x=PIN_X):
+    """Ports on Metal2 pads under Via2 stacks, on one track of each port net, left of the rows by default."""
     for net, channel in where.items():
         y = channel.y[net]
-        place(top, devices["via_m2_m3"], PIN_X, y)
-        channel.reach(net, PIN_X)
-        pin(top, "Metal2", net, PIN_X - 0.35, y - 0.305, PIN_X + 0.35, y + 0.305)
+        place(top, devices["via_m2_m3"], x, y)
+        channel.reach(net, x)
+        pin(top, "Metal2", net, x - 0.35, y - 0.305, x + 0.35, y + 0.305)
 
 
 def build(path):
@@ -332,9 +383,9 @@ def build(path):
     library.add(top)
 
     # channels from the top down: mirror drains, mirror gates, then each small row's own pair
-    drains = Channel(["VCP", "IREF", "IRA", "IRB", "IBA", "IBB", "IDA", "IDB", "ISA", "ISB", "VCAS", "feed_pf"],
-                     WELL_TIES[1] + 1.6, TRACK_PITCH)
-    gates = Channel(["IREF", "PG", "VDD", "feed_pf", "sink_gate"], WELL_TIES[0] - 1.6, -TRACK_PITCH)
+    drains = Channel(["VCP", "IREF", "IRA", "IRB", "IBA", "IBB", "IDA", "IDB", "ISA", "ISB", "VCAS", "feed_pf",
+                      "IRM", "IBM", "IDM", "ISM", "VCPM"], WELL_TIES[1] + 1.6, TRACK_PITCH)
+    gates = Channel(["IREF", "PG", "VDD", "feed_pf", "sink_gate", "PGM"], WELL_TIES[0] - 1.6, -TRACK_PITCH)
     pmos_upper = Channel(channel_nets(PMOS_FINGERS, (1, 3)), gates.bottom() - 1.0, -TRACK_PITCH)
     pmos_y = pmos_upper.bottom() - 2.5 - max(SIZES[name][1] for name, *_ in PMOS_FINGERS)
     pmos_lower = Channel(channel_nets(PMOS_FINGERS, (2,)), pmos_y - 4.5, -TRACK_PITCH)
@@ -345,11 +396,12 @@ def build(path):
 
     # Every finger column of one device has its own main drain to cascode source node, and the
     # schematic has one such node a device, so the columns of a device are joined over the cascodes.
-    middle = Channel(["drain_in", "drain_ra", "drain_rb", "drain_nf", "drain_ba"], CASCODE_Y + 1.0, TRACK_PITCH)
+    middle = Channel(["drain_in", "drain_ra", "drain_rb", "drain_nf", "drain_ba", "drain_rm", "drain_bm"],
+                     CASCODE_Y + 1.0, TRACK_PITCH)
     middle.y["drain_bb"] = middle.y["drain_ba"]
 
     right = mirror_row(top, devices, gates, drains, middle)
-    gate_filter(top, devices, right + 4.0, gates)
+    filter_right = gate_filter(top, devices, right + 4.0, gates)
     rows_right = max(finger_row(top, devices, PMOS_FINGERS, pmos_y, pmos_lower, pmos_upper, well=True),
                      finger_row(top, devices, NMOS_FINGERS, nmos_y, nmos_lower, nmos_upper, well=False))
     capacitor(top, devices, rows_right + 10.0, gates.bottom() - 2.0, gates)
@@ -357,7 +409,11 @@ def build(path):
     risers(top, channels)
     outputs = ["IREF", "IRA", "IRB", "IBA", "IBB", "IDA", "IDB", "ISA", "ISB", "VCAS"]
     pins(top, devices, {**{net: drains for net in outputs}, "VDD": pmos_upper, "VSS": nmos_upper,
-                        "EN": nmos_lower, "ENB": nmos_lower})
+                        "EN": nmos_lower, "ENB": nmos_lower, "MID": nmos_lower})
+    # The middle generator sits right of the bias. MIDEN and MIDENB leave from the tracks of their
+    # inverters' drains, so that the long tracks stay joined to a diffusion for the antenna rules.
+    pins(top, devices, {**{net: drains for net in ("IRM", "IBM", "IDM", "ISM")},
+                        "MIDEN": nmos_upper, "MIDENB": nmos_upper}, filter_right + 2.0)
     for channel in channels + [middle]:
         channel.draw(top)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout of kurib_core: ten cascoded stacks in a row, the rhigh interpolation string and the tap capacitors."""
+"""Layout of kurib_core: eleven cascoded stacks in a row, the rhigh interpolation string and the tap capacitors."""
 import math
 
 import gdstk
@@ -8,14 +8,21 @@ import draw
 from draw import box, cuts, pin, place, ring
 
 PITCH = 100.0
-STACKS = 10
 LANES = 8
+SEGMENTS = LANES + 1
+ROW = PITCH * SEGMENTS
+MIDDLE = ROW / 2        # reference M, inside the string segment between lanes 3 and 4
+
+# stack centres: reference A, lanes 0 to 3, reference M, lanes 4 to 7, reference B
+STACK_X = sorted([PITCH * index for index in range(SEGMENTS + 1)] + [MIDDLE])
 
 # heights (um); the stack cell's origin is at y = 0
 CAP_TOP = -45.0         # upper edge of the first MIM in each lane column
 CAP_STEP = 72.0         # 66.8 um MIM, 0.6 um Metal5 margin each side, 4 um between plates
 STRING_Y = -30.0        # 26.9 um below the rings, so more than 20 um from every stack
 RAIL = (0.0, 20.0)      # TopMetal2 VSS rail over the stack row
+MIDDLE_GATE_END = -26.0  # reference M's gate wire stops 3.5 um above the string's Metal1
+VM_PIN = (443.0, -40.0)  # below the string, in the gap between the MIM columns of lanes 3 and 4
 CASCODE_Y = 9.4
 VCAS_Y = 30.1
 DRAIN_BAR = (30.9, 31.5)
@@ -111,11 +118,17 @@ def string(top, devices):
     half = 16.85            # half the 33.7 um body
     head = 17.0             # body centre to the inner edge of either Metal1 head
     track = (STRING_Y - 0.48, STRING_Y + 0.48)   # the heads' Metal1 is 0.96 um wide
-    for segment in range(STACKS - 1):
+    for segment in range(SEGMENTS):
         for centre in (PITCH * segment + 25.0, PITCH * segment + 75.0):
             place(top, unit, centre - half, STRING_Y + 0.5, rotation=-math.pi / 2)
         # inner node of the segment
         box(top, "Metal1", PITCH * segment + 25.0 + head, track[0], PITCH * segment + 75.0 - head, track[1])
+
+    # VM, the inner node at x = 450 um, leaves its bar at the left end and runs down on Metal2,
+    # because reference M's gate wire comes down to the bar's middle
+    x, bottom = VM_PIN
+    place(top, devices["via_m1_m2"], x, STRING_Y)
+    box(top, "Metal2", x - 0.3, bottom, x + 0.3, STRING_Y)
 
     # taps, each joining two units at its lane's x
     for lane in range(LANES):
@@ -130,13 +143,13 @@ def string(top, devices):
 
 def columns(top, devices):
     """Each stack's gate wire down to the string and its drain wire up to the top edge."""
-    for index in range(STACKS):
-        x = PITCH * index
-        box(top, "Metal2", x - 0.3, STRING_Y, x + 0.3, -0.7)
+    for x in STACK_X:
+        bottom = MIDDLE_GATE_END if x == MIDDLE else STRING_Y
+        box(top, "Metal2", x - 0.3, bottom, x + 0.3, -0.7)
         box(top, "Metal2", x - 0.3, DRAIN_BAR[0], x + 0.3, TOP_EDGE)
 
     # reference gates stop at the string's height on a pad of the tap via's size, not joined to VA or VB
-    for x in (0.0, PITCH * (STACKS - 1)):
+    for x in (0.0, ROW):
         box(top, "Metal2", x - 0.35, STRING_Y - 0.305, x + 0.35, STRING_Y + 0.305)
 
 
@@ -145,22 +158,25 @@ def capacitors(top, devices):
     cap = devices["cap"]
     size = 66.8
     bottoms = [CAP_TOP - size - CAP_STEP * i for i in range(3)]
+    # VSS risers halfway between columns, none at reference M
+    risers = [PITCH * (segment + 0.5) for segment in range(SEGMENTS) if PITCH * (segment + 0.5) != MIDDLE]
     for lane in range(LANES):
         x = PITCH * (lane + 1)
         for bottom in bottoms:
             place(top, cap, x - size / 2, bottom)
             middle = bottom + size / 2
-            # tabs reach the Metal5 risers halfway between columns
-            box(top, "Metal5", x - 50.0, middle - 3.0, x - 33.0, middle + 3.0)
-            box(top, "Metal5", x + 33.0, middle - 3.0, x + 50.0, middle + 3.0)
+            # tabs reach the Metal5 risers halfway between columns; lanes 3 and 4 have none on the
+            # middle side, where the gap between their columns is kept for the macro's risers
+            for side in (-1, 1):
+                if x + side * PITCH / 2 in risers:
+                    box(top, "Metal5", x + side * 33.0, middle - 3.0, x + side * 50.0, middle + 3.0)
         # top plates: from the tap via down the column
         box(top, "TopMetal1", x - 1.5, CAP_TOP - 1.0, x + 1.5, STRING_Y)
         for upper, lower in zip(bottoms, bottoms[1:]):
             box(top, "TopMetal1", x - 1.5, lower + size - 0.5, x + 1.5, upper + 0.5)
 
-    # VSS risers between columns, from the last tab up to the rail
-    for index in range(STACKS - 1):
-        x = PITCH * index + 50.0
+    # risers from the last tab up to the rail
+    for x in risers:
         box(top, "Metal5", x - 3.0, bottoms[-1] + size / 2 - 3.0, x + 3.0, 11.0)
         place(top, devices["via_m5_tm2"], x, 10.0)
 
@@ -168,11 +184,13 @@ def capacitors(top, devices):
 def rail(top, devices):
     """VSS rail along the row and the VCAS line that joins every cascode gate."""
     # Rail drop. TopMetal2 20 um wide at 14.5 mOhm/sq at most is 0.725 mOhm per um. The chip's
-    # VSS feeds both ends (x = -35 and 935 um) and the middle (450 um), so each half is a line of
-    # 485 um (0.35 Ohm) carrying five stacks of 100 uA. A line loaded evenly and held at both
-    # ends sags I R / 8 at its middle: 0.5 mA x 0.35 Ohm / 8 = 22 uV. The path from each
-    # stack's sources up to the rail is the same cell, so no two stacks differ by more than
-    # 22 uV, against 0.1 mV.
+    # VSS feeds both ends (x = -35 and 935 um) and the gaps beside reference M (x = 425 and
+    # 475 um), so each outer span is a line of 460 um (0.33 Ohm) carrying five stacks of 100 uA.
+    # A line loaded evenly and held at both ends sags I R / 8 at its middle: 0.5 mA x 0.33 Ohm / 8
+    # = 21 uV (the five point loads give 19.9 uV at lane 1, 4.6 uV at lane 3). The 50 um span
+    # between the middle feeds carries reference M's 100 uA at its centre, I R / 4 = 0.9 uV.
+    # The path from each stack's sources up to the rail is the same cell, so no two stacks
+    # differ by more than 21 uV, against 0.1 mV, in either mode.
     box(top, "TopMetal2", ENDS[0], RAIL[0], ENDS[1], RAIL[1])
 
     # VCAS on Metal3, brought down to Metal2 at both ends for its pins
@@ -183,20 +201,22 @@ def rail(top, devices):
 
 def pins(top):
     """Ports on Metal1, Metal2 and TopMetal2, the layers whose text the kit's KLayout LVS reads."""
-    drains = ["DA"] + [f"OUT{lane}" for lane in range(LANES)] + ["DB"]
-    for index, name in enumerate(drains):
-        x = PITCH * index
+    lanes = [f"OUT{lane}" for lane in range(LANES)]
+    drains = ["DA"] + lanes[:4] + ["DM"] + lanes[4:] + ["DB"]
+    for x, name in zip(STACK_X, drains):
         pin(top, "Metal2", name, x - 0.3, TOP_EDGE - 1.0, x + 0.3, TOP_EDGE)
 
-    end = PITCH * (STACKS - 1)
     pin(top, "Metal2", "GA", -0.3, STRING_Y + 1.0, 0.3, STRING_Y + 2.0)
-    pin(top, "Metal2", "GB", end - 0.3, STRING_Y + 1.0, end + 0.3, STRING_Y + 2.0)
+    pin(top, "Metal2", "GB", ROW - 0.3, STRING_Y + 1.0, ROW + 0.3, STRING_Y + 2.0)
+    pin(top, "Metal2", "GM", MIDDLE - 0.3, MIDDLE_GATE_END, MIDDLE + 0.3, MIDDLE_GATE_END + 1.0)
     pin(top, "Metal1", "VA", -1.0, STRING_Y - 0.48, 1.0, STRING_Y + 0.48)
-    pin(top, "Metal1", "VB", end - 1.0, STRING_Y - 0.48, end + 1.0, STRING_Y + 0.48)
+    pin(top, "Metal1", "VB", ROW - 1.0, STRING_Y - 0.48, ROW + 1.0, STRING_Y + 0.48)
+    pin(top, "Metal2", "VM", VM_PIN[0] - 0.3, VM_PIN[1], VM_PIN[0] + 0.3, VM_PIN[1] + 1.0)
 
     for x in (ENDS[0] + 1.5, ENDS[1] - 1.5):
         pin(top, "Metal2", "VCAS", x - 0.35, VCAS_Y - 0.3, x + 0.35, VCAS_Y + 0.3)
-    for x0, x1 in ((ENDS[0], ENDS[0] + 3.0), (445.0, 455.0), (ENDS[1] - 3.0, ENDS[1])):
+    # the middle feeds land in the gaps between reference M's ring and those of lanes 3 and 4
+    for x0, x1 in ((ENDS[0], ENDS[0] + 3.0), (420.0, 430.0), (470.0, 480.0), (ENDS[1] - 3.0, ENDS[1])):
         pin(top, "TopMetal2", "VSS", x0, RAIL[0], x1, RAIL[1])
 
 
@@ -208,8 +228,8 @@ def build(path):
 
     top = gdstk.Cell("kurib_core")
     library.add(top)
-    for index in range(STACKS):
-        place(top, stack, PITCH * index, 0.0)
+    for x in STACK_X:
+        place(top, stack, x, 0.0)
     columns(top, devices)
     string(top, devices)
     capacitors(top, devices)

@@ -18,7 +18,7 @@ class LvsFailure(Exception):
     pass
 
 
-CELLS = ["kurib_core", "kurib_buffer", "kurib_bias", "kurib_shift", "kurib"]
+CELLS = ["kurib_core", "kurib_buffer", "kurib_bias", "kurib_shift", "kurib_switch", "kurib"]
 
 
 def check_cdl_copy(cell):
