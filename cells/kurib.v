@@ -10,7 +10,8 @@ module kurib (
     output wire OUT4,
     output wire OUT5,
     output wire OUT6,
-    output wire OUT7
+    output wire OUT7,
+    input wire MID
 );
     // analog macro with no logic model
 endmodule

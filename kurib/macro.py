@@ -6,9 +6,10 @@ from kurib import gradient, netlist
 from kurib.netlist import NetlistError
 
 TOP = "kurib"
-REFERENCE_DRAINS = ("da", "db")
+REFERENCE_DRAINS = ("da", "dm", "db")
 LANE_DRAINS = tuple(f"out{k}" for k in range(netlist.LANES))
-DRAINS = (REFERENCE_DRAINS[0],) + LANE_DRAINS + (REFERENCE_DRAINS[1],)
+# in order along the row, reference M between lanes 3 and 4
+DRAINS = tuple(sorted(REFERENCE_DRAINS + LANE_DRAINS, key=netlist.FLOORPLAN_UM.get))
 
 # a number with an optional scale and an optional metre after it (8u, 8um, 8e-6)
 STRICT_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpf])?m?")
@@ -34,16 +35,17 @@ def macro_circuit(cells):
 
 
 def find_stacks(circuit):
-    """The ten stacks of the flat macro, in order along the row, found from their drains.
+    """The eleven stacks of the flat macro, in order along the row, found from their drains.
 
     The cascode of a stack is the NMOS device with one diffusion on its drain net (DA, OUT0 to
-    OUT7 or DB), and its other diffusion is the stack's middle node. The main device is the one
+    OUT7, DM or DB), and its other diffusion is the stack's middle node. The main device is the one
     NMOS device between that middle node and VSS. Every other device is left alone: the bias has
     NMOS devices gated by the cascode line, and the buffers and shifts have many more.
 
-    All ten cascodes share one gate net. A lane drain must hold no NMOS device on another gate.
-    A reference drain may, because the bias's disable clamps of IRA and IDA (IRB and IDB) drain
-    the same net as reference A's (B's) cascode once the wires are drawn, so they are left alone.
+    All eleven cascodes share one gate net. A lane drain must hold no NMOS device on another gate.
+    A reference drain may, because the bias's disable clamps of IRA and IDA (IRB and IDB, IRM and
+    IDM) drain the same net as reference A's (B's, M's) cascode once the wires are drawn, so they
+    are left alone.
     """
     _checked_sizes(circuit)
     devices = netlist.find_devices(circuit)

@@ -11,11 +11,11 @@ from draw import box, cuts, pin, place
 ROW_UM = 900.0
 TOP_EDGE = 38.0
 IRA_Y = 34.5
-BOTTOM_EDGE = -410.0
+BOTTOM_EDGE = -462.0
 
 # The reference currents (100 uA each) and the buffers' supply run 3 um wide, every other wire 1 um,
 # which keeps each reference feed near 40 Ohm from the bias to its drain.
-WIDE = {"ira": 3.0, "irb": 3.0, "vdd_a": 3.0, "vdd_b": 3.0}
+WIDE = {"ira": 3.0, "irb": 3.0, "irm": 3.0, "vdd_a": 3.0, "vdd_b": 3.0, "vdd_m": 3.0}
 WIRE = 1.0
 ESCAPE = 0.6
 GAP = 1.5
@@ -42,28 +42,48 @@ CHANNEL, CHANNEL_END = tracks(["ira", "vcas", "ida", "enb_a", "ga_shift", "inp_a
 LEAF_X = round(CHANNEL_END - 2.0)
 SHIFT_ORIGIN = (LEAF_X, -12.5)      # shift A mirrored, its DA pad level with the drain wires
 BUFFER_ORIGIN = (LEAF_X, -117.1)    # buffer A mirrored, its pins facing the channel
-BIAS_ORIGIN = (299.0, -326.0)       # bias centred below the row, its pads at x = 325 um
+BIAS_ORIGIN = (299.0, -346.0)       # bias below the row, its left pads at x = 325 um
 
 # band between the core and the bias: Metal3 tracks, top down. A side's wire runs left from its riser
-# and side B's right from the next riser over, so each pair shares a track.
-BAND, _ = tracks(["ira", "ida", "isa", "iba", "vcas", "enb_a", "vdd_a"], -262.0, -1.0)
+# and side B's right from the next riser over, so each pair shares a track. The band sits below the
+# corridor that takes the middle generator's wires across to the core.
+BAND, _ = tracks(["ira", "ida", "isa", "iba", "vcas", "enb_a", "vdd_a"], -277.0, -1.0)
 
 # bias pads (the bias's own frame, x = 26 um), each leaving on Metal2 to its riser left of the bias
 BIAS_PADS = {"vcas": 36.8, "isb": 35.8, "isa": 34.8, "idb": 33.8, "ida": 32.8, "ibb": 31.8, "iba": 30.8,
-             "irb": 29.8, "ira": 28.8, "iref": 27.8, "vdd_a": -9.5, "en": -75.0, "enb_a": -76.0}
+             "irb": 29.8, "ira": 28.8, "iref": 27.8, "vdd_a": -10.5, "en": -95.0, "enb_a": -96.0, "mid": -97.0}
 BIAS_PAD_X = 26.0
-BIAS_VSS_PAD = -38.5
-PIN_X = {"en": 258.0, "iref": 290.0}     # signal pins on the bottom edge, between VSS and VDD
+BIAS_VSS_PAD = -46.5
+# signal pins on the bottom edge, between VSS and VDD, and the height of each one's run along the edge
+PIN_X = {"mid": 254.0, "en": 258.0, "iref": 290.0}
+PIN_RUN = {"mid": 5.0, "en": 3.0, "iref": 3.0}
 ESCAPE_X, _ = tracks(["irb", "ira", "vcas", "isb", "isa", "idb", "ida", "ibb", "iba", "iref", "vdd_a", "en",
-                      "enb_a"], 299.5, -1.0)
+                      "enb_a", "mid"], 299.5, -1.0)
 
-# VSS: TopMetal2 bus between the core and the bias, risers to the rail's ends and middle
-BUS_Y = (-282.0, -262.0)
+# VSS: TopMetal2 bus between the core and the bias, risers to the rail's ends and to its middle feeds
+# beside reference M, and straps down to the bottom edge on either side of the bias
+BUS_Y = (-297.0, -277.0)
 SIDE_RISER = (-60.0, -35.0)
-MIDDLE_RISER = (440.0, 460.0)
-VSS_STRAP = (230.0, 250.0)          # down to the bottom edge, mirrored beside the bias
+MIDDLE_FEEDS = ((420.0, 430.0), (470.0, 480.0))
+VSS_STRAPS = ((230.0, 250.0), (692.0, 712.0))
 VDD_STRAP = (330.0, 345.0)          # over the bias's left rows up to its VDD plate
-VDD_PLATE_TOP = -317.0
+VDD_PLATE_TOP = -337.0
+
+# Middle generator, right of the bias: shift M above buffer M as on side A but not mirrored, so that
+# their pins face the channel between them and the bias. Its wires cross to the core in the corridor
+# between the core and the band, and rise into the core in the gap between the MIM columns of lanes 3
+# and 4 (433.4 to 466.6 um), clear of reference M's ring (438.1 to 461.9 um) above the string.
+MIDDLE_X = 722.0
+SHIFT_M_ORIGIN = (MIDDLE_X, -350.0)
+BUFFER_M_ORIGIN = (MIDDLE_X, SHIFT_M_ORIGIN[1] - 104.6)
+SWITCH_ORIGIN = (830.0, -346.0)     # above buffer M's output, right of shift M
+BIAS_RIGHT_X = 385.48
+BIAS_RIGHT_PADS = {"irm": 38.8, "ibm": 39.8, "idm": 40.8, "ism": 41.8, "enb_m": -50.5, "en_m": -51.5}
+MIDDLE_CHANNEL, _ = tracks(["irm", "ibm", "idm", "ism", "vdd_m", "en_m", "enb_m", "gm_shift", "inn_m", "inp_m"],
+                           687.0, 1.0)
+CORRIDOR, _ = tracks(["irm", "dm_link", "gm_shift", "inp_m", "inn_m", "out_m"], -258.0, -1.0)
+VM_X, VM_BOTTOM = 443.0, -40.0     # the core's VM pin, a Metal2 strip down from the string
+GAP_X = {"irm": 436.0, "inn_m": 440.0, "out_m": 443.0, "gm_shift": 452.5, "inp_m": 455.0, "dm_link": 463.5}
 
 
 VIAS = [
@@ -75,6 +95,7 @@ VIAS = [
     ("m3_m4", "via_stack", {"b_layer": "Metal3", "t_layer": "Metal4"}),
     ("m3_m4_wide", "via_stack", {"b_layer": "Metal3", "t_layer": "Metal4", "vn_columns": 4, "vn_rows": 4}),
     ("m2_tm2", "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal2"}),
+    ("m1_tm2", "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal2"}),
 ]
 
 # Wires of the simulated top level (cells/kurib.spice): each joins the node at its first end to the
@@ -92,18 +113,16 @@ WIRES = {
     "inp_a": ("inp_a", "ga"), "inp_b": ("inp_b", "gb"),
     "inn_a": ("inn_a", "va"), "inn_b": ("inn_b", "vb"),
     "out_a": ("va_out_a", "va"), "out_b": ("vb_out_b", "vb"),
-    "en": ("en_bias", "EN"), "iref": ("iref_bias", "IREF"),
+    "en": ("en_bias", "EN"), "iref": ("iref_bias", "IREF"), "mid": ("mid_bias", "MID"),
+    "irm": ("irm", "dm"), "idm": ("idm", "shift_dm_m"), "dm_link": ("shift_dm_m", "dm"),
+    "ism": ("isink_m", "ism"), "ibm": ("ibias_m", "ibm"), "enb_m": ("enb_m", "midenb"), "en_m": ("en_m", "miden"),
+    "vdd_m": ("vdd_m", "VDD"), "gm_shift": ("gm_shift_m", "gm"), "inp_m": ("inp_m", "gm"),
+    "inn_m": ("inn_m", "vm"), "drive_m": ("vm_out_m", "switch_a_m"), "out_m": ("vm_switch_m", "vm"),
 }
 
 # side A wire -> side B wire
 MIRRORED = {"ira": "irb", "ida": "idb", "da_link": "db_link", "isa": "isb", "iba": "ibb", "enb_a": "enb_b",
             "vdd_a": "vdd_b", "ga_shift": "gb_shift", "inp_a": "inp_b", "inn_a": "inn_b", "out_a": "out_b"}
-
-
-
-
-
-
 
 
 def shift_pad(x, y):
@@ -233,7 +252,7 @@ def bias_side():
         routes.append((wire, "Metal2", ESCAPE, [(pad_x, y), (x, y)]))
         vias.append((wire, "m2_m4", x, y))
         if wire in PIN_X:
-            low = BOTTOM_EDGE + 3.0
+            low = BOTTOM_EDGE + PIN_RUN[wire]
             routes.append((wire, "Metal4", WIRE, [(x, y), (x, low)]))
             vias.append((wire, "m2_m4", x, low))
             routes.append((wire, "Metal2", WIRE, [(x, low), (PIN_X[wire], low), (PIN_X[wire], BOTTOM_EDGE + WIRE / 2)]))
@@ -257,11 +276,145 @@ def bias_side():
     return routes, vias
 
 
+def middle_side():
+    """Routes and vias of the middle generator: the bias's right pads, shift M, buffer M and the switch."""
+    routes, vias = [], []
+
+    def route(wire, layer, *points, width=None):
+        routes.append((wire, layer, width or wire_width(wire), list(points)))
+
+    def via(wire, stack, x, y):
+        if stack == "m3_m4" and wire in WIDE:
+            stack = "m3_m4_wide"
+        vias.append((wire, stack, x, y))
+
+    def shift(x, y):
+        return SHIFT_M_ORIGIN[0] + x, SHIFT_M_ORIGIN[1] + y
+
+    def buffer(x, y):
+        return BUFFER_M_ORIGIN[0] + x, BUFFER_M_ORIGIN[1] + y
+
+    def switch(x, y):
+        return SWITCH_ORIGIN[0] + x, SWITCH_ORIGIN[1] + y
+
+    def from_bias(wire):
+        """The bias's right pad on Metal2 to the wire's riser; the riser's x and the pad's height."""
+        x, y = MIDDLE_CHANNEL[wire], BIAS_ORIGIN[1] + BIAS_RIGHT_PADS[wire]
+        route(wire, "Metal2", (BIAS_ORIGIN[0] + BIAS_RIGHT_X, y), (x, y), width=ESCAPE)
+        via(wire, "m2_m4", x, y)
+        return x, y
+
+    def to_leaf(wire, x, y, pad, width=ESCAPE):
+        """Along the riser from height y to a leaf pad's height, then on Metal2 to the pad."""
+        route(wire, "Metal4", (x, y), (x, pad[1]))
+        via(wire, "m2_m4", x, pad[1])
+        route(wire, "Metal2", (x, pad[1]), pad, width=width)
+
+    def to_core(wire, x, y, end, end_via):
+        """Up from height y to the wire's corridor track, across to the core's gap and up to end."""
+        track, gap_x = CORRIDOR[wire], GAP_X[wire]
+        route(wire, "Metal4", (x, y), (x, track))
+        via(wire, "m3_m4", x, track)
+        route(wire, "Metal3", (x, track), (gap_x, track))
+        via(wire, "m3_m4", gap_x, track)
+        route(wire, "Metal4", (gap_x, track), (gap_x, end[1]))
+        if end[0] == gap_x:
+            via(wire, end_via, gap_x, end[1])
+        else:
+            via(wire, "m3_m4", gap_x, end[1])
+            route(wire, "Metal3", (gap_x, end[1]), end)
+            via(wire, end_via, *end)
+
+    # reference current into DM, above reference M's ring as IRA is above reference A's
+    x, y = from_bias("irm")
+    to_core("irm", x, y, (ROW_UM / 2, IRA_Y), "m2_m3")
+
+    # shift feed into the shift's own DA pad, and the link from that pad up to DM, which carries none
+    da = shift(16.0, 32.5)
+    to_leaf("idm", *from_bias("idm"), da)
+    track = CORRIDOR["dm_link"]
+    route("dm_link", "Metal2", da, (da[0], track), width=ESCAPE)
+    via("dm_link", "m2_m3", da[0], track)
+    route("dm_link", "Metal3", (da[0], track), (GAP_X["dm_link"], track))
+    via("dm_link", "m3_m4", GAP_X["dm_link"], track)
+    route("dm_link", "Metal4", (GAP_X["dm_link"], track), (GAP_X["dm_link"], TOP_EDGE - 1.0))
+    via("dm_link", "m3_m4", GAP_X["dm_link"], TOP_EDGE - 1.0)
+    route("dm_link", "Metal3", (GAP_X["dm_link"], TOP_EDGE - 1.0), (ROW_UM / 2, TOP_EDGE - 1.0))
+    via("dm_link", "m2_m3", ROW_UM / 2, TOP_EDGE - 1.0)
+
+    # shift sink current, along the lane above the buffer and round the shift's far side
+    sink_lane = SHIFT_M_ORIGIN[1] - 2.5
+    x, y = from_bias("ism")
+    route("ism", "Metal4", (x, y), (x, sink_lane))
+    via("ism", "m3_m4", x, sink_lane)
+    far_x, sink = SHIFT_M_ORIGIN[0] + 62.0, shift(30.0, 6.9)
+    route("ism", "Metal3", (x, sink_lane), (far_x, sink_lane), (far_x, sink[1]), sink)
+    via("ism", "m2_m3", *sink)
+
+    # buffer bias current
+    to_leaf("ibm", *from_bias("ibm"), buffer(9.5, 41.65))
+
+    # MIDENB to the shift's clamp (a Metal1 pad) and down to the buffer's pad
+    x, y = from_bias("enb_m")
+    enb = shift(2.805, 10.8)
+    to_leaf("enb_m", x, y, enb, width=0.3)
+    via("enb_m", "via1", *enb)
+    branch_y = BUFFER_M_ORIGIN[1] - 3.0
+    buffer_enb = buffer(108.9, 8.8)
+    route("enb_m", "Metal4", (x, y), (x, branch_y))
+    via("enb_m", "m2_m4", x, branch_y)
+    route("enb_m", "Metal2", (x, branch_y), (buffer_enb[0], branch_y), buffer_enb, width=ESCAPE)
+
+    # buffer supply, from the VDD track of the band
+    x = MIDDLE_CHANNEL["vdd_m"]
+    via("vdd_m", "m3_m4", x, BAND["vdd_a"])
+    to_leaf("vdd_m", x, BAND["vdd_a"], buffer(4.1, 83.1))
+
+    # gate M from the shift, and the buffer's input sensing it at the core's pin (both end on GM's wire
+    # above the string, which GM's wire does not reach)
+    for wire, pad, end_y in (("gm_shift", shift(11.0, 7.9), -25.0), ("inp_m", buffer(5.5, 54.25), -23.0)):
+        x = MIDDLE_CHANNEL[wire]
+        route(wire, "Metal2", pad, (x, pad[1]), width=ESCAPE)
+        via(wire, "m2_m4", x, pad[1])
+        to_core(wire, x, pad[1], (ROW_UM / 2, end_y), "m2_m3")
+
+    # VM: the buffer senses it on one wire and drives it through the switch on another (Kelvin), both
+    # landing on VM's Metal2 below the string
+    pad = buffer(5.5, 55.25)
+    x = MIDDLE_CHANNEL["inn_m"]
+    route("inn_m", "Metal2", pad, (x, pad[1]), width=ESCAPE)
+    via("inn_m", "m2_m4", x, pad[1])
+    to_core("inn_m", x, pad[1], (GAP_X["inn_m"], -36.0), "m2_m4")
+    route("inn_m", "Metal2", (GAP_X["inn_m"], -36.0), (VM_X, -36.0), width=ESCAPE)
+
+    out = buffer(70.5, 78.2)
+    lane, rise_x = SHIFT_M_ORIGIN[1] - 5.5, SWITCH_ORIGIN[0] - 2.0
+    switch_a, switch_b = switch(1.52, 1.2), switch(3.69, 1.2)
+    via("drive_m", "m2_m3", *out)
+    route("drive_m", "Metal3", out, (out[0], lane), (rise_x, lane), (rise_x, switch_a[1]))
+    via("drive_m", "m2_m3", rise_x, switch_a[1])
+    route("drive_m", "Metal2", (rise_x, switch_a[1]), switch_a, width=ESCAPE)
+
+    out_x = SWITCH_ORIGIN[0] + 7.5
+    route("out_m", "Metal2", switch_b, (out_x, switch_b[1]), width=ESCAPE)
+    via("out_m", "m2_m4", out_x, switch_b[1])
+    to_core("out_m", out_x, switch_b[1], (VM_X, VM_BOTTOM + 0.5), "m2_m4")
+
+    # MIDEN to the switch's gate, along the lane and up between its A and B pads
+    x, y = from_bias("en_m")
+    gate = switch(2.605, 3.85)
+    route("en_m", "Metal4", (x, y), (x, lane + 1.5))
+    via("en_m", "m2_m4", x, lane + 1.5)
+    route("en_m", "Metal2", (x, lane + 1.5), (gate[0], lane + 1.5), gate, width=ESCAPE)
+    return routes, vias
+
+
 def route_table():
     a_routes, a_vias = side_a()
     b_routes, b_vias = mirror_side(a_routes, a_vias)
     c_routes, c_vias = bias_side()
-    return a_routes + b_routes + c_routes, a_vias + b_vias + c_vias
+    m_routes, m_vias = middle_side()
+    return a_routes + b_routes + c_routes + m_routes, a_vias + b_vias + c_vias + m_vias
 
 
 ROUTES, ROUTE_VIAS = route_table()
@@ -270,25 +423,25 @@ ROUTES, ROUTE_VIAS = route_table()
 def vss_network():
     """The TopMetal2 VSS straps as segments (node, node, length, width) in um, and the stacks' nodes.
 
-    Each riser and strap runs between the centre lines of the rail (y = 10 um) and the bus. The
-    leaves' own VSS currents (the shifts and buffers, tens of uA) are left out.
+    Each riser and strap runs between the centre lines of the rail (y = 10 um) and the bus. Reference M
+    is counted with its 100 uA, as in the three-point mode. The leaves' own VSS currents (the shifts
+    and buffers, tens of uA) are left out.
     """
     rail_y, bus_y = 10.0, sum(BUS_Y) / 2
     side = (SIDE_RISER[0] + SIDE_RISER[1]) / 2
-    strap = sum(VSS_STRAP) / 2
-    stacks = [100.0 * k for k in range(10)]
-    rail = sorted({-35.0, ROW_UM + 35.0, sum(MIDDLE_RISER) / 2, *stacks})
+    feeds = [sum(feed) / 2 for feed in MIDDLE_FEEDS]
+    straps = [sum(strap) / 2 for strap in VSS_STRAPS]
+    stacks = sorted([100.0 * k for k in range(10)] + [ROW_UM / 2])
+    rail = sorted({-35.0, ROW_UM + 35.0, *feeds, *stacks})
     segments = [(("rail", a), ("rail", b), b - a, 20.0) for a, b in zip(rail, rail[1:])]
     riser_width = SIDE_RISER[1] - SIDE_RISER[0]
     segments += [(("rail", -35.0), ("bus", side), rail_y - bus_y + (-35.0 - side), riser_width),
-                 (("rail", ROW_UM + 35.0), ("bus", ROW_UM - side), rail_y - bus_y + (-35.0 - side), riser_width),
-                 (("rail", sum(MIDDLE_RISER) / 2), ("bus", sum(MIDDLE_RISER) / 2), rail_y - bus_y,
-                  MIDDLE_RISER[1] - MIDDLE_RISER[0])]
-    bus = [side, strap, sum(MIDDLE_RISER) / 2, ROW_UM - strap, ROW_UM - side]
+                 (("rail", ROW_UM + 35.0), ("bus", ROW_UM - side), rail_y - bus_y + (-35.0 - side), riser_width)]
+    segments += [(("rail", x), ("bus", x), rail_y - bus_y, feed[1] - feed[0]) for x, feed in zip(feeds, MIDDLE_FEEDS)]
+    bus = sorted([side, *straps, *feeds, ROW_UM - side])
     segments += [(("bus", a), ("bus", b), b - a, BUS_Y[1] - BUS_Y[0]) for a, b in zip(bus, bus[1:])]
-    segments += [(("bus", x), ("pin", x), bus_y - BOTTOM_EDGE, VSS_STRAP[1] - VSS_STRAP[0])
-                 for x in (strap, ROW_UM - strap)]
-    return segments, [("rail", x) for x in stacks], [("pin", strap), ("pin", ROW_UM - strap)]
+    segments += [(("bus", x), ("pin", x), bus_y - BOTTOM_EDGE, strap[1] - strap[0]) for x, strap in zip(straps, VSS_STRAPS)]
+    return segments, [("rail", x) for x in stacks], [("pin", x) for x in straps]
 
 
 def draw_route(top, layer, width, points):
@@ -303,9 +456,9 @@ def draw_route(top, layer, width, points):
 def supplies(top, vias):
     """VSS bus and risers, the leaves' straps joined to them, and the VDD strap onto the bias's plate."""
     box(top, "TopMetal2", SIDE_RISER[0], BUS_Y[0], ROW_UM - SIDE_RISER[0], BUS_Y[1])
-    for x0, x1 in (SIDE_RISER, (ROW_UM - SIDE_RISER[1], ROW_UM - SIDE_RISER[0]), MIDDLE_RISER):
+    for x0, x1 in (SIDE_RISER, (ROW_UM - SIDE_RISER[1], ROW_UM - SIDE_RISER[0]), *MIDDLE_FEEDS):
         box(top, "TopMetal2", x0, BUS_Y[0], x1, 20.0)
-    for x0, x1 in (VSS_STRAP, (ROW_UM - VSS_STRAP[1], ROW_UM - VSS_STRAP[0])):
+    for x0, x1 in VSS_STRAPS:
         box(top, "TopMetal2", x0, BOTTOM_EDGE, x1, BUS_Y[1])
 
     # leaves' VSS straps (TopMetal2 along their lower edges) reach the side risers
@@ -313,10 +466,20 @@ def supplies(top, vias):
         box(top, "TopMetal2", SHIFT_ORIGIN[0], y, SIDE_RISER[0], y + 2.0)
         box(top, "TopMetal2", ROW_UM - SIDE_RISER[0], y, ROW_UM - SHIFT_ORIGIN[0], y + 2.0)
 
+    # shift M's and buffer M's straps to the right strap, and the switch's ring through a via stack
+    # left of it onto a TopMetal2 tab from shift M's strap
+    for y in (SHIFT_M_ORIGIN[1], BUFFER_M_ORIGIN[1]):
+        box(top, "TopMetal2", VSS_STRAPS[1][1], y, MIDDLE_X, y + 2.0)
+    x0, y0 = SWITCH_ORIGIN
+    box(top, "Metal1", x0 - 4.0, y0 + 2.1, x0 + 0.3, y0 + 2.9)
+    place(top, vias["m1_tm2"], x0 - 4.0, y0 + 2.5)
+    box(top, "TopMetal2", MIDDLE_X + 60.0, SHIFT_M_ORIGIN[1], x0 - 2.5, SHIFT_M_ORIGIN[1] + 2.0)
+    box(top, "TopMetal2", x0 - 5.5, SHIFT_M_ORIGIN[1], x0 - 2.5, y0 + 4.0)
+
     # bias VSS pad to the strap
     x0, y0 = BIAS_ORIGIN
     y = y0 + BIAS_VSS_PAD
-    strap_x = sum(VSS_STRAP) / 2
+    strap_x = sum(VSS_STRAPS[0]) / 2
     box(top, "Metal2", strap_x, y - ESCAPE / 2, x0 + BIAS_PAD_X, y + ESCAPE / 2)
     place(top, vias["m2_tm2"], strap_x, y)
 
@@ -328,17 +491,17 @@ def pins(top):
         x = 100.0 * (lane + 1)
         pin(top, "Metal2", f"OUT{lane}", x - 0.3, TOP_EDGE - 1.0, x + 0.3, TOP_EDGE)
     pin(top, "TopMetal2", "VDD", VDD_STRAP[0], BOTTOM_EDGE, VDD_STRAP[1], BOTTOM_EDGE + 5.0)
-    for x0, x1 in (VSS_STRAP, (ROW_UM - VSS_STRAP[1], ROW_UM - VSS_STRAP[0])):
+    for x0, x1 in VSS_STRAPS:
         pin(top, "TopMetal2", "VSS", x0, BOTTOM_EDGE, x1, BOTTOM_EDGE + 5.0)
-    for name, wire in (("EN", "en"), ("IREF", "iref")):
+    for name, wire in (("EN", "en"), ("IREF", "iref"), ("MID", "mid")):
         x = PIN_X[wire]
         pin(top, "Metal2", name, x - 0.5, BOTTOM_EDGE, x + 0.5, BOTTOM_EDGE + 1.0)
 
 
 def leaves():
-    """The four drawn leaves, read from their own GDS files."""
+    """The five drawn leaves, read from their own GDS files."""
     cells = {}
-    for name in ("kurib_core", "kurib_shift", "kurib_buffer", "kurib_bias"):
+    for name in ("kurib_core", "kurib_shift", "kurib_buffer", "kurib_bias", "kurib_switch"):
         path = draw.ROOT / "build" / "gds" / f"{name}.gds"
         if not path.is_file():
             raise SystemExit(f"no {path}: draw the leaves first (make layout)")
@@ -357,6 +520,9 @@ def build(path):
     for cell, (x, y) in (("kurib_shift", SHIFT_ORIGIN), ("kurib_buffer", BUFFER_ORIGIN)):
         place(top, cells[cell], x, y, rotation=math.pi, x_reflection=True)
         place(top, cells[cell], ROW_UM - x, y)
+    place(top, cells["kurib_shift"], *SHIFT_M_ORIGIN)
+    place(top, cells["kurib_buffer"], *BUFFER_M_ORIGIN)
+    place(top, cells["kurib_switch"], *SWITCH_ORIGIN)
 
     for wire, layer, width, points in ROUTES:
         draw_route(top, layer, width, points)

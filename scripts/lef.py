@@ -27,6 +27,7 @@ PINS = {
     "VDD": ("INOUT", "POWER"),
     "VSS": ("INOUT", "GROUND"),
     "EN": ("INPUT", "SIGNAL"),
+    "MID": ("INPUT", "SIGNAL"),
     "IREF": ("INOUT", "ANALOG"),
     **{f"OUT{lane}": ("OUTPUT", "ANALOG") for lane in range(8)},
 }

@@ -20,10 +20,12 @@ MISMATCH_SWEEP = ROOT / "doc" / "sweeps" / "mismatch.txt"
 
 def simulate(name, bench, extra=()):
     """One bench through signoff sim at every corner of its rows; its value table and run folder."""
-    command = ["signoff", "sim", str(CONFIGURATIONS[name].relative_to(ROOT)), bench, "-j", "2", *extra]
+    out = ROOT / "build" / "views" / f"{name}.{bench}"
+    command = ["signoff", "sim", str(CONFIGURATIONS[name].relative_to(ROOT)), bench, "-j", "2", *extra,
+               "--out", str(out.relative_to(ROOT))]
     print("$", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
+    folder = out / "spec"
     if done.returncode != 0:
         raise views.ViewError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
     return views.read_values(folder / "values.csv"), folder / bench

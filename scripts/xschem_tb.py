@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "kurib_tb.sch"
 RCFILE = ROOT / "xschem" / "xschemrc"
 FOLDER = ROOT / "build" / "xschem"
-CELLS = ["kurib_core", "kurib_bias", "kurib_buffer", "kurib_shift", "kurib"]
+CELLS = ["kurib_core", "kurib_bias", "kurib_buffer", "kurib_shift", "kurib_switch", "kurib"]
 LANES = 8
 LOW_UA, HIGH_UA = 99.0, 101.0
 

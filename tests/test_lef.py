@@ -18,6 +18,7 @@ PINS = [
     ("VSS", TOPMETAL2, "TopMetal2", [(30, 40, 50, 50), (60, 40, 80, 50)]),
     ("EN", METAL2, "Metal2", [(-20, -10, -19, -9)]),
     ("IREF", METAL2, "Metal2", [(5, -10, 6, -9)]),
+    ("MID", METAL2, "Metal2", [(-5, -10, -4, -9)]),
 ] + [(f"OUT{lane}", METAL2, "Metal2", [(10 * lane + 10, 59, 10 * lane + 11, 60)]) for lane in range(8)]
 
 SIZE = (130.0, 70.0)
@@ -135,6 +136,7 @@ def test_pin_rectangles_are_the_shapes(written):
 def test_directions(written):
     header, _, _ = parse(written[1])
     assert header["EN.direction"] == "INPUT"
+    assert header["MID.direction"] == "INPUT"
     assert header["OUT3.direction"] == "OUTPUT"
     assert header["VSS.direction"] == "INOUT"
 

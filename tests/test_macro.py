@@ -22,6 +22,10 @@ def load_writer():
 
 writer = load_writer()
 VARIANTS = writer.VARIANTS
+ROW_DRAINS = ["da", "out0", "out1", "out2", "out3", "dm", "out4", "out5", "out6", "out7", "db"]
+ROW_X = [0.0, 100.0, 200.0, 300.0, 400.0, 450.0, 500.0, 600.0, 700.0, 800.0, 900.0]
+# the writer's stack numbers in row order: reference M is written last
+WRITTEN = [0, 1, 2, 3, 4, writer.MIDDLE, 5, 6, 7, 8, 9]
 
 
 # helpers
@@ -37,11 +41,12 @@ def test_cases_are_what_their_writer_writes():
 
 # the good case
 
-def test_ten_stacks_at_their_drains():
+def test_eleven_stacks_at_their_drains():
     stacks = macro.find_stacks(flat("macro_flat"))
-    assert [s.drain for s in stacks] == ["da"] + [f"out{k}" for k in range(8)] + ["db"]
-    assert [s.x_um for s in stacks] == [100.0 * k for k in range(10)]
-    assert [s.main.gate for s in stacks] == ["ga"] + [f"xcore_tap{k}" for k in range(8)] + ["gb"]
+    assert [s.drain for s in stacks] == ROW_DRAINS
+    assert [s.x_um for s in stacks] == ROW_X
+    assert [s.main.gate for s in stacks] == ["ga"] + [f"xcore_tap{k}" for k in range(4)] + ["gm"] + [
+        f"xcore_tap{k}" for k in range(4, 8)] + ["gb"]
     assert all(s.cascode.gate == "vcas" for s in stacks)
     assert all(s.main.width == pytest.approx(16e-6) and s.cascode.width == pytest.approx(60e-6) for s in stacks)
 
@@ -49,24 +54,26 @@ def test_ten_stacks_at_their_drains():
 def test_finger_sets_are_exact():
     stacks = macro.find_stacks(flat("macro_flat"))
     _, owners = writer.numbered("macro_flat")
-    for k, stack in enumerate(stacks):
+    for k, stack in zip(WRITTEN, stacks):
         assert sorted(stack.cascode.fingers) == sorted(owners[(k, "cascode")])
         assert sorted(stack.main.fingers) == sorted(owners[(k, "main")])
-    # 37 k + 11 mod 108: reference A's first cascode finger is X11, lane 0's first main finger X91
+    # 37 k + 11 mod 131: reference A's first cascode finger is X11, lane 0's first main finger X45,
+    # reference M's first cascode finger (k = 50) X27
     assert "x11" in stacks[0].cascode.fingers
-    assert "x91" in stacks[1].main.fingers
+    assert "x45" in stacks[1].main.fingers
+    assert "x27" in stacks[5].cascode.fingers
 
 
 def test_bias_devices_on_the_cascode_gate_are_left_alone():
     circuit = flat("macro_flat")
     stacks = macro.find_stacks(circuit)
     taken = {f for s in stacks for f in s.main.fingers + s.cascode.fingers}
-    drains = {"da", "db"} | {f"out{k}" for k in range(8)}
+    drains = set(ROW_DRAINS)
     on_vcas = [i for i in circuit.instances if i.model == netlist.NMOS and i.nodes[1] == "vcas"]
     bias = {i.name for i in on_vcas if not {i.nodes[0], i.nodes[2]} & drains}
-    assert len(on_vcas) == 33
+    assert len(on_vcas) == 36
     assert len(bias) == 3 and not bias & taken
-    assert len(taken) == 50
+    assert len(taken) == 55
     assert set(netlist.gradient_shifts(stacks, 22.0)) == taken
 
 
@@ -79,16 +86,31 @@ def test_reference_clamps_are_left_alone():
     assert not clamps & set(stacks[0].cascode.fingers + stacks[-1].cascode.fingers)
 
 
+def test_middle_clamps_and_shift_are_left_alone():
+    circuit = flat("macro_flat")
+    stacks = macro.find_stacks(circuit)
+    middle = stacks[5]
+    assert (middle.drain, middle.x_um, middle.main.gate) == ("dm", 450.0, "gm")
+    # the IRM and IDM clamps and the middle shift's rppd share DM with reference M's cascode
+    on_dm = {i.name for i in circuit.instances if "dm" in i.nodes} - set(middle.cascode.fingers)
+    clamps = {i.name for i in circuit.instances if i.model == netlist.NMOS and i.nodes[1] == "midenb"
+              and "dm" in i.nodes[::2]}
+    assert len(clamps) == 2 and len(on_dm) == 4
+    assert clamps <= on_dm
+    assert len(middle.cascode.fingers) == 3 and len(middle.main.fingers) == 2
+
+
 # the drawn macro, from signoff extract
 
-def test_drawn_macro_has_ten_stacks_of_twelve_fingers():
+def test_drawn_macro_has_eleven_stacks_of_twelve_fingers():
     assert EXTRACTED.is_file(), f"no extracted macro at {EXTRACTED}: run signoff extract signoff/kurib_macro.toml"
     circuit = macro.macro_circuit(EXTRACTED)
     stacks = macro.find_stacks(circuit)
-    assert [s.drain for s in stacks] == ["da"] + [f"out{k}" for k in range(8)] + ["db"]
+    assert [s.drain for s in stacks] == ROW_DRAINS
+    assert stacks[5].main.gate == "gm"
     assert all(len(s.main.fingers) == 4 and len(s.cascode.fingers) == 8 for s in stacks)
     assert all(s.main.width == pytest.approx(32e-6) and s.cascode.width == pytest.approx(160e-6) for s in stacks)
-    assert len(netlist.gradient_shifts(stacks, 22.0)) == 120
+    assert len(netlist.gradient_shifts(stacks, 22.0)) == 132
     # the bias's own NMOS devices on VCAS (diode, triode and decoupling) stay out of the stacks
     on_vcas = {i.name for i in circuit.instances if i.model == netlist.NMOS and i.nodes[1] == "vcas"}
     taken = {f for s in stacks for f in s.cascode.fingers}
@@ -102,19 +124,23 @@ def test_shift_sign_and_size_at_two_positions():
     up = netlist.gradient_shifts(stacks, 22.0)
     down = netlist.gradient_shifts(stacks, -22.0)
     lane0 = stacks[1].main.fingers[0]
-    reference_b = stacks[9].cascode.fingers[0]
+    reference_b = stacks[10].cascode.fingers[0]
+    lane4 = stacks[6].main.fingers[0]
     assert up[lane0] == pytest.approx(-8.556e-3, abs=1e-6)
     assert down[lane0] == pytest.approx(8.556e-3, abs=1e-6)
+    assert up[lane4] == pytest.approx(1.222e-3, abs=1e-6)
     assert up[reference_b] == pytest.approx(0.011, abs=1e-12)
     assert down[reference_b] == pytest.approx(-0.011, abs=1e-12)
-    assert len(up) == 50
+    assert all(up[f] == 0.0 for f in stacks[5].main.fingers + stacks[5].cascode.fingers)
+    assert len(up) == 55
 
 
 def test_alter_line_names_the_finger_in_the_flat_macro():
     stacks = macro.find_stacks(flat("macro_flat"))
     lines = macro.alter_lines(stacks, 22.0)
-    assert len(lines) == 50
-    assert "alter @n.xdut.x91.nsg13_lv_nmos[delvto] = -0.00855555556" in lines
+    assert len(lines) == 55
+    assert "alter @n.xdut.x45.nsg13_lv_nmos[delvto] = -0.00855555556" in lines
+    assert "alter @n.xdut.x27.nsg13_lv_nmos[delvto] = 0" in lines
     assert "alter @n.xdut.x11.nsg13_lv_nmos[delvto] = -0.011" in lines
 
 
@@ -122,7 +148,7 @@ def test_lane_deck_alters_before_the_operating_point():
     stacks = macro.find_stacks(flat("macro_flat"))
     body, count = macro.lane_deck(stacks, -22.0, ["echo \"extra\""])
     lines = body.splitlines()
-    assert count == 50
+    assert count == 55
     assert lines.index("op") > max(k for k, line in enumerate(lines) if line.startswith("alter"))
     assert "alter @n.xdut.x11.nsg13_lv_nmos[delvto] = 0.011" in lines
     assert lines[-2:] == ["echo \"extra\"", ".endc"]
@@ -147,6 +173,7 @@ def test_bench_needs_its_gradient(monkeypatch):
     ("macro_middle_stray", r"middle node xcore_n7 of the stack on OUT1 also reaches x\d+$"),
     ("macro_two_mains", r"the cascode on OUT4 \(x\d+, x\d+, x\d+\) on gate vcas sits on 2 main devices, not one"),
     ("macro_drain_renamed", r"kurib has no net DA"),
+    ("macro_middle_missing", r"DM holds no NMOS device on the lanes' cascode gate vcas, only on midenb"),
 ])
 def test_broken_macro_fails(variant, message):
     with pytest.raises(netlist.NetlistError, match=message):

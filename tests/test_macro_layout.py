@@ -12,7 +12,7 @@ GDS = ROOT / "build" / "gds" / "kurib.gds"
 MATCH_PROPERTY = 1
 
 # wires that carry a DC current from the bias (the references' 100 uA and the 5 to 10 uA feeds)
-CURRENT_WIRES = ["ira", "irb", "ida", "idb", "isa", "isb", "iba", "ibb"]
+CURRENT_WIRES = ["ira", "irb", "irm", "ida", "idb", "idm", "isa", "isb", "ism", "iba", "ibb", "ibm"]
 
 # the core's stack ring, in the stack cell's frame
 RING = (-11.9, -2.6, 11.9, 32.8)
@@ -82,9 +82,9 @@ def segment_box(width, a, b):
 
 def test_every_leaf_has_its_matched_rows(macro):
     names = [name for name, _ in matched_rows(macro)]
-    assert sum(name.startswith("stack at") for name in names) == 10
+    assert sum(name.startswith("stack at") for name in names) == 11
     for group in ("kurib_buffer input", "kurib_buffer load", "kurib_bias mirror ", "kurib_shift sink"):
-        assert sum(name.startswith(group) for name in names) == (1 if "bias" in group else 2), group
+        assert sum(name.startswith(group) for name in names) == (1 if "bias" in group else 3), group
 
 
 def test_current_wires_keep_clear_of_matched_rows(macro):
@@ -114,13 +114,13 @@ def test_pins_sit_on_the_edges(macro):
     for label in macro.labels:
         labels.setdefault(label.text, []).append(label.origin)
     shapes = [p for p in macro.polygons if p.datatype == 2]
-    assert sorted(labels) == sorted(["VDD", "VSS", "EN", "IREF"] + [f"OUT{k}" for k in range(8)])
+    assert sorted(labels) == sorted(["VDD", "VSS", "EN", "IREF", "MID"] + [f"OUT{k}" for k in range(8)])
     for lane in range(8):
         (x, y), = labels[f"OUT{lane}"]
         assert x == pytest.approx(100.0 * (lane + 1))
         shape = next(p for p in shapes if p.contain((x, y)))
         assert shape.bounding_box()[1][1] == pytest.approx(top)
-    for name in ("VDD", "VSS", "EN", "IREF"):
+    for name in ("VDD", "VSS", "EN", "IREF", "MID"):
         for origin in labels[name]:
             shape = next(p for p in shapes if p.contain(origin))
             assert shape.bounding_box()[0][1] == pytest.approx(bottom), name
@@ -130,7 +130,7 @@ def test_pins_sit_on_the_edges(macro):
 def test_no_mim_within_20_um_of_a_stack(macro):
     rings = [row for name, row in matched_rows(macro) if name.startswith("stack at")]
     mims = [p.bounding_box() for p in macro.get_polygons(layer=36, datatype=0)]
-    assert len(mims) == 24 + 2 + 2 + 1
+    assert len(mims) == 24 + 2 + 2 + 2 + 1
     for (x0, y0), (x1, y1) in mims:
         for ring in rings:
             dx = max(ring[0] - x1, x0 - ring[2], 0.0)

@@ -128,7 +128,7 @@ def test_testbench_netlist_names_every_output(tmp_path):
     assert done.returncode == 0, done.stderr
     text = (tmp_path / "kurib_tb.spice").read_text()
     instance = xschem_tb.check_netlist(text).split()
-    assert instance[1:-1] == ["VDD", "GND", "VDD", "IREF"] + [f"OUT{lane}" for lane in range(8)]
+    assert instance[1:-1] == ["VDD", "GND", "VDD", "IREF"] + [f"OUT{lane}" for lane in range(8)] + ["GND"]
     for lane in range(8):
         assert re.search(rf"^vlane{lane} OUT{lane} GND 0.6$", text, re.MULTILINE)
 

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {Kurib at 1.2 V with the host reference sink and every lane held at 0.6 V} -420 -200 0 0 0.4 0.4 {}
+T {Kurib at 1.2 V with the host reference sink and every lane held at 0.6 V, MID low (two-point mode)} -420 -200 0 0 0.4 0.4 {}
 C {kurib.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -120 -60 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -120 60 0 0 {name=p2 lab=GND}
 C {lab_pin.sym} -120 -20 0 0 {name=p3 lab=VDD}
 C {lab_pin.sym} -120 20 0 0 {name=p4 lab=IREF}
+C {lab_pin.sym} -120 0 0 0 {name=p33 lab=GND}
 C {lab_pin.sym} 120 -70 0 1 {name=p5 lab=OUT0}
 C {lab_pin.sym} 120 -50 0 1 {name=p6 lab=OUT1}
 C {lab_pin.sym} 120 -30 0 1 {name=p7 lab=OUT2}

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-PORTS = "VDD VSS EN IREF OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7"
+PORTS = "VDD VSS EN IREF OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 MID"
 FINGERS = {"cascode": 3, "main": 2}
 CASCODE = "w=20u l=2u ad=3.8p pd=20.38u as=3.8p ps=20.38u"
 MAIN = "w=8u l=4u ad=1.52p pd=8.38u as=1.52p ps=8.38u"
@@ -22,11 +22,17 @@ VARIANTS = {
     "macro_drain_renamed": "the reference A drain net came out under the bias's name",
     "macro_garbled_continuation": "a continuation line comes first",
     "macro_garbled_unit": "a main finger's width has an unknown unit",
+    "macro_middle_missing": "reference M's stack is left out",
 }
+# reference M is written last, as stack 10
+MIDDLE = 10
+STACKS = 11
 
 
 def stack_nets(stack):
-    """Drain, main gate and middle net of stack 0 (reference A) to 9 (reference B)."""
+    """Drain, main gate and middle net of stack 0 (reference A) to 9 (reference B), and 10 (reference M)."""
+    if stack == MIDDLE:
+        return "dm", "gm", "xcore_mid_rm"
     drain = "da" if stack == 0 else "db" if stack == 9 else f"OUT{stack - 1}"
     gate = "ga" if stack == 0 else "gb" if stack == 9 else f"xcore_tap{stack - 1}"
     return drain, gate, f"xcore_n{(7 * stack + 3) % 10}"
@@ -35,8 +41,8 @@ def stack_nets(stack):
 def stack_lines(variant):
     """Every stack finger as (stack, role, line without its name)."""
     rows = []
-    for stack in range(10):
-        if variant == "macro_missing_lane" and stack == 6:
+    for stack in range(STACKS):
+        if (variant, stack) in (("macro_missing_lane", 6), ("macro_middle_missing", MIDDLE)):
             continue
         drain, gate, middle = stack_nets(stack)
         cascode_gate = "vcas"
@@ -75,6 +81,27 @@ def other_lines(variant):
         "xbias_drain_ra xbias_pg VDD VDD sg13_lv_pmos w=10u l=2u",
         "xbias_drain_rb xbias_vcp db VDD sg13_lv_pmos w=12u l=0.5u",
         "vcas xbias_vcp xbias_drain_nf VDD sg13_lv_pmos w=12u l=0.5u",
+        # bias: the middle copies' clamps on reference M's drain (IRM and IDM join DM)
+        f"dm midenb xbias_clamp_rm {nmos} w=0.3u l=0.13u",
+        f"xbias_clamp_rm midenb VSS {nmos} w=0.3u l=0.13u",
+        f"xbias_clamp_dm midenb dm {nmos} w=0.3u l=0.13u",
+        f"VSS midenb xbias_clamp_dm {nmos} w=0.3u l=0.13u",
+        "dm xbias_vcpm xbias_drain_rm VDD sg13_lv_pmos w=12u l=0.5u",
+        # middle generator: buffer M senses GM and VM and drives VM through the switch
+        f"xbuffer_m_comp gm xbuffer_m_tail {nmos} w=6.5u l=6u",
+        f"xbuffer_m_tail vm xbuffer_m_drain_n {nmos} w=6.5u l=6u",
+        f"xbuffer_m_tail ibm xbuffer_m_cut {nmos} w=2.75u l=4u",
+        f"xbuffer_m_out ibm xbuffer_m_cut {nmos} w=2.75u l=4u",
+        f"xbuffer_m_cut midenb VSS {nmos} w=1u l=0.13u",
+        "xbuffer_m_out xbuffer_m_stage1 VDD VDD sg13_lv_pmos w=9.28u l=2.25u",
+        f"xbuffer_m_out miden xswitch_m_mid {nmos} w=1u l=0.13u",
+        f"xswitch_m_mid miden vm {nmos} w=1u l=0.13u",
+        # middle shift: sink mirror at GM, clamp and rppd from DM to GM
+        f"gm ism VSS {nmos} w=4u l=8u",
+        f"ism ism VSS {nmos} w=4u l=8u",
+        f"gm enb_m xshift_m_clamp_mid {nmos} w=0.3u l=0.13u",
+        f"dm xshift_m_shift_1 VSS rppd w=1u l=20u b=0",
+        f"xshift_m_shift_1 gm VSS rppd w=1u l=20u b=0",
     ]
     for side, gate, end, bias in (("a", "ga", "va", "iba"), ("b", "gb", "vb", "ibb")):
         lines += [
@@ -93,7 +120,7 @@ def other_lines(variant):
         ]
     nodes = ["va"]
     for lane in range(8):
-        nodes += [f"xcore_s{lane}", f"xcore_tap{lane}"]
+        nodes += ["vm" if lane == 4 else f"xcore_s{lane}", f"xcore_tap{lane}"]
     nodes += ["xcore_s8", "vb"]
     lines += [f"{nodes[k]} {nodes[k + 1]} VSS rhigh l=33.7u w=1u b=0" for k in range(18)]
     lines += [f"xcore_tap{lane} VSS cap_cmim l=66.8u w=66.8u" for lane in range(8)]

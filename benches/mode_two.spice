@@ -1,0 +1,2 @@
+* Two-point mode: MID held low, the specification's circuit
+.param mid_on = 0
