@@ -44,18 +44,24 @@ xshift_b 0 0 db gb sink_b kurib_shift
 vcas_source vcas_in 0 {vcas}
 rvcas vcas_in vcas 1k
 
-xcore out0 out1 out2 out3 out4 out5 out6 out7 da ga db gb ga gb vcas 0 kurib_core
+* reference M idle, as the whole circuit holds it with MID low: the bias's clamp on IRM puts DM on
+* VSS, the middle shift's clamp puts GM on VSS, and VM is left to the string
+vsense_m dm 0 0
+vgm gm 0 0
+
+xcore out0 out1 out2 out3 out4 out5 out6 out7 da ga db gb ga gb vcas 0 dm gm vm kurib_core
 .include {lanes}
 """
 
 
 def main():
+    count = gradient.stack_arguments(__doc__).stacks
     header, cells, folder = deck.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in VCAS_V:
         raise deck.DeckError(f"no VCAS for corner {corner!r}")
     shift_mv = gradient.gradient_mv()
-    stacks = gradient.core_stacks(cells)
+    stacks = gradient.core_stacks(cells, count)
     alters = gradient.alter_lines(stacks, "xcore", shift_mv)
 
     body = FIXTURE.format(vcas=VCAS_V[corner], lanes=deck.ROOT / "benches" / "lanes.spice").splitlines()
@@ -63,17 +69,20 @@ def main():
     body += gradient.lane_reads()
     body += ["let value = 1e6 * i(vsense_a)", "echo \"ref_a_ua = $&value\"",
              "let value = 1e6 * i(vsense_b)", "echo \"ref_b_ua = $&value\"",
-             "let value = v(ga)", "echo \"ga_v = $&value\"", "let value = v(gb)", "echo \"gb_v = $&value\"", ".endc"]
+             "let value = 1e9 * i(vsense_m)", "echo \"ref_m_na = $&value\"",
+             "let value = v(ga)", "echo \"ga_v = $&value\"", "let value = v(gb)", "echo \"gb_v = $&value\"",
+             "let value = v(vm)", "echo \"vm_v = $&value\"", ".endc"]
     shift = deck.ROOT / "cells" / "kurib_shift.spice"
     text = "\n".join(["Kurib core alone", f".include {header}", f".include {cells}", f".include {shift}"]
                      + body) + "\n.end\n"
     log = deck.run(folder, "core", text)
 
     gradient.print_deviation(log)
-    for name in ("ga_v", "gb_v"):
+    for name in ("ga_v", "gb_v", "vm_v"):
         print(f"{name} = {deck.figure(log, name):.5f}")
     for name in ("ref_a_ua", "ref_b_ua"):
         print(f"{name} = {deck.figure(log, name):.4f}")
+    print(f"ref_m_na = {deck.figure(log, 'ref_m_na'):.4f}")
     print(f"fingers_shifted = {len(alters)}")
     return 0
 

@@ -10,7 +10,7 @@ ven en_source 0 pwl(0 0 20u 0 20.001u {vdd})
 ren en_source en 1k
 
 .save i(vlane0) i(vlane1) i(vlane2) i(vlane3) i(vlane4) i(vlane5) i(vlane6) i(vlane7) i(vsupply)
-.save i(vsense_iref) v(iref) v(vdd) v(xdut.ga) v(xdut.inp_a) v(xdut.gb) v(xdut.inp_b)
+.save i(vsense_iref) v(iref) v(vdd) v(xdut.ga) v(xdut.inp_a) v(xdut.gb) v(xdut.inp_b) v(xdut.gm) v(xdut.inp_m)
 
 .control
 tran 0.2u 1000u 0 1u
@@ -43,9 +43,11 @@ let ga_v = v(xdut.ga)[last]
 * host pin and buffer sensing
 let iref_pin_ua = 1e6 * i(vsense_iref)[last]
 let iref_headroom_v = v(vdd)[last] - v(iref)[last]
-let sense = vector(2)
+* buffer M's pair too: with MID low its input sits with GM at VSS
+let sense = vector(3)
 let sense[0] = abs(v(xdut.inp_a)[last] - v(xdut.ga)[last])
 let sense[1] = abs(v(xdut.inp_b)[last] - v(xdut.gb)[last])
+let sense[2] = abs(v(xdut.inp_m)[last] - v(xdut.gm)[last])
 let sense_error_uv = 1e6 * vecmax(sense)
 
 let value = lane[0]

@@ -11,9 +11,10 @@ TOP = deck.ROOT / "cells" / "kurib.spice"
 
 
 def main():
+    count = gradient.stack_arguments(__doc__).stacks
     header, cells, folder = deck.signoff_inputs()
     spread = ["let spread = 1000 * (v(xdut.gb) - v(xdut.ga))", "echo \"reference_spread_mv = $&spread\""]
-    body, fingers = gradient.lane_deck(cells, TOP, gradient.gradient_mv(), spread)
+    body, fingers = gradient.lane_deck(cells, TOP, gradient.gradient_mv(), spread, count=count)
     log = deck.run(folder, "gradient", deck.compose("Kurib gradient", header, cells, TOP, body))
 
     gradient.print_deviation(log)

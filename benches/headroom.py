@@ -5,27 +5,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kurib import deck, gradient, headroom, netlist  # noqa: E402
+from kurib import deck, gradient, headroom, netlist, probe  # noqa: E402
 
 TOP = deck.ROOT / "cells" / "kurib.spice"
 GATE_LANE = 3
 
 
 def main():
+    args = gradient.stack_arguments(__doc__)
     header, cells, folder = deck.signoff_inputs()
+    middle_on = deck.middle_on(header)
     circuits = {**netlist.read_file(cells), **netlist.read_file(TOP)}
     triodes = headroom.read_triode_keys(sorted((deck.ROOT / "cells").glob("*.spice")))
     devices = headroom.flatten(circuits, "kurib", "xdut")
-    judged = [d for d in devices if headroom.role(d, triodes) is None]
-    for device in devices:
-        reason = headroom.role(device, triodes)
-        if reason:
-            print(f"left out: {device.path} ({reason})")
 
     # the core's stacks by connectivity, for the reference and lane groups
-    stacks = gradient.core_stacks(cells)
+    stacks = gradient.core_stacks(cells, args.stacks)
     core = gradient.core_path(TOP)
-    references = netlist.reference_stacks(stacks)
+    middle = netlist.middle_stack(stacks)
+    references = netlist.reference_stacks(stacks) + ([middle] if middle_on else [])
+
+    # With MID low the middle generator carries no current, so its devices have no headroom to judge.
+    idle = set()
+    if not middle_on:
+        ports = {name: circuit.ports for name, circuit in circuits.items()}
+        top_circuit = netlist.read_subcircuits("\n".join(probe.expand(TOP, [TOP.parent])))["kurib"]
+        instances = probe.middle_generator(top_circuit, ports)
+        instances += [i.name for i in circuits["kurib"].instances if i.model == "kurib_switch"]
+        fingers = [f"{core}.{f}" for f in middle.main.fingers + middle.cascode.fingers]
+        idle = headroom.middle_paths(devices, [f"xdut.{name}" for name in instances], fingers)
+        print(f"MID low: {len(idle)} devices of the middle generator are off and left out")
+    judged = [d for d in devices if headroom.role(d, triodes) is None and d.path not in idle]
+    for device in devices:
+        reason = headroom.role(device, triodes) or ("middle generator, off with MID low" if device.path in idle else None)
+        if reason:
+            print(f"left out: {device.path} ({reason})")
     lanes = [netlist.lane_stack(stacks, k) for k in range(8)]
     top = circuits["kurib"]
     core_instance = netlist.instance_of(top, gradient.CORE)

@@ -18,10 +18,15 @@ def top_text():
     return "\n".join(probe.expand(TOP, [TOP.parent])) + "\n"
 
 
-def stability_deck(header, cells, top):
-    """The bench's deck text and its probes, with the probed top level written beside it as top."""
+def stability_deck(header, cells, top, middle_on):
+    """The bench's deck text and its probes, with the probed top level written beside it as top.
+
+    With MID low the middle generator is off, so its buffer and shift loops are left out.
+    """
     ports = {name: circuit.ports for name, circuit in netlist.read_file(cells).items()}
-    text, probes = probe.insert_probes(top_text(), ports)
+    text = top_text()
+    middle = probe.middle_generator(netlist.read_subcircuits(text)["kurib"], ports)
+    text, probes = probe.insert_probes(text, ports, leave_out=() if middle_on else middle)
     Path(top).write_text(text)
 
     # The host's supply carries AC for the ripple bench; it is zeroed so that each record holds
@@ -41,7 +46,10 @@ def stability_deck(header, cells, top):
 
 def main():
     header, cells, folder = deck.signoff_inputs()
-    text, probes = stability_deck(header, cells, folder / "kurib_probed.spice")
+    middle_on = deck.middle_on(header)
+    if not middle_on:
+        print("MID low: the middle generator is off, and its buffer and shift loops are not probed")
+    text, probes = stability_deck(header, cells, folder / "kurib_probed.spice", middle_on)
     deck.run(folder, "stability", text)
 
     margins = {"buffer": [], "reference": []}
@@ -62,8 +70,10 @@ def main():
         gain_margins[kind].append(gain_margin)
         if kind == "buffer":
             crossovers.append(crossover)
-    if len(margins["buffer"]) != 2 or len(margins["reference"]) != 2:
-        raise deck.DeckError(f"probed {len(margins['buffer'])} buffer and {len(margins['reference'])} reference loops, not two of each")
+    expected = 3 if middle_on else 2
+    if len(margins["buffer"]) != expected or len(margins["reference"]) != expected:
+        raise deck.DeckError(f"probed {len(margins['buffer'])} buffer and {len(margins['reference'])} reference loops, "
+                             f"not {expected} of each")
     print(f"phase_margin_deg = {min(margins['buffer']):.3f}")
     print(f"unity_mhz = {min(crossovers) / 1e6:.4f}")
     print(f"gain_margin_db = {min(gain_margins['buffer']):.3f}")

@@ -26,6 +26,30 @@ def signoff_inputs():
     return header, netlist, Path(os.environ["SIGNOFF_DIR"])
 
 
+def middle_on(header):
+    """The mode of a run from its header: True where MID is high (mid_on = 1), False where low.
+
+    signoff puts the mode's include (benches/mode_*.spice) in the header, and that file sets the
+    parameter mid_on that benches/host.spice puts on MID.
+    """
+    header = Path(header)
+    if not header.is_file():
+        raise DeckError(f"no header at {header}")
+    texts = [header.read_text()]
+    for match in re.finditer(r"^\s*\.include\s+(\S+)", texts[0], re.I | re.M):
+        target = Path(match[1].strip("'\""))
+        if not target.is_absolute():
+            target = header.parent / target
+        if target.is_file() and target.stat().st_size < 100_000:
+            texts.append(target.read_text())
+    found = [m for text in texts for m in re.findall(r"^\s*\.param\s+mid_on\s*=\s*(\S+)", text, re.I | re.M)]
+    if len(found) != 1:
+        raise DeckError(f"{len(found)} lines of {header} and its includes set mid_on, not one")
+    if found[0] not in ("0", "1"):
+        raise DeckError(f"mid_on = {found[0]} is neither 0 nor 1")
+    return found[0] == "1"
+
+
 def compose(title, header, netlist, top, body):
     """A whole deck: title, corner header, cells, top level, fixture and the bench's own lines.
 

@@ -1,4 +1,5 @@
 """Linear threshold gradient along the row, applied to every stack finger of the core with alter."""
+import argparse
 import os
 
 from kurib import deck, netlist
@@ -14,12 +15,26 @@ def gradient_mv():
     return float(value)
 
 
-def core_stacks(cells):
-    """The ten stacks of the core in the sign-off cell netlist, schematic or extracted."""
+def stack_arguments(description=None, argv=None):
+    """A bench's command line, with the --stacks N that the configuration gives.
+
+    The core with reference M holds 11 stacks in either mode. A bench run without the flag stops
+    rather than assume a count.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--stacks", type=int, required=True, help="stacks in the core, references included")
+    arguments = parser.parse_args(argv)
+    if arguments.stacks < 1:
+        parser.error(f"--stacks {arguments.stacks} is not a count of stacks")
+    return arguments
+
+
+def core_stacks(cells, count):
+    """The count stacks of the core in the sign-off cell netlist, schematic or extracted."""
     core = netlist.read_file(cells).get(CORE)
     if core is None:
         raise netlist.NetlistError(f"{cells} holds no {CORE}")
-    return netlist.find_stacks(core)
+    return netlist.find_stacks(core, count)
 
 
 def core_path(top_file, top="kurib"):
@@ -37,9 +52,9 @@ def alter_lines(stacks, instance_path, gradient):
             for finger, value in sorted(shifts.items())]
 
 
-def lane_deck(cells, top_file, shift_mv, extra=()):
+def lane_deck(cells, top_file, shift_mv, extra=(), *, count):
     """Bench lines for the whole circuit with its lanes at 0.6 V, EN high and every finger shifted."""
-    alters = alter_lines(core_stacks(cells), core_path(top_file), shift_mv)
+    alters = alter_lines(core_stacks(cells, count), core_path(top_file), shift_mv)
     return lane_body(alters, extra), len(alters)
 
 

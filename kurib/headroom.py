@@ -8,7 +8,11 @@ from kurib import netlist
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # gates on these nets belong to the enable logic: inverters, switches and clamps
-ENABLE_NETS = frozenset({"en", "enb", "en_buf", "enable"})
+ENABLE_NETS = frozenset({"en", "enb", "en_buf", "enable", "mid", "miden", "midenb"})
+# gate of the bias's middle copies' cascodes (VCP while MID is high, VDD while low)
+MIDDLE_CASCODE_GATE = "vcpm"
+# the mirror's gate, and its switched copy on the middle copies' mains
+MIRROR_GATES = frozenset({"pg", "pgm"})
 
 
 class HeadroomError(ValueError):
@@ -93,6 +97,41 @@ def role(device, triodes):
     if device.key in triodes:
         return "triode"
     return None
+
+
+def middle_paths(devices, instances, core_fingers=()):
+    """Paths of the middle generator's devices, which carry no current while MID is low.
+
+    instances are the top-level instance paths that belong to it whole (its shift, buffer and
+    switch, e.g. xdut.xbuffer_m); core_fingers are the paths of reference M's fingers. In the bias
+    they are the copies whose cascode gate is VCPM, with the mains under those cascodes (gate on PG
+    or PGM).
+    """
+    if not instances:
+        raise HeadroomError("no instances of the middle generator given")
+    known = {d.path.rsplit(".", 1)[0] for d in devices}
+    missing = [name for name in instances if not any(k == name or k.startswith(f"{name}.") for k in known)]
+    if missing:
+        raise HeadroomError(f"no devices under {', '.join(missing)}")
+    found = {d.path for d in devices if any(d.path.startswith(f"{name}.") for name in instances)}
+    paths = {d.path for d in devices}
+    for finger in core_fingers:
+        if finger not in paths:
+            raise HeadroomError(f"no device {finger}")
+        found.add(finger)
+    cascodes = [d for d in devices if d.gate == MIDDLE_CASCODE_GATE]
+    if not cascodes:
+        raise HeadroomError(f"no device has its gate on {MIDDLE_CASCODE_GATE}")
+    nets = set()
+    for cascode in cascodes:
+        found.add(cascode.path)
+        nets |= {(cascode.path.rsplit(".", 1)[0], net) for net in (cascode.drain, cascode.source)}
+    # the mains under those cascodes, on the mirror's gate or its switched copy
+    for device in devices:
+        parent = device.path.rsplit(".", 1)[0]
+        if device.gate in MIRROR_GATES and {(parent, device.drain), (parent, device.source)} & nets:
+            found.add(device.path)
+    return found
 
 
 def worst_margin_mv(values):

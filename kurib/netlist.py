@@ -111,11 +111,15 @@ NMOS = "sg13_lv_nmos"
 STRING_RESISTOR = "rhigh"
 GROUND = "vss"
 
-# floorplan: reference A, eight lanes and reference B on a 100 um pitch
+# floorplan: reference A, eight lanes and reference B on a 100 um pitch, reference M in the middle
 PITCH_UM = 100.0
 LANES = 8
 ROW_UM = PITCH_UM * (LANES + 1)
-FLOORPLAN_UM = {"da": 0.0, "db": ROW_UM, **{f"out{k}": PITCH_UM * (k + 1) for k in range(LANES)}}
+MIDDLE_UM = ROW_UM / 2
+FLOORPLAN_UM = {"da": 0.0, "dm": MIDDLE_UM, "db": ROW_UM, **{f"out{k}": PITCH_UM * (k + 1) for k in range(LANES)}}
+
+# reference gates, which the level shifts drive and the string does not reach, at their stacks' places
+REFERENCE_GATES_UM = {"ga": 0.0, "gm": MIDDLE_UM, "gb": ROW_UM}
 
 
 def find_devices(core):
@@ -140,18 +144,20 @@ def find_devices(core):
     return list(devices.values())
 
 
-def find_stacks(core, count=10):
+def find_stacks(core, count):
     """The stacks of the core, found by connectivity, in order along the row.
 
     A cascode is a device whose gate is the VCAS port, and its main device is the one that shares
-    a diffusion net with it (other than VSS). Every main gate must be on the rhigh string or on GA
-    or GB. A stack is placed by the floorplan from the port that its cascode drains (DA at 0,
-    OUTk at 100 (k + 1) um, DB at 900 um).
+    a diffusion net with it (other than VSS). Every main gate must be on the rhigh string or on a
+    reference gate port (GA, GM or GB). A stack is placed by the floorplan from the port that its
+    cascode drains (DA at 0, OUTk at 100 (k + 1) um, DM at 450 um, DB at 900 um). count is the
+    number of stacks that the configuration expects: 10 for the two-point core, 11 with reference M.
 
     We place by the drain and not by the gate's place on the string because a tap joined to the
     wrong lane would otherwise carry the applied gradient along with it and look cancelled. The
     gate's place on the string is kept as string_um: its share of the string's resistance from
-    VA, scaled to the 900 um row, with GA and GB at the ends.
+    VA, scaled to the 900 um row, with GA at 0, GM at 450 and GB at 900 um. A main gate on a tap
+    under the drain DM is therefore placed at 450 um and keeps the tap's place as string_um.
     """
     ports = set(core.ports)
     for needed in ("vcas", "va", "vb", "ga", "gb", GROUND):
@@ -181,12 +187,13 @@ def find_stacks(core, count=10):
             raise NetlistError(f"main device {_named(main)} sits under more than one cascode")
         used.add(id(main))
         if main.gate not in positions:
-            raise NetlistError(f"main device {_named(main)} has its gate on {main.gate}, which is not on the string")
+            raise NetlistError(f"main device {_named(main)} has its gate on {main.gate}, which is neither on the "
+                               f"string nor one of the reference gate ports GA, GM and GB")
         above = cascode.diffusions - {middle}
         drain = next(iter(above)) if above else middle
         if drain not in FLOORPLAN_UM or drain not in ports:
             raise NetlistError(f"cascode {_named(cascode)} drains {drain}, which is not one of the ports "
-                               f"OUT0 to OUT{LANES - 1}, DA and DB")
+                               f"OUT0 to OUT{LANES - 1}, DA, DM and DB")
         stacks.append(Stack(main, cascode, drain, FLOORPLAN_UM[drain], positions[main.gate]))
 
     stray = [d for d in mains if id(d) not in used]
@@ -196,7 +203,7 @@ def find_stacks(core, count=10):
     if shared:
         raise NetlistError(f"more than one stack drains {', '.join(n.upper() for n in shared)}")
     if len(stacks) != count:
-        raise NetlistError(f"{core.name} has {len(stacks)} stacks, not {count}")
+        raise NetlistError(f"{core.name} has {len(stacks)} stacks, not {count} as the configuration expects")
     stacks.sort(key=lambda stack: stack.x_um)
     for role in ("main", "cascode"):
         _check_equal_widths(stacks, role)
@@ -248,8 +255,11 @@ def _string_positions(core, row_um):
         except np.linalg.LinAlgError as error:
             raise NetlistError("the string has a node that reaches neither end") from error
     positions = {n: row_um * voltages[index[n]] for n in nodes}
-    positions["ga"] = 0.0
-    positions["gb"] = row_um
+    for gate, place in REFERENCE_GATES_UM.items():
+        if gate in positions:
+            raise NetlistError(f"the reference gate {gate.upper()} is on the string")
+        if gate in core.ports:
+            positions[gate] = place * row_um / ROW_UM
     return positions
 
 
@@ -304,6 +314,21 @@ def reference_stacks(stacks):
             raise NetlistError(f"the stack on {gate.upper()} drains {match[0].drain}, not {drain.upper()}")
         found.append(match[0])
     return found
+
+
+def middle_stack(stacks):
+    """Reference M: main gate on GM, cascode draining DM."""
+    on_gate = [s for s in stacks if s.main.gate == "gm"]
+    on_drain = [s for s in stacks if s.drain == "dm"]
+    if not on_gate and not on_drain:
+        raise NetlistError("no stack has its main gate on GM or drains DM: reference M is missing")
+    if len(on_gate) > 1 or len(on_drain) > 1:
+        raise NetlistError(f"{len(on_gate)} stacks have their main gate on GM and {len(on_drain)} drain DM, not one")
+    if not on_gate:
+        raise NetlistError(f"the stack on DM has its main gate on {on_drain[0].main.gate}, not GM")
+    if on_gate[0].drain != "dm":
+        raise NetlistError(f"the stack on GM drains {on_gate[0].drain.upper()}, not DM")
+    return on_gate[0]
 
 
 def lane_stack(stacks, lane):

@@ -27,20 +27,26 @@ def buffer_loops(circuit, buffer="kurib_buffer"):
     return loops
 
 
-def reference_loops(circuit, ports):
-    """(instance, load node, wire) of every level shift: the one wire from its GA to a gate pin of the core.
-
-    ports maps a cell name to its port list, from the cell netlist that is simulated.
-    """
+def _core_pins(circuit, ports):
     for cell in (CORE, SHIFT):
         if cell not in ports:
             raise netlist.NetlistError(f"the cell netlist holds no {cell}")
     core = netlist.instance_of(circuit, CORE)
-    pins = dict(zip(ports[CORE], core.nodes))
-    gates = {pins.get("ga"), pins.get("gb")} - {None}
+    return dict(zip(ports[CORE], core.nodes))
+
+
+def reference_loops(circuit, ports):
+    """(instance, load node, wire) of every level shift: the one wire from its GA to a gate pin of the core.
+
+    ports maps a cell name to its port list, from the cell netlist that is simulated. The gate pins
+    are GA, GB and, where the core has reference M, GM.
+    """
+    pins = _core_pins(circuit, ports)
+    gates = {pins.get(name) for name in ("ga", "gb", "gm")} - {None}
     shifts = [i for i in circuit.instances if i.model == SHIFT]
-    if len(shifts) != 2:
-        raise netlist.NetlistError(f"{circuit.name} holds {len(shifts)} instances of {SHIFT}, not two")
+    if len(shifts) != len(gates):
+        raise netlist.NetlistError(f"{circuit.name} holds {len(shifts)} instances of {SHIFT} for "
+                                   f"{len(gates)} reference gates")
     loops = []
     for instance in shifts:
         if len(instance.nodes) != len(ports[SHIFT]):
@@ -57,7 +63,20 @@ def reference_loops(circuit, ports):
     return loops
 
 
-def insert_probes(text, ports=None, top="kurib"):
+def middle_generator(circuit, ports):
+    """Instance names of the middle generator's loops: the buffer whose INN wire reaches the core's
+    VM and the shift whose GA wire reaches GM."""
+    pins = _core_pins(circuit, ports)
+    if "vm" not in pins or "gm" not in pins:
+        raise netlist.NetlistError(f"{CORE} has no VM or GM pin")
+    names = [name for name, _, wire in buffer_loops(circuit) if pins["vm"] in wire.nodes]
+    names += [name for name, load, _ in reference_loops(circuit, ports) if load == pins["gm"]]
+    if len(names) != 2:
+        raise netlist.NetlistError(f"{len(names)} loops reach VM and GM, not a buffer and a shift")
+    return names
+
+
+def insert_probes(text, ports=None, top="kurib", leave_out=()):
     """The top-level text with a series voltage and a shunt current injection in each loop.
 
     Every buffer loop is broken in the wire that reaches its INN, and, where ports (cell name to
@@ -73,6 +92,10 @@ def insert_probes(text, ports=None, top="kurib"):
     loops = buffer_loops(circuit)
     if ports is not None:
         loops += reference_loops(circuit, ports)
+    unknown = set(leave_out) - {name for name, _, _ in loops}
+    if unknown:
+        raise netlist.NetlistError(f"no loop of {', '.join(sorted(unknown))} to leave out")
+    loops = [loop for loop in loops if loop[0] not in leave_out]
     lines = text.splitlines()
     probes, added = [], []
     for number, (instance, load, wire) in enumerate(loops):

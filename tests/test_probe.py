@@ -64,20 +64,73 @@ def test_cell_netlist_without_the_shift_fails():
         probe.insert_probes(path.read_text(), ports)
 
 
-def test_stability_deck_runs_each_injection_alone(tmp_path):
+@pytest.mark.parametrize("middle_on, loops", [(False, 4), (True, 6)])
+def test_stability_deck_runs_each_injection_alone(tmp_path, middle_on, loops):
     bench = load_stability_bench()
     cells = tmp_path / "cells.spice"
-    cells.write_text((CASES / "top_with_shifts.spice").read_text().split(".subckt kurib VDD")[0])
-    bench.TOP = CASES / "top_with_shifts.spice"
-    text, probes = bench.stability_deck(tmp_path / "header.spice", cells, tmp_path / "probed.spice")
-    assert len(probes) == 4
+    cells.write_text((CASES / "top_with_middle.spice").read_text().split(".subckt kurib VDD")[0])
+    bench.TOP = CASES / "top_with_middle.spice"
+    text, probes = bench.stability_deck(tmp_path / "header.spice", cells, tmp_path / "probed.spice", middle_on)
+    assert len(probes) == loops
+    assert ("xbuffer_m" in [p[0] for p in probes]) == middle_on
     (tmp_path / "stability.sp").write_text(text)
     lines = probe.expand(tmp_path / "stability.sp", [ROOT / "benches", tmp_path / "probed.spice"])
     active = probe.active_ac_sources(lines)
-    assert len(active) == 8
+    assert len(active) == 2 * loops
     for number, sources in enumerate(active):
         kind = "vinject" if number % 2 == 0 else "iinject"
         assert sources == [f"{kind}_{number // 2}"]
+
+
+# middle generator
+def test_middle_generator_is_the_buffer_on_vm_and_the_shift_on_gm():
+    path = CASES / "top_with_middle.spice"
+    top = netlist.read_file(path)["kurib"]
+    assert probe.middle_generator(top, ports_of(path)) == ["xbuffer_m", "xshift_m"]
+
+
+def test_middle_generator_of_a_two_point_top_fails():
+    path = CASES / "top_with_shifts.spice"
+    with pytest.raises(netlist.NetlistError, match="no VM or GM"):
+        probe.middle_generator(netlist.read_file(path)["kurib"], ports_of(path))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xwire_inn_m inn_m vm ", "xwire_inn_m inn_m vm_out "),
+    ("xwire_sgm gm_shift gm ", "xwire_sgm gm_shift ga "),
+])
+def test_middle_generator_with_a_loop_off_its_pin_fails(tmp_path, old, new):
+    text = (CASES / "top_with_middle.spice").read_text()
+    assert old in text
+    path = tmp_path / "top.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(netlist.NetlistError):
+        probe.middle_generator(netlist.read_file(path)["kurib"], ports_of(path))
+
+
+def test_probes_leave_out_the_named_loops_only():
+    path = CASES / "top_with_middle.spice"
+    ports = ports_of(path)
+    text, probes = probe.insert_probes(path.read_text(), ports, leave_out=["xbuffer_m", "xshift_m"])
+    assert [p[0] for p in probes] == ["xbuffer_a", "xbuffer_b", "xshift_a", "xshift_b"]
+    top = netlist.read_subcircuits(text)["kurib"]
+    wires = {i.name: i.nodes for i in top.instances if i.model in probe.WIRES}
+    assert wires["xwire_inn_m"] == ["inn_m", "vm"]
+    assert wires["xwire_sgm"] == ["gm_shift", "gm"]
+    assert "vinject_4" not in text
+
+    text, probes = probe.insert_probes(path.read_text(), ports)
+    assert [(p[0], p[1]) for p in probes] == [("xbuffer_a", "va"), ("xbuffer_b", "vb"), ("xbuffer_m", "inn_m"),
+                                              ("xshift_a", "ga"), ("xshift_b", "gb"), ("xshift_m", "gm")]
+    wires = {i.name: i.nodes for i in netlist.read_subcircuits(text)["kurib"].instances if i.model in probe.WIRES}
+    assert wires["xwire_inn_m"] == ["probe_2", "vm"]
+    assert wires["xwire_sgm"] == ["gm_shift", "probe_5"]
+
+
+def test_leaving_out_an_unknown_loop_fails():
+    path = CASES / "top_with_middle.spice"
+    with pytest.raises(netlist.NetlistError, match="xbuffer_c"):
+        probe.insert_probes(path.read_text(), ports_of(path), leave_out=["xbuffer_m", "xbuffer_c"])
 
 
 def test_supply_ac_left_on_is_found():

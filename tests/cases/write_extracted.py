@@ -5,9 +5,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 PORTS = "OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DA GA DB GB VA VB VCAS VSS"
+MIDDLE_PORTS = " DM GM VM"
 FINGERS = {"main": 4, "cascode": 8}
 PER_STACK = sum(FINGERS.values())
-DEVICES = 10 * PER_STACK
 MAIN = "w=8u l=4u ad=4.8p pd=17.2u as=4.8p ps=17.2u"
 CASCODE = "w=20u l=2u ad=3.8p pd=20.38u as=3.8p ps=20.38u"
 VARIANTS = {
@@ -15,17 +15,36 @@ VARIANTS = {
     "core_extracted_missing_finger": "lane 5's main device lacks its last finger",
     "core_extracted_nine_stacks": "lane 6's stack is left out",
     "core_extracted_open_cascode": "lane 2's cascode source is on a net that no main device reaches",
+    "core_extracted_eleven": "with reference M (stack 10) at 450 um and VM inside the middle segment",
+    "core_extracted_eleven_gate_on_tap3": "with reference M's main gate on lane 3's tap and GM on nothing",
+    "core_extracted_eleven_inner_drain": "with reference M's cascode draining an inner net, not DM",
+    "core_extracted_eleven_no_dm_port": "with reference M, DM left out of the ports",
 }
+# reference M is written last, as stack 10, so the finder must sort it into the row
+MIDDLE = 10
+LANE3_TAP = "a_8_n3#"
 
 
-def finger_number(stack, role, finger):
-    """Scrambled device number, as an extractor renumbers: 37 i + 11 mod 120."""
+def stack_count(variant):
+    return 11 if "eleven" in variant else 10
+
+
+def devices(variant):
+    return stack_count(variant) * PER_STACK
+
+
+def finger_number(stack, role, finger, total=10 * PER_STACK):
+    """Scrambled device number, as an extractor renumbers: 37 i + 11 mod the MOS count (120 or 132)."""
     index = stack * PER_STACK + (FINGERS["cascode"] if role == "main" else 0) + finger
-    return (37 * index + 11) % DEVICES
+    return (37 * index + 11) % total
 
 
-def stack_nets(stack):
-    """Drain, main gate and middle net of stack 0 (reference A) to 9 (reference B)."""
+def stack_nets(stack, variant="core_extracted"):
+    """Drain, main gate and middle net of stack 0 (reference A) to 9 (reference B), and 10 (reference M)."""
+    if stack == MIDDLE:
+        drain = "a_dm_n5#" if variant == "core_extracted_eleven_inner_drain" else "DM"
+        gate = LANE3_TAP if variant == "core_extracted_eleven_gate_on_tap3" else "GM"
+        return drain, gate, "a_m_n1#"
     drain = "DA" if stack == 0 else "DB" if stack == 9 else f"OUT{stack - 1}"
     gate = "GA" if stack == 0 else "GB" if stack == 9 else f"a_{(7 * stack) % 10}_n3#"
     return drain, gate, f"a_{(3 * stack + 5) % 10}_n1#"
@@ -34,10 +53,10 @@ def stack_nets(stack):
 def fingers(variant):
     """Every written MOS line as (number, name, stack, role, line)."""
     rows = []
-    for stack in range(10):
+    for stack in range(stack_count(variant)):
         if variant == "core_extracted_nine_stacks" and stack == 7:
             continue
-        drain, gate, middle = stack_nets(stack)
+        drain, gate, middle = stack_nets(stack, variant)
         source = "a_open_n9#" if variant == "core_extracted_open_cascode" and stack == 3 else middle
         for role, nets, size in (("cascode", (drain, "VCAS", source), CASCODE), ("main", (middle, gate, "VSS"), MAIN)):
             for finger in range(FINGERS[role]):
@@ -47,35 +66,45 @@ def fingers(variant):
                 # alternate fingers come out with drain and source swapped
                 if finger % 2:
                     a, b = b, a
-                number = finger_number(stack, role, finger)
+                number = finger_number(stack, role, finger, devices(variant))
                 rows.append((number, f"X{number}", stack, role, f"X{number} {a} {g} {b} VSS sg13_lv_nmos {size}"))
     return sorted(rows)
 
 
-def string_lines():
-    """18 rhigh units from VA to VB with a tap at every lane; bodies float as extracted."""
+def string_nodes(variant):
+    """VA, the inner node and tap of every segment in turn, VB; the middle segment's inner node is VM with reference M."""
     nodes = ["VA"]
     for lane in range(8):
-        nodes += [f"a_s{lane}_n2#", stack_nets(lane + 1)[1]]
-    nodes += ["a_s8_n2#", "VB"]
+        inner = "VM" if lane == 4 and stack_count(variant) == 11 else f"a_s{lane}_n2#"
+        nodes += [inner, stack_nets(lane + 1)[1]]
+    return nodes + ["a_s8_n2#", "VB"]
+
+
+def string_lines(variant):
+    """18 rhigh units from VA to VB with a tap at every lane; bodies float as extracted."""
+    nodes = string_nodes(variant)
+    first = devices(variant)
     lines = []
     for unit in range(18):
-        number = DEVICES + (5 * unit) % 18
+        number = first + (5 * unit) % 18
         lines.append((number, f"X{number} {nodes[unit]} {nodes[unit + 1]} a_b{unit}_n4# rhigh w=1u l=33.7u"))
     for lane in range(8):
         for k in range(3):
-            number = DEVICES + 18 + 3 * lane + k
+            number = first + 18 + 3 * lane + k
             lines.append((number, f"X{number} {nodes[2 * lane + 2]} VSS cap_cmim w=66.8u l=66.8u"))
     return lines
 
 
 def text(variant):
     note = VARIANTS[variant]
+    ports = PORTS
+    if stack_count(variant) == 11:
+        ports += MIDDLE_PORTS.replace(" DM", "") if variant == "core_extracted_eleven_no_dm_port" else MIDDLE_PORTS
     lines = [f"* test input: extracted-style kurib_core{', ' + note if note else ''}",
-             "* generated by tests/cases/write_extracted.py", f".subckt kurib_core {PORTS}"]
-    devices = [(n, line) for n, _, _, _, line in fingers(variant)] + string_lines()
-    lines += [line for _, line in sorted(devices)]
-    lines += ["C0 a_3_n1# VSS 1.92f", "C1 a_s4_n2# VSS 3.4f", "C2 GA VSS 12.1f", ".ends"]
+             "* generated by tests/cases/write_extracted.py", f".subckt kurib_core {ports}"]
+    cards = [(n, line) for n, _, _, _, line in fingers(variant)] + string_lines(variant)
+    lines += [line for _, line in sorted(cards)]
+    lines += ["C0 a_3_n1# VSS 1.92f", f"C1 {string_nodes(variant)[9]} VSS 3.4f", "C2 GA VSS 12.1f", ".ends"]
     return "\n".join(lines) + "\n"
 
 
