@@ -71,9 +71,10 @@ def bench_lanes(log):
 
 @dataclass
 class Point:
-    """One model instance: its supply and its instance parameters."""
+    """One model instance: its supply, its instance parameters and its mode (MID high for three points)."""
     vdd: float
     settings: dict = field(default_factory=dict)
+    mid: bool = False
 
 
 def instance_lines(index, point, model_name):
@@ -84,7 +85,8 @@ def instance_lines(index, point, model_name):
     lines = [f"vsupply{i} vdd_source{i} 0 {point.vdd:.10g}", f"rsupply{i} vdd_source{i} vdd{i} 1",
              f"iref{i} iref{i} 0 {HOST_UA:g}u", f"rref{i} iref{i} 0 100meg",
              f"ven{i} en_source{i} 0 {point.vdd:.10g}", f"ren{i} en_source{i} en{i} 1k",
-             f"n{i} vdd{i} 0 en{i} iref{i} {outputs} {model_name} {settings}".rstrip()]
+             f"vmid{i} mid{i} 0 {point.vdd if point.mid else 0:.10g}",
+             f"n{i} vdd{i} 0 en{i} iref{i} {outputs} mid{i} {model_name} {settings}".rstrip()]
     lines += [f"vlane{k}_{i} out{k}_{i} 0 {OUTPUT_V:g}" for k in range(LANES)]
     return lines
 

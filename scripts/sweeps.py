@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Long sweeps of the Verilog-A model (gradient, bowed profile, supply, mismatch, lane currents at each corner)."""
+import argparse
 import os
 import subprocess
 import sys
@@ -29,12 +30,14 @@ ROW_UM = 900.0
 
 FIT_GRADIENT_MV = 22.0
 LIMIT_PCT = 1.0
+BOW_LIMIT_PCT = 0.5
 MISMATCH_LIMIT = 0.015
 GRADIENTS_MV = sorted(set(range(-50, 51, 5)) | set(range(-4, 5)) | {-22, 22})
 TRANSISTOR_GRADIENTS_MV = (-50, -22, 22, 50)
 TRANSISTOR_SUPPLIES_V = (1.08, 1.2, 1.32)
 BOWS_MV = list(range(-10, 11))
 PLOT_BOW_MV = 5
+TRANSISTOR_BOW_GRADIENTS_MV = (22, -22)
 SUPPLIES_V = [round(1.08 + 0.02 * k, 2) for k in range(13)]
 SAMPLES = 10_000
 TRANSISTOR_SAMPLES = 30
@@ -154,13 +157,13 @@ def lane_header():
     return [f"lane{k}_ua" for k in range(sweeps.LANES)]
 
 
-def crossing_text(crossing, at_zero, swept):
-    if at_zero >= LIMIT_PCT:
-        return f"above 1% over the whole sweep ({at_zero:.2f}% with no {swept})"
+def crossing_text(crossing, at_zero, swept, limit=LIMIT_PCT):
+    if at_zero >= limit:
+        return f"above {limit:g}% over the whole sweep ({at_zero:.2f}% with no {swept})"
     if crossing == (None, None):
-        return "stays below 1% over the whole sweep"
+        return f"stays below {limit:g}% over the whole sweep"
     sides = [f"{value:+.2f} mV" if value is not None else "nowhere on that side" for value in crossing]
-    return f"reaches 1% at a {swept} of {sides[0]} and {sides[1]}"
+    return f"reaches {limit:g}% at a {swept} of {sides[0]} and {sides[1]}"
 
 
 def new_figure():
@@ -249,49 +252,114 @@ def gradient_sweep():
 
 # bowed threshold profile
 
+def transistor_bow():
+    """Worst lane of the transistor bow bench at tt, each mode, PLOT_BOW_MV and both gradient signs."""
+    found, commands = {}, []
+    for mode in ("two", "three"):
+        out = WORK / f"bow_tt_{mode}"
+        arguments = ["bow", "--corner", "tt", "-D", f"mode={mode}", "--at", f"bow_mv={PLOT_BOW_MV:g}",
+                     "--at", "gradient_mv=" + ",".join(f"{g:g}" for g in TRANSISTOR_BOW_GRADIENTS_MV)]
+        commands.append(signoff_sim(arguments, out))
+        for g in TRANSISTOR_BOW_GRADIENTS_MV:
+            tokens = (f"_gradient_mv_{float(g):.1f}", f"_bow_mv_{float(PLOT_BOW_MV):.1f}")
+            runs = [run for run in (out / "spec" / "bow").glob("tt_*") if all(token in run.name for token in tokens)]
+            if len(runs) != 1:
+                raise RunError(f"{len(runs)} bow runs at {g:+g} mV in {out.relative_to(ROOT)}, not one")
+            log = runs[0] / "command.log"
+            if not log.is_file():
+                raise RunError(f"the bow bench left no {log.relative_to(ROOT)}")
+            text = log.read_text()
+            lanes = np.array([deck.figure(text, f"lane{k}_ua") for k in range(sweeps.LANES)])
+            found[(mode == "three", g)] = (lanes, deck.figure(text, "worst_dev_pct"))
+    return commands, found
+
+
 def bow_sweep():
     found = fit("tt")
     vdd = found.parameters["vdd_fit"]
-    cases = [(mode, g) for g in (0, 22) for mode in (1, 0)]
-    points = [sweeps.Point(vdd, {"gradient": g / 1000, "bow": b / 1000, "interpolation": mode})
-              for mode, g in cases for b in BOWS_MV]
+    # (interpolation, gradient in mV, MID high)
+    cases = [(1, 0, False), (1, 0, True), (0, 0, False), (1, 22, False), (1, 22, True), (0, 22, False)]
+    points = [sweeps.Point(vdd, {"gradient": g / 1000, "bow": b / 1000, "interpolation": interpolation}, mid)
+              for interpolation, g, mid in cases for b in BOWS_MV]
     currents = sweeps.run_points(WORK, "bow", found.parameters, points, OSDI)
     worst, lane = sweeps.worst_rows(currents)
     count = len(BOWS_MV)
 
-    rows, summary, plotted = [], [], {}
-    for c, (mode, g) in enumerate(cases):
-        part = slice(c * count, (c + 1) * count)
-        label = f"{'interpolation' if mode else 'reference A only'}, {g:+d} mV gradient"
-        crossing = sweeps.level_crossing(BOWS_MV, worst[part], LIMIT_PCT)
-        summary.append(f"# {label}: {crossing_text(crossing, worst[part][BOWS_MV.index(0)], 'bow')}.")
-        plotted[(mode, g)] = currents[c * count + BOWS_MV.index(PLOT_BOW_MV)]
-        for b, w, k, row in zip(BOWS_MV, worst[part], lane[part], currents[part]):
-            rows.append([f"{b:+d}", f"{g:+d}", "on" if mode else "off", f"{w:.4f}", k] + [f"{v:.4f}" for v in row])
+    def label(interpolation, mid):
+        return ("three-point" if mid else "two-point") if interpolation else "reference A only"
 
-    figure, axes = new_figure()
+    rows, summary, plotted, curves = [], [], {}, {}
+    for c, (interpolation, g, mid) in enumerate(cases):
+        part = slice(c * count, (c + 1) * count)
+        name = f"{label(interpolation, mid)}, {g:+d} mV gradient"
+        at_zero = worst[part][BOWS_MV.index(0)]
+        crossing = sweeps.level_crossing(BOWS_MV, worst[part], LIMIT_PCT)
+        text = crossing_text(crossing, at_zero, "bow")
+        if mid:
+            half = sweeps.level_crossing(BOWS_MV, worst[part], BOW_LIMIT_PCT)
+            text += f"; {crossing_text(half, at_zero, 'bow', BOW_LIMIT_PCT)}"
+        summary.append(f"# {name}: {text}.")
+        plotted[(interpolation, g, mid)] = currents[c * count + BOWS_MV.index(PLOT_BOW_MV)]
+        curves[(interpolation, g, mid)] = worst[part]
+        for b, w, k, row in zip(BOWS_MV, worst[part], lane[part], currents[part]):
+            rows.append([f"{b:+d}", f"{g:+d}", label(interpolation, mid).replace(" ", "_"), f"{w:.4f}", k]
+                        + [f"{v:.4f}" for v in row])
+    at_plot = {key: lane_figures.worst_deviation_pct(row)[0] for key, row in plotted.items()}
+    commands, transistors = transistor_bow()
+    for (mid, g), (row, w) in sorted(transistors.items()):
+        rows.append([f"{PLOT_BOW_MV:+d}", f"{g:+d}", f"transistors_{'three' if mid else 'two'}-point", f"{w:.4f}",
+                     lane_figures.worst_deviation_pct(row)[1]] + [f"{v:.4f}" for v in row])
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 4.2), dpi=100)
     x = positions_um(found)
     # The reference-A-only lanes under the gradient span 12%, so they stay in the table only.
-    styles = {(1, 0): ("o-", 7, "interpolation, no gradient"),
-              (0, 0): ("s--", 5, "reference A only, no gradient"),
-              (1, 22): ("^:", 4, "interpolation, +22 mV gradient")}
-    for key, (style, size, label) in styles.items():
-        axes.plot(x, plotted[key], style, ms=size, label=label)
-    axes.set_xlabel("lane position along the row (um)")
-    axes.set_ylabel("lane current (uA)")
-    axes.set_title(f"Verilog-A model at tt, {PLOT_BOW_MV} mV bow: interpolation leaves it in place", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    styles = {(1, 0, False): ("o-", 6, "two-point"), (1, 0, True): ("s-", 5, "three-point"),
+              (0, 0, False): ("^--", 4, "reference A only"), (1, 22, True): ("v:", 4, "three-point, +22 mV")}
+    for key, (style, size, name) in styles.items():
+        left.plot(x, plotted[key], style, ms=size, label=name)
+    left.set_xlabel("lane position along the row (um)")
+    left.set_ylabel("lane current (uA)")
+    left.set_title(f"lanes under a {PLOT_BOW_MV} mV bow", fontsize=9)
+    left.grid(True, alpha=0.3)
+    left.legend(fontsize=7)
+    for key, (style, name) in {(1, 0, False): ("o-", "two-point"), (1, 0, True): ("s-", "three-point"),
+                               (1, 22, True): ("v:", "three-point, +22 mV")}.items():
+        right.plot(BOWS_MV, curves[key], style, ms=3, label=name)
+    for mid, marker in ((False, "kD"), (True, "ks")):
+        right.plot([PLOT_BOW_MV] * len(TRANSISTOR_BOW_GRADIENTS_MV),
+                   [transistors[(mid, g)][1] for g in TRANSISTOR_BOW_GRADIENTS_MV], marker, ms=5, mfc="none",
+                   label=f"transistors, {'three' if mid else 'two'}-point, +-22 mV")
+    right.axhline(BOW_LIMIT_PCT, color="red", lw=1, ls="--", label=f"bow row, {BOW_LIMIT_PCT:g}%")
+    right.axhline(LIMIT_PCT, color="red", lw=1, label=f"gradient row, {LIMIT_PCT:g}%")
+    right.set_xlabel("bow at the middle of the row (mV)")
+    right.set_ylabel("worst lane from lane mean (%)")
+    right.set_title("worst lane against the bow", fontsize=9)
+    right.grid(True, alpha=0.3)
+    right.legend(fontsize=7)
+    figure.suptitle("Verilog-A model at tt: a bowed threshold profile in both modes", fontsize=10)
     save(figure, "bow.png")
 
     lines = parameter_lines(found) + [
         "#",
         f"# Model lanes at tt, {vdd:g} V, with a bowed threshold profile, bow * 4 x (1 - x) at string position x,",
-        "# which is zero at both reference stacks, alone and on top of a +22 mV linear gradient.",
-        "# Interpolation only corrects the straight line between the two references, so the bow is left",
-        "# in the lane currents whether the lanes are interpolated or not.",
+        "# which is zero at both end references, alone and on top of a +22 mV linear gradient.",
+        "# With MID low (two-point) the string corrects only the straight line between the two ends, so the",
+        "# bow is left in the lane currents, as it is with every lane on reference A. With MID high",
+        "# (three-point) reference M at the middle of the row takes the full bow, and each half of the string",
+        "# leaves only the part of the bow that a straight line over half the row misses, about a quarter.",
+        f"# At a {PLOT_BOW_MV} mV bow the worst lane is "
+        + ", ".join(f"{at_plot[(1, 0, mid)]:.4f}% {'three' if mid else 'two'}-point" for mid in (False, True))
+        + f" (no gradient), and {at_plot[(1, 22, True)]:.4f}% three-point at +22 mV.",
+        f"# The bow row asks for at most {BOW_LIMIT_PCT:g}% in the three-point mode at a 5 mV bow and 22 mV"
+        " gradient, on transistors.",
+        "# Rows marked transistors come from the bow bench, which shifts every main and cascode device:",
+    ] + [f"#   `{command}`" for command in commands] + [
+        "# Worst deviation (%), transistors at a "
+        f"{PLOT_BOW_MV} mV bow: " + ", ".join(f"{transistors[(mid, g)][1]:.4f} {'three' if mid else 'two'}-point at"
+                                                f" {g:+d} mV" for mid in (False, True)
+                                                for g in TRANSISTOR_BOW_GRADIENTS_MV) + ".",
     ] + summary + ["#"]
-    lines += table(["bow_mv", "gradient_mv", "interpolation", "worst_dev_pct", "worst_lane"] + lane_header(), rows)
+    lines += table(["bow_mv", "gradient_mv", "mode", "worst_dev_pct", "worst_lane"] + lane_header(), rows)
     return "\n".join(lines) + "\n"
 
 
@@ -441,7 +509,7 @@ def mismatch_sweep():
     core = ROOT / "cells" / "kurib_core.spice"
     bias = ROOT / "cells" / "kurib_bias.spice"
     stack_size = device_size(core, "kurib_core", "xmain_0")
-    for name in ("xmain_ra", "xmain_rb", *(f"xmain_{k}" for k in range(sweeps.LANES))):
+    for name in ("xmain_ra", "xmain_rb", "xmain_rm", *(f"xmain_{k}" for k in range(sweeps.LANES))):
         if device_size(core, "kurib_core", name) != stack_size:
             raise RunError(f"{name} in kurib_core is not the size of xmain_0")
     mirror_size = device_size(bias, "kurib_bias", "xmain_in")
@@ -582,7 +650,8 @@ def generator():
 COMMIT = commit()
 
 
-def main():
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__ + " Writes doc/sweeps and doc/plots; run by make sweeps.").parse_args(argv)
     tt = f"{generator()}; parameters from `{fit_command('tt')}`"
     corners = (f"{generator()}; parameters from `signoff sim {CONFIG} model --corner CORNER --at "
                f"gradient_mv={FIT_GRADIENT_MV:g} -j 2 --out build/sweeps/model_CORNER` at {', '.join(CORNERS)}")

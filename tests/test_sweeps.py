@@ -28,16 +28,17 @@ def test_model_parameters_of_text_without_any_fails():
 def test_read_fit_of_the_model_bench_log():
     card, _ = sweeps.model_parameters((ROOT / "model" / "kurib.va").read_text())
     found = sweeps.read_fit((CASES / "model_fit_tt.log").read_text(), card)
-    assert found["sink_gm_id"] == pytest.approx(7.0123143)
-    assert found["gate_current"] == pytest.approx(1.7065175e-10)
-    assert found["offset_a"] == pytest.approx(-4.60741e-06)
-    assert "vcas" not in found and "lane0_model_ua" not in found
+    assert found["sink_gm_id"] == pytest.approx(6.994881)
+    assert found["gate_current"] == pytest.approx(1.7159613e-10)
+    assert found["offset_a"] == pytest.approx(3.25536e-06)
+    assert found["mirror_m"] == pytest.approx(0.99849) and found["fraction_m"] == pytest.approx(0.5)
+    assert "vcas" not in found and "lane0_model_ua" not in found and "mid_on" not in found
     assert not set(sweeps.UNFITTED) & set(found)
 
 
 def test_bench_lanes_of_the_model_bench_log():
     values = sweeps.bench_lanes((CASES / "model_fit_tt.log").read_text())
-    assert values[0] == pytest.approx(100.071) and values[3] == pytest.approx(99.9989)
+    assert values[0] == pytest.approx(99.7367) and values[3] == pytest.approx(99.6649)
 
 
 NAMES = ["ref_gate", "sink_gm_id", "en_width"]
@@ -63,11 +64,12 @@ def test_read_fit_missing_or_garbled_fails(log):
 # decks and their lane currents
 
 def test_model_deck_has_one_instance_a_point():
-    points = [sweeps.Point(1.2, {"gradient": 0.022}), sweeps.Point(1.08, {"interpolation": 0})]
+    points = [sweeps.Point(1.2, {"gradient": 0.022}), sweeps.Point(1.08, {"interpolation": 0}, mid=True)]
     text = sweeps.model_deck("title", {"sink_gm_id": 7.0}, points, "/x/kurib.osdi")
     outputs = " ".join(f"out{k}_0" for k in range(8))
-    assert f"n0 vdd0 0 en0 iref0 {outputs} kurib_fit gradient=0.022" in text
-    assert "kurib_fit interpolation=0" in text
+    assert f"n0 vdd0 0 en0 iref0 {outputs} mid0 kurib_fit gradient=0.022" in text
+    assert "mid1 kurib_fit interpolation=0" in text
+    assert "vmid0 mid0 0 0\n" in text and "vmid1 mid1 0 1.08\n" in text
     assert "vsupply1 vdd_source1 0 1.08" in text and "vlane7_1 out7_1 0 0.6" in text
     assert "pre_osdi /x/kurib.osdi" in text and "set num_threads=1" in text
     with pytest.raises(sweeps.SweepError):
@@ -225,7 +227,22 @@ def load_script():
 def test_script_exits_non_zero_when_a_sweep_fails(monkeypatch, capsys):
     script = load_script()
     monkeypatch.setattr(script.sweeps, "write_results", lambda plan: [plan[1].path.name])
-    assert script.main() == 1
+    assert script.main([]) == 1
     assert "bow.txt" in capsys.readouterr().err
     monkeypatch.setattr(script.sweeps, "write_results", lambda plan: [])
-    assert script.main() == 0
+    assert script.main([]) == 0
+
+
+def test_script_help_runs_no_sweep(monkeypatch, capsys):
+    script = load_script()
+
+    def refuse(plan):
+        raise AssertionError("a sweep ran for --help")
+    monkeypatch.setattr(script.sweeps, "write_results", refuse)
+    with pytest.raises(SystemExit) as stop:
+        script.main(["--help"])
+    assert stop.value.code == 0
+    assert "usage: " in capsys.readouterr().out
+    with pytest.raises(SystemExit) as stop:
+        script.main(["--corner", "tt"])
+    assert stop.value.code == 2
