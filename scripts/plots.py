@@ -18,7 +18,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from kurib import deck, lanes, loop, outres, probe, settle, spectrum, waves  # noqa: E402
+from kurib import deck, lanes, loop, netlist, outres, probe, settle, spectrum, waves  # noqa: E402
 
 CONFIG = "signoff/kurib.toml"
 LIMITS = ROOT / "signoff" / "kurib.limits.toml"
@@ -329,7 +329,16 @@ def startup_data(folders, supplies):
 
 
 def loop_data(folders):
-    _, probes = probe.insert_probes("\n".join(probe.expand(TOP, [TOP.parent])) + "\n")
+    """Buffer loops of the stability runs, which run with MID low, so buffer M's loop is not probed."""
+    text = "\n".join(probe.expand(TOP, [TOP.parent])) + "\n"
+    cells = next(iter(folders.values())) / "cells.spice"
+    if not cells.is_file():
+        raise PlotError(f"no cell netlist at {cells}")
+    ports = {name: circuit.ports for name, circuit in netlist.read_file(cells).items()}
+    circuit = netlist.read_subcircuits(text)["kurib"]
+    buffers = {name for name, _, _ in probe.buffer_loops(circuit)}
+    middle = [name for name in probe.middle_generator(circuit, ports) if name in buffers]
+    _, probes = probe.insert_probes(text, leave_out=middle)
     loops = {}
     for (corner, _), folder in folders.items():
         for instance, inn, node, voltage, _current in probes:
