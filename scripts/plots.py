@@ -397,8 +397,9 @@ def source_line():
 def write_figures(path, runs, outputs, pins, settled, points, loops):
     lines = [
         "# Figures for the datasheet, written by scripts/plots.py (make plots); do not edit.",
-        f"# From {source_line()}: kurib_core, kurib_buffer, kurib_bias and kurib_shift from their",
-        "# extracted layouts, as the sign-off run simulates them. Runs, each left under build/plots/BENCH:",
+        f"# From {source_line()}: kurib_core, kurib_buffer, kurib_bias, kurib_shift and kurib_switch from",
+        "# their extracted layouts, as the sign-off run simulates them, MID low. Runs, each left under",
+        "# build/plots/BENCH:",
     ]
     lines += [f"#   {shlex.join(r.command)}" for r in runs]
     lines += ["", "# Output bench: Rout from a line over 0.55 to 0.65 V, the lowest lane; the output range that keeps",
