@@ -28,12 +28,27 @@ make rules, and the planted fault input_quad_out_of_order, which moves one input
 order while both LVS runs still match, must fail that rule (signoff/kurib_buffer.toml and
 tests/test_layout_faults.py).
 
-The macro is drawn too (layout/kurib.py). It places the four leaves on the floorplan and joins
+The macro is drawn too (layout/kurib.py). It places the five leaves on the floorplan and joins
 them with straight segments from one route table, and R28 and R29 below are covered with it. The
 route table is also what tests/test_macro_layout.py reads to check that the wires carrying the
-bias's currents keep clear of every matched row (the ten stacks' rings, the buffers' input,
+bias's currents keep clear of every matched row (the eleven stacks' rings, the buffers' input,
 cascode and load groups, the bias's mirror and the shifts' sink mirrors), and that no MIM lies
 within 20 um of a stack.
+
+A fourth round read the plan for the three-point mode (MID) and the macro against the circuit as
+built, with scratch operating-point, loop-gain, noise and ripple runs on schematic copies that
+added the middle generator. R30 to R33 are its findings, and the mode was built with them. With
+MID low, the middle generator is off and VM, a node of the running string, sees only the open
+series switch and buffer M's INN gate. With MID high, buffer M drives VM through that switch and
+senses it on its own wire. The cascode-gradient bench, which shifts the cascodes' thresholds
+alone by +22 and -22 mV, answers the question of a second string for the cascode gates, which the
+specification names as later work. The string would be built only where that bench moved the
+worst lane by more than 0.1%. The largest change of any lane's deviation from the lane mean was
+0.0062% with MID low and 0.0023% with MID high, both at ff_1v32_105 (`signoff sim
+signoff/kurib.toml cascode_gradient` at the three corners in each mode, extracted leaves), because
+the cascodes' gradient reaches the lanes only through their output resistance. The second string
+is therefore not built. Runs S, T, L and G named in the table are those of the Kurib datasheet
+(Electrical characteristics).
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +292,55 @@ within 20 um of a stack.
        scripts/wire_loads.py writes from the route table of layout/kurib.py, each wire's
        resistance and capacitance from its layer, length and width. The same script writes the
        LVS copy layout/kurib.spice, with every wire's two ends on one net.
-     - every kind-models row on the four extracted leaves with the measured loads (run S); the
+     - every kind-models row on the extracted leaves with the measured loads (run S); the
        macro's LVS in both tools (run G, make lvs-klayout); make wires-check, which fails where
        the committed loads differ from the route table; pytest cases on the load arithmetic,
        the joined names and the LVS copy; the planted fault macro_input_on_string_end, a route
        drawn on the wrong track, caught by the macro's LVS
+   * - R30
+     - Buffer M turned off only at its gates leaves its 66 um, 4 um second-stage sink on VM, a
+       node of the running string: 0.48 uA at ff_1v32_105 pulls VM down 62 mV and lanes 3 and 4
+       lose 28% with MID low.
+     - high
+     - A series switch (kurib_switch, two stacked NMOS of W 1 um, L 0.13 um) between buffer M's
+       output and VM, inside its Kelvin loop, open with MID low. Buffer M's own output clamp
+       then holds the switch's far side at VSS, and the end buffers keep theirs. The switch's
+       on-resistance (122 kOhm at ss_1v08_m40, run L) is in buffer M's stability run.
+     - vm_leakage row with MID low (signoff/kurib_two.toml, leakage bench on the real cells, each
+       wire's current into VM added) at every corner and at the hot crossings (make crossings);
+       every locked row in the two-point run; the switch's own rows (off_leakage, on_resistance)
+   * - R31
+     - The plan's 0.3 nA at VM cannot be met while INN senses VM, because that gate alone
+       (156 um2) draws 0.53 nA at ff_1v32_105.
+     - medium
+     - Budget set from its consequence: at most 1.5 nA into VM from all sources, about 0.2 mV and
+       0.1% at lanes 3 and 4. The switch's W is 1 um, not 0.5 um, to keep its on-resistance
+       inside the 200 kOhm that buffer M's loop was checked with.
+     - vm_leakage row (1.17 nA at ff_1v32_105, of which 0.53 nA is INN's gate and 0.64 nA the open
+       switch, and 0.12 nA at tt, run S); tests/test_leakage.py
+   * - R32
+     - The stack finder stops on an eleventh stack, so the gradient, headroom and model benches
+       stop with it. Once admitted, reference M sits where the linear gradient is zero, so the
+       linear rows read the same whether it is placed right, wrong or not shifted. The macro
+       finder misses DM, and the headroom bench would report the off middle generator.
+     - medium
+     - The stack count comes from the configuration (--stacks 11), DM is placed at 450 um and GM
+       is a reference gate. DM is among the macro finder's drains. The headroom bench leaves the
+       middle generator out only with MID low and prints that it did. The bow row runs in the
+       three-point run on the extracted leaves with the macro's measured wire loads.
+     - planted fault reference_m_gate_on_tap3 (reference M's gate on lane 3's tap in schematic,
+       CDL copy and layout alike, so both LVS runs match), caught by the bow row at every corner
+       (worst 0.96% at ss_1v08_m40 against 0.5%, run T);
+       finder pytest cases on eleven-stack netlists (tests/test_netlist.py), macro finder cases
+       with DM (tests/test_macro.py)
+   * - R33
+     - The drawn core already uses x = 450 um: the middle VSS riser and its via to TopMetal2,
+       the rail's middle feed and the bar of the string's inner node. Reference M would be the
+       only stack with Metal5 and a via stack over it, and its gate wire would land on the bar.
+     - medium
+     - Lanes 3 and 4 reach VSS through the risers at 350 and 550 um, the rail is fed at 425 and
+       475 um in the gaps beside reference M's ring, GM's wire ends 4 um above the string and VM
+       leaves its bar at 443 um on Metal2. The rail drop is 21 uV by the hand calculation beside
+       the rail, and the solve of the drawn straps gives 21 uV for the eleven stacks.
+     - the core's drc, lvs and rule script; the hand calculation in layout/kurib_core.py;
+       scripts/wire_loads.py's solve (make wires-check)

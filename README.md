@@ -10,6 +10,13 @@ so its gate voltage carries the local threshold. A unity-gain buffer copies each
 voltage onto its end of an rhigh string, and every lane's gate hangs on the string at its own
 position, so a linear gradient is cancelled with no switching or calibration.
 
+A bowed profile is not cancelled by two ends. With MID high, Kurib runs in its three-point mode:
+a third reference stack at the middle of the row (x = 450 um), with its own level shift and
+buffer, drives the string's inner node VM between lanes 3 and 4, so each half of the row is
+interpolated on its own and the error of a bow falls to about a quarter. With MID low, Kurib is
+the specification's two-point circuit, and the middle generator is off and cut from the string.
+Both modes are signed off.
+
 Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, sized from gm/ID tables
 swept from the kit (`make gmid`, tables in gmid/tables). Supply is 1.08 to 1.32 V and the
 temperature range is -40 to 105 C. Every leaf cell (the core, the buffer, the bias and the level
@@ -19,27 +26,27 @@ those wires, and the macro's own row runs on the whole macro extracted. A Verilo
 (model/kurib.va) gives the lane currents against gradient, supply and corner, and carries the
 sweeps too long for CI. The datasheet for integrators is doc/datasheet.md.
 
-Kurib has no clocked logic. EN is decoded by two inverters in kurib_bias, so there is no
-synthesised block, no OpenROAD flow and no logic fault.
+Kurib has no clocked logic. EN and MID are decoded by two inverters and a NAND gate in
+kurib_bias, so there is no synthesised block, no OpenROAD flow and no logic fault.
 
 ## Block diagram
 
 ```
- IREF   EN                                                        VDD
-   |     |                                                         |
+ IREF   EN   MID                                                  VDD
+   |     |    |                                                    |
  +-------------------------------------------------------------------+
  | kurib_bias: cascoded PMOS mirror, VCAS and VCP branches,           |
- |             EN inverters and clamps                                |
+ |             EN and MID decode, clamps                              |
  +-------------------------------------------------------------------+
-  IRA IDA ISA IBA |        VCAS (all ten stacks)        IBB | ISB IDB IRB
-   |   |   |      v                                         v   |   |   |
-   +---+  [shift A]  [buffer A]                  [buffer B]  [shift B]  +---+
-     |     |     |    ^     |                       |    ^    |     |     |
-     DA----+     GA---+     VA-R-T0-R-T1- .. -T7-R-VB    +---GB     +----DB
-     |            |               |C   |C      |C         |               |
-  [ref A]---------+             sink0 sink1 .. sink7      +-----------[ref B]
-                                  |     |       |
-                                OUT0  OUT1    OUT7
+  IRA IDA ISA IBA |   IRM IDM ISM IBM, MIDEN   VCAS (all eleven stacks)   IBB | ISB IDB IRB
+   |   |   |      v          |                                          v   |   |   |
+   +---+  [shift A] [buffer A]   [shift M] [buffer M]-[switch]   [buffer B] [shift B] +---+
+     |     |     |    ^    |         |  GM    ^  |        |        |    ^    |     |     |
+     DA----+     GA---+    VA-R-T0- .. -T3-R-VM-R-T4- .. -T7-R-VB  +---GB    +----DB
+     |            |              |C      |C  |   |C      |C         |              |
+  [ref A]---------+            sink0 .. sink3 [ref M] sink4 .. sink7 +----------[ref B]
+                                 |       |         |       |
+                               OUT0    OUT3      OUT4    OUT7
 ```
 
 Each reference stack is diode-connected through a level shift (kurib_shift). The reference
@@ -53,17 +60,19 @@ of the host current, which is sunk at GA and given back at DA, so the stack stil
 
 | Cell | File | Contents |
 |---|---|---|
-| kurib_core | cells/kurib_core.spice, layout/kurib_core.py | ten identical cascoded stacks (main W 32 um L 4 um, cascode W 160 um L 2 um), 9 x 100 kOhm rhigh string of 50 kOhm units, three 6.7 pF cap_cmim per lane tap; drawn, with a TopMetal2 VSS rail |
+| kurib_core | cells/kurib_core.spice, layout/kurib_core.py | eleven identical cascoded stacks (main W 32 um L 4 um, cascode W 160 um L 2 um), reference M among them at 450 um, 9 x 100 kOhm rhigh string of 50 kOhm units with the inner node VM of the middle segment as a pin, three 6.7 pF cap_cmim per lane tap; drawn, with a TopMetal2 VSS rail |
 | kurib_shift | cells/kurib_shift.spice, layout/kurib_shift.py | one end generator's level shift: rppd from DA to GA at a 5 uA copy, 2 pF across it, the sink mirror at GA and a clamp that holds GA at VSS with EN low |
 | kurib_buffer | cells/kurib_buffer.spice, layout/kurib_buffer.py | two-stage OTA with an NMOS input pair in weak inversion, NMOS cascodes on the input drains with boost sinks, PMOS second stage, and Cc returned to the INP-side cascode source |
-| kurib_bias | cells/kurib_bias.spice, layout/kurib_bias.py | low-voltage cascode PMOS mirror from IREF (1:1 to IRA and IRB, 1:10 to the buffers, 1:20 to the shifts), VCAS branch that tracks the sink main's vdss, VCP branch, EN inverters and clamps |
-| kurib | cells/kurib.spice, layout/kurib.py | the top level: the bias, the core, two buffers and two shifts, joined by wire loads measured from the drawn routes (the kit's Rparasitic and cparasitic, cells/kurib_wires.spice); drawn as the macro |
+| kurib_bias | cells/kurib_bias.spice, layout/kurib_bias.py | low-voltage cascode PMOS mirror from IREF (1:1 to IRA, IRB and IRM, 1:10 to the buffers, 1:20 to the shifts), VCAS branch that tracks the sink main's vdss, VCP branch, EN inverters, the MID decode (MIDEN = MID and EN) that switches the middle copies' gates, and clamps |
+| kurib_switch | cells/kurib_switch.spice, layout/kurib_switch.py | two stacked NMOS (W 1 um, L 0.13 um) in series between buffer M's output and VM, closed by MIDEN inside buffer M's Kelvin loop |
+| kurib | cells/kurib.spice, layout/kurib.py | the top level: the bias, the core, three buffers and three shifts (ends A and B, and the middle generator with its switch), joined by wire loads measured from the drawn routes (the kit's Rparasitic and cparasitic, cells/kurib_wires.spice); drawn as the macro |
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | sink sources and tap capacitors return here |
 | EN | input | active high, CMOS level; low turns every lane off |
+| MID | input | active high, CMOS level, static; high runs the middle generator (three-point mode), low leaves the two-point circuit. Ignored while EN is low |
 | IREF | input | the host draws 100 uA out of this pin (a PMOS diode input) |
 | OUT0 to OUT7 | output | lane sinks, 100 uA each; within 1% of the 0.6 V current from 0.4 V to VDD at every corner and hot crossing (doc/datasheet.md) |
 
@@ -71,14 +80,19 @@ of the host current, which is sunk at GA and given back at DA, so the stack stil
 
 ![kurib macro layout](doc/layout_macro.png)
 
-The macro (layout/kurib.py, build/gds/kurib.gds) is 1356.2 x 448.0 um, 0.608 mm2. The core's row
+The macro (layout/kurib.py, build/gds/kurib.gds) is 1356.2 x 500.0 um, 0.678 mm2. The core's row
 runs along the top, reference A at x = 0 and reference B at x = 900 um in the core's frame, and
 its OUT pins sit on the top edge right above their lanes. Each end generator, the level shift
 above the buffer, stands beyond its reference stack across a 30 um channel of Metal4 risers, the
 side A cells mirrored so that their pins face the channel and side B the mirror image of side A.
-kurib_bias sits below the middle of the row. Between the core and the bias a band of Metal3
-tracks carries the bias's outputs to both channels, and a TopMetal2 bus over it feeds the core's
-VSS rail at both ends and in the middle. Every wire is drawn as straight segments from one route
+kurib_bias sits below the row, and the middle generator (shift M above buffer M, not mirrored,
+and the switch beside shift M) stands right of it, across a channel of risers that takes the
+bias's middle copies from its right edge. Between the core and the bias a band of Metal3 tracks
+carries the bias's outputs to both end channels, and a TopMetal2 bus over it feeds the core's
+VSS rail at both ends and on either side of reference M (x = 425 and 475 um). Above the band, a
+corridor of Metal3 tracks takes the middle generator's six wires to the core, where they rise on
+Metal4 in the gap between the MIM columns of lanes 3 and 4 and end at DM above reference M's
+ring, at GM above the string and at VM below it. Every wire is drawn as straight segments from one route
 table, the only routing there is. The reference currents enter at DA and DB, the shift feeds at
 the shifts' own DA pads, the buffers sense GA and GB at the core's pins, and each buffer drives
 its string end and senses it on two separate wires. The wires that carry the bias's currents
@@ -89,25 +103,28 @@ scripts/wire_loads.py reads the route table and writes each wire's resistance an
 (the kit's typical sheet resistance, via cuts and capacitance per area and edge, from its Magic
 extraction rules) into cells/kurib_wires.spice, which the simulated top level cells/kurib.spice
 includes. Its printout (`make wires`, computed from the drawn routes, no simulation) gives the
-figures here. The reference feeds run 3 um wide and come to 34 Ohm (IRA) and 42 Ohm (IRB), the 5 and
-10 uA feeds 72 to 112 Ohm, and the sense wires about 20 Ohm. The same script writes the LVS copy
-layout/kurib.spice, in which each wire's two ends are one net, and solves the VSS straps: with
-100 uA in each stack the ten sources lie within 15 uV of each other, against the core's budget
-of 0.1 mV.
+figures here. The reference feeds run 3 um wide and come to 34 Ohm (IRA), 43 Ohm (IRB) and
+27 Ohm (IRM), the 5 and 10 uA feeds 18 to 114 Ohm, the end generators' sense wires about 20 Ohm
+and the middle generator's, which cross to the core, 68 to 76 Ohm. The same script writes the LVS
+copy layout/kurib.spice, in which each wire's two ends are one net, and solves the VSS straps:
+with 100 uA in each stack, reference M included, the eleven sources lie within 21 uV of each
+other, against the core's budget of 0.1 mV.
 
 Pins, from the LEF abstract layout/kurib.lef (written from the GDS by scripts/lef.py), with
 positions from the macro's lower-left corner:
 
 | Pin | Layer | Direction, use | Shape (um) | Position of its lower-left corner (um) |
 |---|---|---|---|---|
-| OUT0 to OUT7 | Metal2 | output, analog | 0.6 x 1.0 on the top edge | x = 327.8 + 100 k, y = 447.0 |
+| OUT0 to OUT7 | Metal2 | output, analog | 0.6 x 1.0 on the top edge | x = 327.8 + 100 k, y = 499.0 |
 | VDD | TopMetal2 | inout, power | 15 x 5 on the bottom edge | x = 558.1, y = 0 |
-| VSS | TopMetal2 | inout, ground | two of 20 x 5 on the bottom edge | x = 458.1 and 878.1, y = 0 |
+| VSS | TopMetal2 | inout, ground | two of 20 x 5 on the bottom edge | x = 458.1 and 920.1, y = 0 |
+| MID | Metal2 | input, signal | 1 x 1 on the bottom edge | x = 481.6, y = 0 |
 | EN | Metal2 | input, signal | 1 x 1 on the bottom edge | x = 485.6, y = 0 |
 | IREF | Metal2 | inout, analog | 1 x 1 on the bottom edge | x = 517.6, y = 0 |
 
 The integrator provides:
 - a host sink of 100 uA out of IREF, working from 0.52 V to 1.24 V (doc/datasheet.md, Pins);
+- MID tied or driven to a static level, high for the three-point mode;
 - VDD and VSS decoupling at the macro, and both VSS pins joined, because each feeds half the bus;
 - each lane's wiring from its OUT pin straight up to its front end, the tail node held between
   0.4 V and VDD;
@@ -125,16 +142,21 @@ cells/kurib.v is a Verilog stub with the same ports and no logic.
 
 The drawn core is 970 x 294 um (doc/layout.png, made by scripts/layout_png.py from the GDS).
 One stack cell, the eight-finger cascode above the main device inside its own ring of substrate contacts, is
-placed ten times by translation on the 100 um pitch, with reference A at x = 0 and reference B at
-x = 900 um in line with the lanes. A 20 um TopMetal2 VSS rail and the Metal3 VCAS line run over
+placed eleven times by translation, on the 100 um pitch with reference A at x = 0 and reference B at
+x = 900 um in line with the lanes, and reference M at x = 450 um between lanes 3 and 4 (26 um
+from their rings). A 20 um TopMetal2 VSS rail and the Metal3 VCAS line run over
 the row and 35 um past its ends, so the end stacks see the same wires as the lanes. The 18 rhigh
 units of the string lie in one orientation 27 um below the rings, with each tap at its lane's x
 and joined to its main gate by the same Metal2 wire. The reference gates end on a pad of the same
-shape and reach the GA and GB pins, apart from the string ends VA and VB. Three 6.7 pF cap_cmim
-stand in each lane column below the string (107,094 um2 of MIM in all), none within 20 um of a
-stack. The rail is fed at both ends and in the middle, and its drop between stacks is 22 uV by
-the hand calculation beside it in the script, with the feeds held equal. In the macro they come
-from the bus's risers, and the solve above gives 15 uV.
+shape and reach the GA and GB pins, apart from the string ends VA and VB. Reference M's gate wire ends
+at the GM pin 4 um above the string, and VM leaves the middle segment's inner node on Metal2 at
+x = 443 um, down to its pin below the string. Three 6.7 pF cap_cmim stand in each lane column
+below the string (107,094 um2 of MIM in all), none within 20 um of a stack. The gap between the
+columns of lanes 3 and 4 holds no Metal5 tab and no riser, so the macro's wires can rise through
+it to reference M. The rail is fed at both ends and at x = 425 and 475 um, in the gaps beside
+reference M's ring, and its drop between stacks is 21 uV by the hand calculation beside it in the
+script, with the feeds held equal. In the macro they come from the bus's risers, and the solve
+above gives 21 uV.
 
 ### Drawn leaves
 
@@ -153,14 +175,19 @@ so the rule script can measure the groups' centroids.
   and the small PMOS devices in the same NWell. Cc (43 x 43 um) stands beside the pair, not over
   it. The boost sinks run in six rows of alternating sides, and the bias, tail and second-stage
   sink are built from one 2.75 um finger in adjacent rows.
-- kurib_bias (298 x 117 um). The mirror row is one column per 10 um main finger with its
-  two-finger cascode unit above it. The mirror input and the 1:1 copies IRA and IRB take 60
-  columns in a mirror-symmetric order between dummies, and the buffer copies and branch feeds
-  stand outside them in the same row. The gate filter's rhigh units and cap_cmim sit beside the
-  row, and the VCP and VCAS branches, the EN inverters and the clamps in two rows below it.
+- kurib_bias (384 x 146 um). The mirror row is one column per 10 um main finger with its
+  two-finger cascode unit above it. The mirror input and the 1:1 copies IRA, IRB and IRM take 80
+  columns in a mirror-symmetric order between dummies, and the buffer and shift copies (the
+  middle generator's among them) and the branch feeds stand outside them in the same row. The
+  middle copies' gates are switched (PGM and VCPM), so the VCP line over the cascodes is cut
+  round each of their columns. The gate filter's rhigh units and cap_cmim sit beside the row, and
+  the VCP and VCAS branches, the EN and MID decode, the gate switches and the clamps in two rows
+  below it. The middle copies leave from pins on the right edge.
 - kurib_shift (60 x 50 um). The five rppd units stand side by side in one orientation, the 2 pF
   cap_cmim beside them, and the 5 uA sink mirror is drawn as two halves of each device in ABBA
   order between dummies.
+- kurib_switch (5 x 5 um). The two NMOS share one poly bar for EN inside a substrate ring, and are
+  drawn in Metal1 and Metal2 only.
 
 Every leaf has a ring of plain substrate contacts with a TopMetal2 VSS strap on its lower side,
 and the PMOS devices sit in NWell with plain n+ ties, so neither LVS tool sees a tap device.
@@ -169,20 +196,25 @@ Dummies have every terminal on one rail and both LVS tools drop them.
 The checks below were run on this commit's GDS: signoff's by `signoff run` on each cell's
 configuration (signoff/kurib_macro.toml for the macro), the others by the make targets. The
 macro's configuration has one row, the gradient at +22 and -22 mV on the whole macro extracted
-flat, whose bench finds the ten stacks by their drains.
+flat with MID low, whose bench finds the eleven stacks by their drains.
 
-| Check | Command | kurib_core | kurib_buffer | kurib_bias | kurib_shift | kurib (macro) |
-|---|---|---|---|---|---|---|
-| DRC, kit's KLayout deck (density and antenna rules not run there) | `signoff run signoff/CONFIG.toml` | clean | clean | clean | clean | clean |
-| LVS, Magic and netgen | same | match | match | match | match | match, against layout/kurib.spice |
-| LEF abstract, signoff's lef check | same | | | | | pass (layout/kurib.lef) |
-| Area (signoff's figure) | same | 285,570 um2 | 15,393 um2 | 34,970 um2 | 3,044 um2 | 607,580 um2 |
-| The cell's own row | same | core_gradient 0.154% (at most 1%) | buffer_offset 50.0 uV (at most 300 uV) | copy_error 0.141% (at most 0.3%) | shift_window 3.7 mV inside (at least 0) | macro_gradient 0.123% (at most 1%), extracted macro |
-| LVS, kit's KLayout deck, against the generated CDL copy layout/CELL.cdl | `make lvs-klayout` | match | match | match | match | match |
-| Antenna, kit's KLayout deck with --antenna_only | `make antenna` | clean | clean | clean | clean | clean |
-| LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 11.3 um | 17.4 um | 6.3 um | 4.4 um | 17.4 um |
-| Wide-metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) | same | kept | kept | kept | kept | kept |
-| Common centroid, each member within 0.1 um of its group's centroid | same | no group | 0.000 um (input, cascode, load) | 0.000 um (mirror, mirror_cascode) | 0.000 um (sink) | measured in each leaf |
+| Check | Command | kurib_core | kurib_buffer | kurib_bias | kurib_shift | kurib_switch | kurib (macro) |
+|---|---|---|---|---|---|---|---|
+| DRC, kit's KLayout deck (density and antenna rules not run there) | `signoff run signoff/CONFIG.toml` | clean | clean | clean | clean | clean | clean |
+| LVS, Magic and netgen | same | match | match | match | match | match | match, against layout/kurib.spice |
+| LEF abstract, signoff's lef check | same | | | | | | pass (layout/kurib.lef) |
+| Area (signoff's figure) | same | 285,570 um2 | 15,393 um2 | 56,160 um2 | 3,044 um2 | 26 um2 | 678,100 um2 |
+| The cell's own rows | same | core_gradient 0.154% (at most 1%) | buffer_offset 50.0 uV (at most 300 uV) | copy_error 0.225%, copy_error_mid 0.233% (at most 0.3%), mid_off 0.051 uA (at most 0.1 uA) | shift_window 3.7 mV inside (at least 0) | off_leakage 0.65 nA (at most 0.8 nA), on_resistance 122 kOhm (at most 200 kOhm) | macro_gradient 0.154% (at most 1%), extracted macro |
+| LVS, kit's KLayout deck, against the generated CDL copy layout/CELL.cdl | `make lvs-klayout` | match | match | match | match | match | match |
+| Antenna, kit's KLayout deck with --antenna_only | `make antenna` | clean | clean | clean | clean | clean | clean |
+| LU.b, every part of each N+ area within 20 um of a tie | `make rules` | 11.3 um | 17.4 um | 6.3 um | 4.4 um | 1.8 um | 17.4 um |
+| Wide-metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) | same | kept | kept | kept | kept | M1 and M2 kept (no upper metal) | kept |
+| Common centroid, each member within 0.1 um of its group's centroid | same | no group | 0.000 um (input, cascode, load) | 0.000 um (mirror, mirror_cascode) | 0.000 um (sink) | no group | measured in each leaf |
+
+The bias's copy error is worst in the three-point mode. Its middle copies' mains then hang on the
+mirror's gate through the 100 kOhm filter, and their gate current lowers every copy by 0.085% at
+ff_1v32_105 (0.140% with MID low, 0.225% with MID high, sign-off run of signoff/kurib_bias.toml,
+extracted bias).
 
 The rule script (kurib/rules.py) measures the whole N+ area, because the kit's own LU.b check
 passes an area that merely touches the 20 um zone around a tie. A planted layout fault,
@@ -199,13 +231,18 @@ current sets the IREF pin voltage and the two reference copies. Each reference g
 stack's gate law at its copy plus the local threshold shift, and each string end adds its
 buffer's offset. A tap is the straight line between the ends at the lane's string fraction, less
 the sag of the sinks' gate current, and a lane's current is the sink law at its tap less its own
-threshold shift. The threshold profile and the mismatch terms are instance parameters. Every other
+threshold shift. The model has the MID pin too. With MID high, VM is reference M's gate plus
+buffer M's offset, each tap is the straight line between the two driven nodes on either side of
+it, and the sag is that of a string held at three nodes. The threshold profile and the mismatch terms are instance parameters. Every other
 parameter is fitted by the model bench (benches/model.py) at its corner, from block simulations
 of the netlists that sign-off simulates: kurib_bias feeding both buffers, and kurib_core alone with
 each reference joined to its gate through its kurib_shift. The bench then runs the model and the
 whole circuit on transistors at +22 and -22 mV and prints the worst lane difference (the model
-row) and every fitted parameter. Its worst lane difference is 0.018 uA at tt, 0.026 uA at
-ss_1v08_m40 and 0.020 uA at ff_1v32_105, against 1 uA (sign-off run, extracted core and leaves). Past three
+row) and every fitted parameter. Its worst lane difference is 0.019 uA at tt, 0.027 uA at
+ss_1v08_m40 and 0.072 uA at ff_1v32_105 with MID low, and 0.058, 0.056 and 0.078 uA with MID
+high, against 1 uA (make views, extracted core and leaves). The model has no term for the
+leakage into VM with MID low, and at ff_1v32_105 the transistors' lanes 3 and 4 sit 0.07 uA below
+the model's while the end lanes agree. Past three
 units of their exponent, the IREF pin law and the sink law continue as straight lines, so that
 ngspice cannot settle on a far point where the currents are kiloamperes.
 
@@ -213,11 +250,13 @@ ngspice cannot settle on a far point where the currents are kiloamperes.
 corner, into doc/sweeps (generated files that name their generator and the run behind them) and
 doc/plots. With interpolation the worst lane stays at 0.042% from -50 to +50 mV, while every lane
 on reference A alone (the single-reference mirror that interpolation replaces) passes 1% at
-3.7 mV. A bowed threshold profile is not corrected and takes the worst lane to 1% at about 4 mV
-of bow. From 1.08 to 1.32 V the lane mean moves by 0.051 uA. Ten thousand mismatch samples drawn
-from the kit's mismatch figures give 0.53 to 0.63% sigma/mean per lane, led by the buffers'
-offset of 0.78 mV sigma, against 0.50 to 0.70% from the 30 transistor samples and the
-specification's 1.5%.
+3.7 mV. With MID low a bowed threshold profile is not corrected and takes the worst lane to 1% at
+about 4 mV of bow. With MID high a 5 mV bow leaves 0.29% on the model (1.27% with MID low), and
+the worst lane stays within 0.5% up to a bow of about 8 mV. The transistors read 0.32% and 1.33%
+at a 5 mV bow with a 22 mV gradient. From 1.08 to 1.32 V the lane mean moves by 0.051 uA. Ten
+thousand mismatch samples drawn from the kit's mismatch figures give 0.53 to 0.63% sigma/mean per
+lane, led by the buffers' offset of 0.78 mV sigma, against 0.52 to 0.65% from the 30 transistor
+samples with MID low and the specification's 1.5%.
 
 A planted circuit fault, string_ends_swapped (tests/faults), wires the core's string ends the
 wrong way round at the top level. No block changes, so the model's fitted parameters do not move,
@@ -231,65 +270,121 @@ both LVS runs still match, and the gradient row fails at every corner (1.45 to 2
 the gradient bench places each stack by the port it drains and not by where its gate sits on the
 string. A layout fault, reference_gate_on_string_end, is caught by the core's LVS, and another,
 macro_input_on_string_end, draws the buffers' input wires on the string ends' track, which the
-macro's LVS catches.
+macro's LVS catches. reference_m_gate_on_tap3 joins reference M's gate to lane 3's tap in the
+core's schematic, CDL copy and layout, so both LVS runs match and the linear rows read almost as
+before, because the gradient is zero at 450 um. The bow row of the three-point run catches it at
+every corner (0.96% at ss_1v08_m40, against 0.5%).
 
 ## Results
 
 doc/views.md, written by `make views`, gives every row's worst figure over its corners in each
 view. The schematic column has every block from its schematic (`signoff sim --schematic`). The
-extracted column has kurib_core, kurib_buffer, kurib_bias and kurib_shift from their extracted
+extracted column has kurib_core, kurib_buffer, kurib_bias, kurib_shift and kurib_switch from their extracted
 layouts, capacitance only, joined by the top level's wire loads measured from the drawn routes,
 as the sign-off run simulates them. The model column holds the rows that the model speaks to.
-The next four rows are the drawn leaves' own rows, each on its cell alone, and the last is the
-macro's own, on the whole macro extracted flat (no schematic view). The sign-off run of this commit on a clean clone,
+The whole circuit's rows come twice, with MID low (the two-point mode, vm_leakage among them) and
+with MID high (marked, with the bow, mode-change and buffer M rows). The next six rows are the
+drawn leaves' own rows, each on its cell alone, and the last is the macro's own, on the whole
+macro extracted flat with MID low (no schematic view). The sign-off run of this commit on a clean clone,
 which CI makes, gives the same figures as the extracted column. Per-corner figures are in
-doc/datasheet.md.
+doc/datasheet.md. One stretch row is missed, on the schematic only: lane 7's sigma/mean of 0.715%
+with MID low against the design's own aim of 0.7%, which gates nothing (the extracted view reads
+0.643%).
 
 | Row | Limit | Schematic | Extracted layout | Model |
 |---|---|---|---|---|
-| function_typical | at most 2 % | 0.2291 at tt | 0.2118 at tt | 0.2094 at tt gradient_mv=0.0 |
-| function | at most 5 % | 0.4844 at ff_1v32_105 | 0.4579 at ff_1v32_105 | 0.4572 at ff_1v32_105 gradient_mv=0.0 |
+| function_typical | at most 2 % | 0.2454 at tt | 0.2284 at tt | 0.209 at tt gradient_mv=0.0 |
+| function | at most 5 % | 0.5638 at ff_1v32_105 | 0.5378 at ff_1v32_105 | 0.456 at ff_1v32_105 gradient_mv=0.0 |
 | function_disabled | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
-| startup | at most 500 us | 174.1 at ss_1v08_m40 | 175.2 at ss_1v08_m40 |  |
-| stability | at least 60 deg | 64.81 at ff_1v32_105 | 64 at ff_1v32_105 |  |
-| gradient | at most 1 % | 0.1237 at ff_1v32_105 gradient_mv=22.0 | 0.1232 at ff_1v32_105 gradient_mv=22.0 | 0.1114 at ff_1v32_105 gradient_mv=-22.0 |
-| gradient_stretch | at most 0.3 % (stretch) | 0.1237 at ff_1v32_105 gradient_mv=22.0 | 0.1232 at ff_1v32_105 gradient_mv=22.0 | 0.1114 at ff_1v32_105 gradient_mv=-22.0 |
-| mismatch_lane0 | at most 0.015 | 0.005476 at tt, sigma/mean of 30 samples | 0.006603 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane1 | at most 0.015 | 0.005053 at tt, sigma/mean of 30 samples | 0.007006 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane2 | at most 0.015 | 0.005823 at tt, sigma/mean of 30 samples | 0.006017 at tt, sigma/mean of 30 samples | 0.005477 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane3 | at most 0.015 | 0.006369 at tt, sigma/mean of 30 samples | 0.00541 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane4 | at most 0.015 | 0.00517 at tt, sigma/mean of 30 samples | 0.004991 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane5 | at most 0.015 | 0.005931 at tt, sigma/mean of 30 samples | 0.00504 at tt, sigma/mean of 30 samples | 0.005506 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane6 | at most 0.015 | 0.005525 at tt, sigma/mean of 30 samples | 0.005747 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane7 | at most 0.015 | 0.006283 at tt, sigma/mean of 30 samples | 0.005589 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
-| noise | at most 15 pA/rtHz | 6.157 at ff_1v32_105 | 6.141 at ff_1v32_105 |  |
-| noise_stretch | at most 10 pA/rtHz (stretch) | 6.157 at ff_1v32_105 | 6.141 at ff_1v32_105 |  |
-| ripple | at most 20 uA/V | 1.716 at ff_1v32_105 | 1.919 at ff_1v32_105 |  |
+| startup | at most 500 us | 175.2 at ss_1v08_m40 | 175.5 at ss_1v08_m40 |  |
+| stability | at least 60 deg | 64.81 at ff_1v32_105 | 63.98 at ff_1v32_105 |  |
+| gradient | at most 1 % | 0.1541 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
+| gradient_stretch | at most 0.3 % (stretch) | 0.1541 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
+| mismatch_lane0 | at most 0.015 | 0.006665 at tt, sigma/mean of 30 samples | 0.006496 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1 | at most 0.015 | 0.00632 at tt, sigma/mean of 30 samples | 0.006372 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2 | at most 0.015 | 0.005936 at tt, sigma/mean of 30 samples | 0.005166 at tt, sigma/mean of 30 samples | 0.005476 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3 | at most 0.015 | 0.005817 at tt, sigma/mean of 30 samples | 0.005647 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4 | at most 0.015 | 0.005855 at tt, sigma/mean of 30 samples | 0.005705 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5 | at most 0.015 | 0.005885 at tt, sigma/mean of 30 samples | 0.005674 at tt, sigma/mean of 30 samples | 0.005505 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6 | at most 0.015 | 0.006202 at tt, sigma/mean of 30 samples | 0.006069 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7 | at most 0.015 | 0.00715 at tt, sigma/mean of 30 samples | 0.006431 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
+| noise | at most 15 pA/rtHz | 6.136 at ff_1v32_105 | 6.121 at ff_1v32_105 |  |
+| noise_stretch | at most 10 pA/rtHz (stretch) | 6.136 at ff_1v32_105 | 6.121 at ff_1v32_105 |  |
+| ripple | at most 20 uA/V | 1.699 at ff_1v32_105 | 1.954 at ff_1v32_105 |  |
 | compliance | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1898 at ss_1v08_m40 |  |
 | power | at most 0.8 mA | 0.3908 at tt | 0.3909 at tt |  |
-| model | at most 1 uA | 0.0264 at ss_1v08_m40 gradient_mv=22.0 | 0.0259 at ss_1v08_m40 gradient_mv=22.0 |  |
-| sense | at most 10 uV | 0.002717 at ff_1v32_105 | 0.002729 at ff_1v32_105 |  |
-| buffer_supply | at most 0.05 V/V | 0.0176 at ff_1v32_105 | 0.01778 at ff_1v32_105 |  |
+| model | at most 1 uA | 0.0724 at ff_1v32_105 gradient_mv=22.0 | 0.0723 at ff_1v32_105 gradient_mv=22.0 |  |
+| sense | at most 10 uV | 0.006368 at ff_1v32_105 | 0.004588 at ff_1v32_105 |  |
+| buffer_supply | at most 0.05 V/V | 0.01743 at ff_1v32_105 | 0.0173 at ff_1v32_105 |  |
 | buffer_gain_margin | at least 10 dB | 11.08 at ff_1v32_105 | 10.77 at ff_1v32_105 |  |
-| reference_loop | at least 60 deg | 74.13 at ss_1v08_m40 | 75.84 at ss_1v08_m40 |  |
+| reference_loop | at least 60 deg | 74.11 at ss_1v08_m40 | 76.03 at ss_1v08_m40 |  |
 | headroom | at least 30 mV | 30.88 at ss_1v08_m40 | 30.88 at ss_1v08_m40 |  |
-| reference_vds | at most 5 mV | 1.876 at ff_1v32_105 | 1.879 at ff_1v32_105 |  |
-| output_resistance | at least 1 MOhm | 1.121 at ff_1v32_105 | 1.12 at ff_1v32_105 |  |
-| output_floor | at most 0.45 V | 0.3822 at ff_1v32_105 | 0.3823 at ff_1v32_105 |  |
-| output_floor_budget | at least 0 mV | 67.8 at ff_1v32_105 | 67.7 at ff_1v32_105 |  |
-| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.005476 at tt, sigma/mean of 30 samples | 0.006603 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.005053 at tt, sigma/mean of 30 samples | 0.007006 at tt, sigma/mean of 30 samples (missed) |  |
-| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005823 at tt, sigma/mean of 30 samples | 0.006017 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.006369 at tt, sigma/mean of 30 samples | 0.00541 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.00517 at tt, sigma/mean of 30 samples | 0.004991 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005931 at tt, sigma/mean of 30 samples | 0.00504 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.005525 at tt, sigma/mean of 30 samples | 0.005747 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.006283 at tt, sigma/mean of 30 samples | 0.005589 at tt, sigma/mean of 30 samples |  |
+| reference_vds | at most 5 mV | 1.924 at ff_1v32_105 | 1.927 at ff_1v32_105 |  |
+| output_resistance | at least 1 MOhm | 1.118 at ff_1v32_105 | 1.118 at ff_1v32_105 |  |
+| output_floor | at most 0.45 V | 0.3821 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
+| output_floor_budget | at least 0 mV | 67.9 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
+| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.006665 at tt, sigma/mean of 30 samples | 0.006496 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.00632 at tt, sigma/mean of 30 samples | 0.006372 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005936 at tt, sigma/mean of 30 samples | 0.005166 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.005817 at tt, sigma/mean of 30 samples | 0.005647 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.005855 at tt, sigma/mean of 30 samples | 0.005705 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005885 at tt, sigma/mean of 30 samples | 0.005674 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.006202 at tt, sigma/mean of 30 samples | 0.006069 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.00715 at tt, sigma/mean of 30 samples (missed) | 0.006431 at tt, sigma/mean of 30 samples |  |
+| vm_leakage | at most 1.5 nA | 1.168 at ff_1v32_105 | 1.169 at ff_1v32_105 |  |
+| function_typical, MID high | at most 2 % | 0.1977 at tt | 0.1765 at tt | 0.1546 at tt gradient_mv=0.0 |
+| function, MID high | at most 5 % | 0.3434 at ff_1v32_105 | 0.3078 at ff_1v32_105 | 0.275 at ff_1v32_105 gradient_mv=0.0 |
+| function_disabled, MID high | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
+| startup, MID high | at most 500 us | 48.2 at ss_1v08_m40 | 47.54 at ss_1v08_m40 |  |
+| stability, MID high | at least 60 deg | 64.82 at ff_1v32_105 | 63.99 at ff_1v32_105 |  |
+| gradient, MID high | at most 1 % | 0.02877 at ff_1v32_105 gradient_mv=22.0 | 0.02882 at ff_1v32_105 gradient_mv=22.0 | 0.03622 at ff_1v32_105 gradient_mv=-22.0 |
+| gradient_stretch, MID high | at most 0.3 % (stretch) | 0.02877 at ff_1v32_105 gradient_mv=22.0 | 0.02882 at ff_1v32_105 gradient_mv=22.0 | 0.03622 at ff_1v32_105 gradient_mv=-22.0 |
+| mismatch_lane0, MID high | at most 0.015 | 0.00542 at tt, sigma/mean of 30 samples | 0.005969 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1, MID high | at most 0.015 | 0.004332 at tt, sigma/mean of 30 samples | 0.00531 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2, MID high | at most 0.015 | 0.004267 at tt, sigma/mean of 30 samples | 0.004185 at tt, sigma/mean of 30 samples | 0.005476 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3, MID high | at most 0.015 | 0.004771 at tt, sigma/mean of 30 samples | 0.005657 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4, MID high | at most 0.015 | 0.005117 at tt, sigma/mean of 30 samples | 0.004994 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5, MID high | at most 0.015 | 0.005214 at tt, sigma/mean of 30 samples | 0.004448 at tt, sigma/mean of 30 samples | 0.005505 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6, MID high | at most 0.015 | 0.005066 at tt, sigma/mean of 30 samples | 0.005251 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7, MID high | at most 0.015 | 0.006496 at tt, sigma/mean of 30 samples | 0.005855 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
+| noise, MID high | at most 15 pA/rtHz | 9.34 at ff_1v32_105 | 9.317 at ff_1v32_105 |  |
+| noise_stretch, MID high | at most 10 pA/rtHz (stretch) | 9.34 at ff_1v32_105 | 9.317 at ff_1v32_105 |  |
+| ripple, MID high | at most 20 uA/V | 3.356 at ff_1v32_105 | 4.427 at ff_1v32_105 |  |
+| compliance, MID high | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1899 at ss_1v08_m40 |  |
+| power, MID high | at most 0.8 mA | 0.5679 at tt | 0.5679 at tt |  |
+| model, MID high | at most 1 uA | 0.0858 at ff_1v32_105 gradient_mv=22.0 | 0.0779 at ff_1v32_105 gradient_mv=22.0 |  |
+| sense, MID high | at most 10 uV | 0.009557 at ff_1v32_105 | 0.009608 at ff_1v32_105 |  |
+| buffer_supply, MID high | at most 0.05 V/V | 0.01758 at ff_1v32_105 | 0.01606 at ff_1v32_105 |  |
+| buffer_gain_margin, MID high | at least 10 dB | 11.08 at ff_1v32_105 | 10.77 at ff_1v32_105 |  |
+| reference_loop, MID high | at least 60 deg | 72.64 at ss_1v08_m40 | 75.83 at ss_1v08_m40 |  |
+| headroom, MID high | at least 30 mV | 30.9 at ss_1v08_m40 | 30.9 at ss_1v08_m40 |  |
+| reference_vds, MID high | at most 5 mV | 1.74 at ff_1v32_105 | 1.742 at ff_1v32_105 |  |
+| output_resistance, MID high | at least 1 MOhm | 1.12 at ff_1v32_105 | 1.12 at ff_1v32_105 |  |
+| output_floor, MID high | at most 0.45 V | 0.3821 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
+| output_floor_budget, MID high | at least 0 mV | 67.9 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
+| mismatch_stretch_lane0, MID high | at most 0.007 (stretch) | 0.00542 at tt, sigma/mean of 30 samples | 0.005969 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1, MID high | at most 0.007 (stretch) | 0.004332 at tt, sigma/mean of 30 samples | 0.00531 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane2, MID high | at most 0.007 (stretch) | 0.004267 at tt, sigma/mean of 30 samples | 0.004185 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3, MID high | at most 0.007 (stretch) | 0.004771 at tt, sigma/mean of 30 samples | 0.005657 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4, MID high | at most 0.007 (stretch) | 0.005117 at tt, sigma/mean of 30 samples | 0.004994 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5, MID high | at most 0.007 (stretch) | 0.005214 at tt, sigma/mean of 30 samples | 0.004448 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6, MID high | at most 0.007 (stretch) | 0.005066 at tt, sigma/mean of 30 samples | 0.005251 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7, MID high | at most 0.007 (stretch) | 0.006496 at tt, sigma/mean of 30 samples | 0.005855 at tt, sigma/mean of 30 samples |  |
+| middle_buffer_loop, MID high | at least 60 deg | 67.87 at tt | 67.15 at tt |  |
+| middle_buffer_gain_margin, MID high | at least 10 dB | 13.19 at tt | 12.89 at tt |  |
+| bow, MID high | at most 0.5 % | 0.3888 at ss_1v08_m40 bow_mv=5.0 gradient_mv=22.0 | 0.3887 at ss_1v08_m40 bow_mv=5.0 gradient_mv=22.0 |  |
+| mode_settle, MID high | at most 500 us | 30.5 at ss_1v08_m40 | 31.09 at ss_1v08_m40 |  |
+| mode_lane_max, MID high | at most 110 uA | 101.3 at tt | 101.1 at tt |  |
+| mode_lane_min, MID high | at least 0 uA | 27.32 at ss_1v08_m40 | 25.49 at ss_1v08_m40 |  |
 | core_gradient | at most 1 % | 0.154 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 |  |
 | buffer_offset | at most 300 uV | 49.95 at ss_1v08_m40 | 49.95 at ss_1v08_m40 |  |
-| copy_error | at most 0.3 % | 0.1607 at ff_1v32_105 | 0.1409 at ff_1v32_105 |  |
+| copy_error | at most 0.3 % | 0.2539 at ff_1v32_105 | 0.2247 at ff_1v32_105 |  |
+| copy_error_mid | at most 0.3 % | 0.263 at ff_1v32_105 | 0.2329 at ff_1v32_105 |  |
+| mid_off | at most 0.1 uA | 0.05309 at ff_1v32_105 | 0.05109 at ff_1v32_105 |  |
 | shift_window | at least 0 mV | 3.877 at ff_1v32_105 | 3.734 at ff_1v32_105 |  |
-| macro_gradient | at most 1 % |  | 0.1232 at ff_1v32_105 gradient_mv=22.0 |  |
+| off_leakage | at most 0.8 nA | 0.646 at ff_1v32_105 | 0.6459 at ff_1v32_105 |  |
+| on_resistance | at most 200 kOhm | 122.4 at ss_1v08_m40 | 122.4 at ss_1v08_m40 |  |
+| macro_gradient | at most 1 % |  | 0.1536 at ff_1v32_105 gradient_mv=22.0 |  |
 
 The headroom bench prints the operating point that the headroom rows rest on. The three corners
 come from the sign-off run, the hot crossings from `make crossings` (doc/crossings.txt), all with
@@ -299,30 +394,33 @@ the core, buffers, bias and level shifts extracted. Margins are VDS less PSP's v
 |---|---|---|---|---|---|---|---|
 | VDD less V(IREF) | 0.498 | 0.561 | 0.413 | 0.465 | 0.514 | 0.413 | V |
 | Reference gate GA | 0.464 | 0.496 | 0.435 | 0.473 | 0.513 | 0.435 | V |
-| VCAS | 0.572 | 0.595 | 0.558 | 0.603 | 0.649 | 0.558 | V |
+| VCAS | 0.572 | 0.595 | 0.557 | 0.603 | 0.649 | 0.557 | V |
 | Level shift, DA less GA | 131 | 142 | 119 | 133 | 146 | 119 | mV |
 | Lane main VDS | 0.293 | 0.250 | 0.351 | 0.357 | 0.363 | 0.351 | V |
-| Lane main, VDS less vdss | 43.0 | 43.8 | 43.0 | 45.3 | 47.3 | 43.0 | mV |
+| Lane main, VDS less vdss | 42.9 | 43.8 | 42.6 | 45.1 | 47.3 | 42.7 | mV |
 | Lane cascode at 0.6 V, VDS less vdss | 172 | 243 | 82 | 75 | 69 | 82 | mV |
-| Reference main, VDS less vdss | 42.7 | 44.7 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
-| Reference cascode, VDS less vdss | 167.0 | 280.5 | 37.4 | 80.7 | 126.5 | 37.4 | mV |
-| Reference main VDS less the lanes', largest | 0.22 | 0.97 | 1.88 | 0.17 | 2.10 | 1.89 | mV |
-| Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.5 | 41.9 | 45.5 | mV |
+| Reference main, VDS less vdss | 42.7 | 44.7 | 40.7 | 45.2 | 49.4 | 40.7 | mV |
+| Reference cascode, VDS less vdss | 167.1 | 280.5 | 37.8 | 80.8 | 126.5 | 37.7 | mV |
+| Reference main VDS less the lanes', largest | 0.23 | 0.97 | 1.93 | 0.17 | 2.10 | 1.94 | mV |
+| Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.5 | mV |
+| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.5 | 41.8 | 45.5 | mV |
 | Worst device of the level shifts | 213 | 290 | 125 | 159 | 194 | 125 | mV |
-| Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Gate current of lane 3's main device | 0.17 | 0.04 | 0.92 | 0.30 | 0.10 | 0.91 | nA |
+| Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.5 | mV |
+| Gate current of lane 3's main device | 0.17 | 0.04 | 0.91 | 0.30 | 0.10 | 0.91 | nA |
 
 ## Running it
 
 The design is signed off by `signoff`, the project's sign-off tool, which must be installed on
 the machine together with ngspice 45, OpenVAF, Magic, KLayout (its Python module under PYTHON_EXE), xschem, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a run
 whose last line is SIGNOFF PASS is signed off. An item in signoff/pending turns a missed row into
-SIGNOFF OPEN, and CI prints that list.
+SIGNOFF OPEN, and CI prints that list. The whole circuit is signed off in each mode:
+signoff/kurib.toml picks the mode from its [vars] entry (mode = "two" holds MID low), and
+`signoff run signoff/kurib.toml -D mode=three` runs it again with MID high. Each mode adds its
+own rows (signoff/kurib_two.toml, signoff/kurib_three.toml) to the locked ones.
 
 ```
 make run      # the whole circuit at the typical corner; prints the eight lane currents
-make check    # installs the Python packages, draws every cell, builds the model, runs the tests, the layout checks and the whole sign-off run
+make check    # installs the Python packages, draws every cell, builds the model, runs the tests, the layout checks and the whole sign-off run in both modes
 ```
 
 Other targets:
@@ -341,10 +439,10 @@ Other targets:
 | `make layout-png` | redraws doc/layout.png, the leaves' pictures (doc/layout_buffer.png, doc/layout_bias.png, doc/layout_shift.png) and the macro's (doc/layout_macro.png) |
 | `make model` | compiles model/kurib.va into build/kurib.osdi, which every sign-off simulation loads |
 | `make plots` | runs, outside CI, the gradient, model, startup, stability, output, noise_sweep and pins benches with `signoff sim` at the three corners on the extracted core and leaves (runs under build/plots), draws the datasheet's plots into doc/plots and records the figures read off them in doc/plots/figures.txt; it also redraws the layout pictures (about a minute) |
-| `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (about a minute) |
-| `make views` | runs, outside CI, every bench of the specification's rows and of our own rows, the drawn cells' own rows among them, on the schematic and on the extracted layouts, and the model bench, and writes doc/views.md (about four and a half minutes) |
+| `make sweeps` | runs, outside CI, the model's long sweeps (gradient with and without interpolation, bow in both modes, supply, 10,000 mismatch samples against 30 transistor samples) with parameters from the model bench at each corner; results in doc/sweeps, plots in doc/plots (a few minutes) |
+| `make views` | runs, outside CI, every bench of the specification's rows and of our own rows in both modes, the drawn cells' own rows among them, on the schematic and on the extracted layouts, and the model bench, and writes doc/views.md |
 | `make gmid` | sweeps the gm/ID tables |
-| `make crossings` | runs eight benches once, outside CI, at the hot crossings (tt at 105 C; ff at 1.08 V and 105 C; ss at 1.08 V and 105 C) and with the passive corners opposite to the transistors (scripts/crossings.toml, results in doc/crossings.txt; about five minutes). Every binding row and every row of our own was met there. The closest were 61.4 degrees of buffer phase margin and 31.1 mV of headroom at ss devices with bcs passives, and 10.8 dB of gain margin at ff, 1.08 V, 105 C |
+| `make crossings` | runs the shortest benches once, outside CI, at the hot crossings (tt at 105 C; ff at 1.08 V and 105 C; ss at 1.08 V and 105 C) and with the passive corners opposite to the transistors (scripts/crossings.toml), in both modes, with the VM leakage bench in the two-point mode and the bow bench in the three-point mode (results in doc/crossings.txt; about half an hour). Every binding row and every row of our own was met there. The closest were 61.4 degrees of buffer phase margin and 31.1 mV of headroom at ss devices with bcs passives, 10.8 dB of gain margin at ff, 1.08 V, 105 C, 1.22 nA into VM at ff, 1.08 V, 105 C, and a bow of 0.39% at ss devices with bcs passives |
 
 ## Layout of the repository
 

@@ -10,30 +10,36 @@ the local threshold. A unity-gain buffer copies each end's gate voltage onto its
 string, and each lane's gate is tapped off the string at its own position. A linear gradient is
 cancelled with no trimming, switching or calibration.
 
+Kurib has two modes, chosen by the static pin MID. With MID low it is the two-point circuit above.
+With MID high a third reference stack at the middle of the row (reference M, x = 450 um), with its
+own level shift and buffer, drives the string's inner node VM between lanes 3 and 4. Each half of
+the row is then interpolated on its own, and a bowed threshold profile, which two ends cannot
+cancel, leaves about a quarter of its error (Three-point mode, below).
+
 ## Block diagram
 
 ```
-  VDD     IREF     EN
-   |        |       |
+  VDD     IREF     EN    MID
+   |        |       |     |
  +---------------------------------------------------------+
  | bias: cascoded PMOS mirror of IREF (1:1 to each         |
  | reference, 1:10 to each buffer, 1:20 to each shift),    |
- | VCAS and VCP branches, EN inverters and disable clamps  |
+ | VCAS and VCP branches, EN and MID decode, clamps        |
  +---------------------------------------------------------+
-    | 100 uA + 5 uA    | VCAS to all ten stacks   | 100 uA + 5 uA
-    v                  |                          v
-   DA -[shift A]- GA --> [buffer A]   [buffer B] <-- GB -[shift B]- DB
-   |               |        |            |            |              |
- [ref A]-----------+        VA -R- T0 -R- .. - T7 -R- VB    +----------[ref B]
-  x = 0                          |          |                    x = 900 um
-                               20 pF      20 pF   (R = 100 kOhm, C to VSS)
-                                 |          |
-                             [sink0] .. [sink7]   (x = 100 .. 800 um)
-                                 |          |
-                               OUT0       OUT7
+    | 100 uA + 5 uA    | VCAS to all eleven stacks      | 100 uA + 5 uA
+    v                  |        100 uA + 5 uA (MID high) v
+   DA -[shift A]- GA --> [buffer A]    DM -[shift M]- GM --> [buffer M]    [buffer B] <-- GB -[shift B]- DB
+   |               |        |          |               |        | [switch]     |             |              |
+ [ref A]-----------+        VA -R- T0 .. T3 -R/2- VM -R/2- T4 .. T7 -R- VB   +----------[ref B]
+  x = 0                          |        |      [ref M]       |         |              x = 900 um
+                               20 pF    20 pF    x = 450 um   20 pF    20 pF   (R = 100 kOhm, C to VSS)
+                                 |        |                    |         |
+                             [sink0] .. [sink3]            [sink4] .. [sink7]   (x = 100 .. 800 um)
+                                 |        |                    |         |
+                               OUT0     OUT3                 OUT4      OUT7
 ```
 
-Every stack (both references and all eight sinks) is the same cascoded sg13_lv NMOS pair (main
+Every stack (the three references and all eight sinks) is the same cascoded sg13_lv NMOS pair (main
 W 32 um L 4 um, cascode W 160 um L 2 um), drawn by translation of one cell on a 100 um pitch, so
 each sees the same density and wiring. Each reference is diode-connected through a level shift:
 100 squares of rppd carry a 5 uA copy of the host current from DA down to GA, where the shift's
@@ -47,10 +53,11 @@ wires unless a row says otherwise.
 
 | Cell | Size (um) | Area (um2) | Matching drawn in | DRC, LVS (both tools), antenna |
 |---|---|---|---|---|
-| kurib_core | 970 x 294 | 285,570 | ten identical stacks on a 100 um pitch, 18 string units in one orientation | clean, match |
+| kurib_core | 970 x 294 | 285,570 | eleven identical stacks, ten on a 100 um pitch and reference M at 450 um, 18 string units in one orientation | clean, match |
 | kurib_buffer | 158 x 97 | 15,393 | input halves and cascodes ABBA, mirror load ABBAABBAABBA, dummies at the ends | clean, match |
-| kurib_bias | 298 x 117 | 34,970 | mirror input and 1:1 copies in 60 mirror-symmetric columns with their cascodes, dummies at the ends | clean, match |
+| kurib_bias | 384 x 146 | 56,160 | mirror input and the three 1:1 copies in 80 mirror-symmetric columns with their cascodes, dummies at the ends | clean, match |
 | kurib_shift | 60 x 50 | 3,044 | sink mirror halves ABBA between dummies, five rppd units in one orientation | clean, match |
+| kurib_switch | 5 x 5 | 26 | none needed (a series switch inside a loop) | clean, match |
 
 Areas are signoff's figures (runs C and L), and the checks are those of CI on this commit.
 
@@ -62,17 +69,19 @@ Areas are signoff's figures (runs C and L), and the checks are those of CI on th
 
 ![kurib macro layout](layout_macro.png)
 
-The macro is 1356.2 x 448.0 um (607,580 um2, run G), with the core's row along its top edge and
-an end generator (level shift and buffer) beyond each end of the row. Its LEF abstract
+The macro is 1356.2 x 500.0 um (678,100 um2, run G), with the core's row along its top edge, an
+end generator (level shift and buffer) beyond each end of the row, the bias below the row and the
+middle generator (level shift, buffer and switch) right of the bias. Its LEF abstract
 (layout/kurib.lef, CLASS BLOCK) carries the pins below and every other metal as obstructions,
 and signoff's lef check passes it. DRC runs without the density rules, because fill is the
 chip's. Positions are from the macro's lower-left corner.
 
 | Pin | Layer | Shape (um) | Position of its lower-left corner (um) |
 |---|---|---|---|
-| OUTk (k = 0 to 7) | Metal2 | 0.6 x 1.0, top edge | x = 327.8 + 100 k, y = 447.0 |
+| OUTk (k = 0 to 7) | Metal2 | 0.6 x 1.0, top edge | x = 327.8 + 100 k, y = 499.0 |
 | VDD | TopMetal2 | 15 x 5, bottom edge | x = 558.1, y = 0 |
-| VSS | TopMetal2 | two of 20 x 5, bottom edge | x = 458.1 and 878.1, y = 0 |
+| VSS | TopMetal2 | two of 20 x 5, bottom edge | x = 458.1 and 920.1, y = 0 |
+| MID | Metal2 | 1 x 1, bottom edge | x = 481.6, y = 0 |
 | EN | Metal2 | 1 x 1, bottom edge | x = 485.6, y = 0 |
 | IREF | Metal2 | 1 x 1, bottom edge | x = 517.6, y = 0 |
 
@@ -89,6 +98,7 @@ wires are drawn, and their loads (cells/kurib_wires.spice) are in every figure b
 | VDD | supply | bias, buffers and EN logic | 1.08 to 1.32 V |
 | VSS | ground | lane sink sources, tap capacitors and substrate | 0 V |
 | EN | digital input | high enables the lanes; low turns every lane off and clamps the bias | CMOS, 0 V to VDD (thresholds below) |
+| MID | digital input, static | high runs the middle generator (three-point mode), low leaves the two-point circuit; ignored while EN is low | CMOS, 0 V to VDD |
 | IREF | analog input | reference current; the host sinks 100 uA out of this pin, which is a PMOS diode to VDD | 0.52 to 0.91 V with EN high, about 80 mV below VDD with EN low |
 | OUT0 to OUT7 | analog output | lane k sinks 100 uA into OUTk | compliance floor (below) to VDD |
 
@@ -128,6 +138,10 @@ points of that inverter's transfer, taken from a 1 ms ramp of EN in the whole ci
 three corners EN reads low below 0.50 V and high above 0.80 V. It should be driven from a CMOS
 gate on the same VDD and not left between those levels.
 
+**MID.** MID drives one input of a NAND gate whose other input is EN's buffered copy, and draws
+no DC current. Its thresholds were not measured, so it should be driven like EN, from a CMOS gate
+on the same VDD. It may change while the lanes run (Three-point mode, below).
+
 **Outputs.** The floor is the lowest output voltage down to which every lane stays within 1% of
 its current at 0.6 V, which is the band of the specification's compliance row. The ceiling is the
 same band above 0.6 V. Each lane's output resistance at 0.6 V is at least 1.09 MOhm at every corner
@@ -149,11 +163,14 @@ A front end that holds its tail node between 0.4 V and VDD keeps every lane with
 ## Electrical characteristics
 
 Runs:
-- **S**: the sign-off run (`signoff run signoff/kurib.toml`, as CI runs it) on a clean clone,
-  which ended SIGNOFF PASS.
+- **S**: the sign-off run of the whole circuit in the two-point mode (`signoff run
+  signoff/kurib.toml`, MID low, as CI runs it) on a clean clone, which ended SIGNOFF PASS.
+- **T**: the sign-off run of the whole circuit in the three-point mode (`signoff run
+  signoff/kurib.toml -D mode=three`, MID high, as CI runs it) on a clean clone, which ended
+  SIGNOFF PASS.
 - **C**: the sign-off run of the drawn core (`signoff run signoff/kurib_core.toml`, as CI runs it),
   which ended SIGNOFF PASS (DRC clean, LVS 62 devices and 16 ports matched).
-- **L**: the sign-off runs of the drawn buffer, bias and level shift (`signoff run
+- **L**: the sign-off runs of the drawn buffer, bias, level shift and switch (`signoff run
   signoff/kurib_buffer.toml` and likewise, as CI runs them), each of which ended SIGNOFF PASS.
 - **P**: `make plots`, which runs `signoff sim` of the pins and output benches (and the benches
   behind the plots) at tt, ss_1v08_m40 and ff_1v32_105 on the same circuits as S, and records the
@@ -166,9 +183,9 @@ Runs:
   it), which ended SIGNOFF PASS (DRC clean, LVS matched, lef passed).
 
 Views:
-- **Extracted**: kurib_core, kurib_bias and the two instances each of kurib_buffer and
-  kurib_shift from their extracted layouts (capacitance only), joined by the top level's wire
-  loads measured from the drawn routes.
+- **Extracted**: kurib_core, kurib_bias, the three instances each of kurib_buffer and
+  kurib_shift and kurib_switch from their extracted layouts (capacitance only), joined by the top
+  level's wire loads measured from the drawn routes.
 - **Macro**: the whole macro extracted flat by Magic (capacitance only), top-level wires and all.
 - **Core**: the extracted kurib_core alone, with no buffers. The bench feeds 100 uA into each
   reference drain and joins each drain to its gate through a kurib_shift cell fed as the bias
@@ -185,47 +202,109 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 
 | Parameter | Limit | tt | ss_1v08_m40 | ff_1v32_105 | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| Worst lane error from 100 uA | 2 at tt, 5 | 0.21 | 0.16 | 0.46 | % | Extracted | S |
+| Worst lane error from 100 uA | 2 at tt, 5 | 0.23 | 0.17 | 0.54 | % | Extracted | S |
 | Lane current with EN at 0 V | 1 | 0.0071 | 0.00005 | 0.28 | uA | Extracted | S |
-| EN rising to every lane within 1% of final | 500 | 106 | 175 | 58 | us | Extracted | S |
+| EN rising to every lane within 1% of final | 500 | 107 | 175 | 58 | us | Extracted | S |
 | Buffer phase margin, worse buffer | at least 60 | 65.4 | 67.0 | 64.0 | deg | Extracted | S |
 | Buffer gain margin, worse buffer | at least 10 (design review) | 11.1 | 11.8 | 10.8 | dB | Extracted | S |
 | Buffer unity-gain frequency | | 4.5 | 5.0 | 4.1 | MHz | Extracted | S |
-| Reference loop phase margin, worse end | at least 60 (design review) | 76.1 | 75.8 | 76.2 | deg | Extracted | S |
-| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.055 | 0.033 | 0.123 | % | Extracted | S |
-| The same, whole macro | 1 | 0.055 | 0.033 | 0.123 | % | Macro | G |
+| Reference loop phase margin, worse end | at least 60 (design review) | 76.2 | 76.0 | 76.3 | deg | Extracted | S |
+| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.061 | 0.035 | 0.154 | % | Extracted | S |
+| The same, whole macro | 1 | 0.061 | 0.035 | 0.154 | % | Macro | G |
 | The same, core alone | 1 | 0.072 | 0.043 | 0.154 | % | Core | C |
 | Buffer systematic input offset in unity gain, input at GA | 300 (design review) | 3.2 | 50.0 | 49.6 | uV | Leaf | L |
-| IRA and IRB against the current drawn from IREF, larger error | 0.3 (design review) | 0.087 | 0.114 | 0.141 | % | Leaf | L |
+| IRA and IRB against the current drawn from IREF, larger error, worse mode | 0.3 (design review) | 0.139 | 0.151 | 0.225 | % | Leaf | L |
 | Level shift alone, DA less GA | 116 to 155 (design review) | 130.9 | 142.4 | 119.7 | mV | Leaf | L |
-| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.50 to 0.70 | | | % | Extracted | S |
+| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.52 to 0.65 | | | % | Extracted | S |
 | Lane current sigma/mean, 10,000 samples | 1.5 | 0.53 to 0.63 | | | % | Model | M |
-| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.3 | 6.1 | pA/rtHz | Extracted | S |
-| Lane change per volt of 1 MHz VDD ripple | 20 | 1.34 | 1.03 | 1.92 | uA/V | Extracted | S |
-| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.018 | V/V | Extracted | S |
+| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.2 | 6.1 | pA/rtHz | Extracted | S |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 1.36 | 1.05 | 1.95 | uA/V | Extracted | S |
+| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.017 | V/V | Extracted | S |
 | Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % | Extracted | S |
 | Output resistance at 0.6 V, lowest lane | at least 1 (design review) | 1.17 | 1.20 | 1.12 | MOhm | Extracted | S |
 | Output compliance floor | 0.45, 0.35 at -40 C (design review) | 0.315 | 0.264 | 0.382 | V | Extracted | S |
 | Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV | Extracted | S |
-| Reference main VDS less the lanes' | 5 (design review) | 0.22 | 0.97 | 1.88 | mV | Extracted | S |
+| Reference main VDS less the lanes' | 5 (design review) | 0.23 | 0.97 | 1.93 | mV | Extracted | S |
 | Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.391 | 0.394 | 0.390 | mA | Extracted | S at tt, P |
-| VDD current with EN low, beyond the host's 100 uA | | 0.023 | 0.0005 | 0.97 | uA | Extracted | P |
-| Buffer input less its reference gate | 10 (design review) | 0.0005 | 0.0001 | 0.0027 | uV | Extracted | S |
-| Model against transistors, worst lane, 22 mV gradient | 1 | 0.018 | 0.026 | 0.020 | uA | Model, Extracted | S |
+| VDD current with EN low, beyond the host's 100 uA | | 0.033 | 0.0007 | 1.41 | uA | Extracted | P |
+| Buffer input less its reference gate | 10 (design review) | 0.0005 | 0.0001 | 0.0046 | uV | Extracted | S |
+| Model against transistors, worst lane, 22 mV gradient | 1 | 0.019 | 0.027 | 0.072 | uA | Model, Extracted | S |
+| Current into VM from all sources, MID low | 1.5 (design review) | 0.12 | 0.018 | 1.17 | nA | Extracted | S |
 
-The mismatch row runs at tt only, lane 4 being the best and lane 1 the worst. Its aim of 0.7% is
-the design's own and is printed by stretch rows that gate nothing. With the leaves extracted,
-every finger draws its own mismatch, and lane 1 reads 0.7006%, just over that aim (its stretch row
-is missed in run S). The compliance row runs at
+This table is the two-point mode (MID low), and the three-point mode has its own below. The
+mismatch row runs at tt only, lane 2 being the best and lane 0 the worst, every lane inside the
+design's own aim of 0.7%, which stretch rows print and which gates nothing. The compliance row runs at
 ss_1v08_m40 only and the power row at tt only, as the specification asks. The VDD current with EN
 high is the supply current row plus the 100 uA that leaves through IREF (491 uA at tt).
+
+## Three-point mode
+
+With MID high the bias decodes MIDEN (MID and EN), and its middle copies start to carry current:
+100 uA into reference M's drain DM, 5 uA each to shift M's feed and sink, and 10 uA to buffer M.
+Shift M closes reference M's loop as the end shifts close theirs, so GM carries the threshold at
+450 um. Buffer M senses GM and drives VM, the inner node of the string segment between lanes 3
+and 4, through kurib_switch, a pair of stacked NMOS that MIDEN closes. The switch sits inside
+buffer M's loop, which takes its feedback at VM on a wire of its own, so the switch's resistance
+sets no DC error. Each half of the string then runs between two driven nodes, VA to VM and VM to
+VB.
+
+With MID low the middle copies carry nothing, shift M's clamp holds GM at VSS and buffer M is
+disabled. The open switch cuts buffer M from VM, which stays a node of the running string and sees
+only the switch's leakage and buffer M's INN gate (1.17 nA in all at ff_1v32_105, table above).
+
+The rows below are those of the three-point run (run T, extracted view). Every locked row is met
+in both modes.
+
+| Parameter | Limit | tt | ss_1v08_m40 | ff_1v32_105 | Unit |
+|---|---|---|---|---|---|
+| Worst lane error from 100 uA | 2 at tt, 5 | 0.18 | 0.17 | 0.31 | % |
+| EN rising to every lane within 1% of final | 500 | 28 | 48 | 15 | us |
+| Buffer phase margin, worse end buffer | at least 60 | 65.4 | 67.0 | 64.0 | deg |
+| Buffer M phase margin | at least 60 (design review) | 67.2 | 73.5 | 67.7 | deg |
+| Buffer M gain margin | at least 10 (design review) | 12.9 | 21.9 | 13.0 | dB |
+| Buffer M unity-gain frequency | | 3.4 | 1.2 | 3.1 | MHz |
+| Reference loop phase margin, worst of the three | at least 60 (design review) | 76.2 | 75.8 | 76.3 | deg |
+| Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.019 | 0.021 | 0.029 | % |
+| Worst deviation from lane mean, 5 mV bow and 22 mV gradient | 0.5 (design review) | 0.32 | 0.39 | 0.27 | % |
+| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.42 to 0.60 | | | % |
+| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 6.7 | 5.1 | 9.3 | pA/rtHz |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 3.17 | 2.18 | 4.43 | uA/V |
+| Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % |
+| Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV |
+| Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.568 | | | mA |
+| IRM against the current drawn from IREF | 0.3 (design review) | 0.142 | 0.152 | 0.233 | % |
+| Model against transistors, worst lane, 22 mV gradient | 1 | 0.058 | 0.056 | 0.078 | uA |
+| MID rising or falling to every lane within 1% of final | 500 (design review) | 19 | 31 | 11 | us |
+| Lowest lane current while MID changes | at least 0 (design review) | 40 | 25 | 55 | uA |
+| Highest lane current while MID changes | 110 (design review) | 101.1 | 100.6 | 100.6 | uA |
+
+The linear gradient reads less with MID high, because each half of the string covers half the row
+and the sag of the sinks' gate current is held at VM as well. Noise and ripple read more, because
+VM has no capacitor and reaches lanes 3 and 4 through half a segment, so buffer M's noise and
+supply gain reach them more strongly than an end buffer's reach lane 0 (9.3 against 6.1
+pA/rtHz at ff_1v32_105, runs T and S). The mode costs 0.177 mA at tt
+(0.568 against 0.391 mA) for IRM, shift M, buffer M and the copies.
+
+The host may change the mode while the lanes run. When MID rises, buffer M and the switch start at
+once while GM is still coming up from its clamp, and lanes 3 and 4 dip for 1 to 2 us (to 25 uA at
+ss_1v08_m40) before every lane settles within 1% in 11 to 31 us. When MID falls the lanes move
+by at most 4.7% (to 95.3 uA at ff_1v32_105) and settle within 1% in 0.3 us (mode-change bench,
+run T). A front end that cannot take the dip should change the mode with its lanes idle.
+
+A bowed profile is what the mode is for. The transistors give 1.33% at tt with a 5 mV bow and
+22 mV gradient with MID low, and 0.32% with MID high (run M, bow bench). On the model, a 5 mV bow
+leaves 1.27% with MID low and 0.29% with MID high, and with MID high the worst lane stays within
+0.5% up to a bow of about 8 mV either way.
 
 ## Operating point
 
 The headroom bench finds every MOS device of the signal path by its terminal nets and prints its
 VDS less PSP's vdss at the operating point with the lanes at 0.6 V. Devices gated by the enable
 logic, MOS capacitors and the devices whose comment says they are meant for triode (the lower
-halves of two self-cascodes and the triode replicas of the VCAS and VCP branches) are left out.
+halves of two self-cascodes and the triode replicas of the VCAS and VCP branches) are left out,
+and with MID low so is the middle generator, which is off (the bench prints that it left it out).
+The table is the two-point mode. With MID high the worst device reads 33.8, 30.9 and 32.5 mV at
+the three corners (run T).
 The three corners come from run S, the hot crossings from run X (tt at 105 C; ss at 1.08 V and
 105 C; ff at 1.08 V and 105 C), all on the extracted view.
 
@@ -233,19 +312,19 @@ The three corners come from run S, the hot crossings from run X (tt at 105 C; ss
 |---|---|---|---|---|---|---|---|
 | VDD less V(IREF) | 0.498 | 0.561 | 0.413 | 0.465 | 0.514 | 0.413 | V |
 | Reference gate GA | 0.464 | 0.496 | 0.435 | 0.473 | 0.513 | 0.435 | V |
-| VCAS | 0.572 | 0.595 | 0.558 | 0.603 | 0.649 | 0.558 | V |
+| VCAS | 0.572 | 0.595 | 0.557 | 0.603 | 0.649 | 0.557 | V |
 | Level shift, DA less GA | 131 | 142 | 119 | 133 | 146 | 119 | mV |
 | Lane main VDS | 0.293 | 0.250 | 0.351 | 0.357 | 0.363 | 0.351 | V |
-| Lane main, VDS less vdss | 43.0 | 43.8 | 43.0 | 45.3 | 47.3 | 43.0 | mV |
+| Lane main, VDS less vdss | 42.9 | 43.8 | 42.6 | 45.1 | 47.3 | 42.7 | mV |
 | Lane cascode at 0.6 V, VDS less vdss | 172 | 243 | 82 | 75 | 69 | 82 | mV |
-| Reference main, VDS less vdss | 42.7 | 44.7 | 41.0 | 45.4 | 49.4 | 41.0 | mV |
-| Reference cascode, VDS less vdss | 167.0 | 280.5 | 37.4 | 80.7 | 126.5 | 37.4 | mV |
-| Reference main VDS less the lanes', largest | 0.22 | 0.97 | 1.88 | 0.17 | 2.10 | 1.89 | mV |
-| Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.5 | 41.9 | 45.5 | mV |
+| Reference main, VDS less vdss | 42.7 | 44.7 | 40.7 | 45.2 | 49.4 | 40.7 | mV |
+| Reference cascode, VDS less vdss | 167.1 | 280.5 | 37.8 | 80.8 | 126.5 | 37.7 | mV |
+| Reference main VDS less the lanes', largest | 0.23 | 0.97 | 1.93 | 0.17 | 2.10 | 1.94 | mV |
+| Worst device of kurib_bias (PMOS mirror) | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.5 | mV |
+| Worst device of the buffers | 49.2 | 46.9 | 46.2 | 56.5 | 41.8 | 45.5 | mV |
 | Worst device of the level shifts | 213 | 290 | 125 | 159 | 194 | 125 | mV |
-| Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.6 | mV |
-| Gate current of lane 3's main device | 0.17 | 0.04 | 0.92 | 0.30 | 0.10 | 0.91 | nA |
+| Worst device of the signal path | 33.8 | 30.9 | 32.5 | 33.8 | 31.4 | 31.5 | mV |
+| Gate current of lane 3's main device | 0.17 | 0.04 | 0.91 | 0.30 | 0.10 | 0.91 | nA |
 
 The tightest devices are the PMOS mirror's mains, whose VSD has to leave room for their
 low-voltage cascodes, and the reference cascode at ff_1v32_105, which sits under DA. Every lane
@@ -253,8 +332,10 @@ main runs 43 to 47 mV above vdss because VCAS follows the main's vdss from 0.21 
 hot, and the reference main's VDS stays within 2.1 mV of the lanes'.
 
 Outside CI the shortest benches were also run at the passive crossings (ss devices with bcs
-passives, ff devices with wcs passives) in run X. Every binding row and every row of the design
-review was met there. The closest were 61.4 degrees of buffer phase margin and a buffer device
+passives, ff devices with wcs passives) in run X, in both modes. Every binding row and every row of
+the design review was met there. In the two-point mode the leakage into VM was at most 1.22 nA (ff,
+1.08 V, 105 C), and in the three-point mode the bow row was at most 0.39% (ss devices with bcs
+passives) and buffer M kept at least 68.8 degrees and 12.7 dB. The closest were 61.4 degrees of buffer phase margin and a buffer device
 34.2 mV above vdss at ss devices with bcs passives, and 10.8 dB of buffer gain margin at ff,
 1.08 V, 105 C. The leaves' own rows (buffer offset, copy error, shift window) run at the three
 corners only, in run L. At the crossings the leaves are exercised inside the whole circuit, where
@@ -281,13 +362,19 @@ the IREF pin law, VCAS and the buffer offsets, each also at VDD 50 mV up and dow
 alone, with each reference joined to its gate through its kurib_shift, gives the reference gate
 against its current (90 to 110 uA), the string resistance and the sinks' gate current from the
 string's end currents, and the sink current against a common gate voltage (30 mV either side). The bench then runs the model and the whole circuit at +22 and
--22 mV and prints the worst lane difference with every fitted parameter.
+-22 mV and prints the worst lane difference with every fitted parameter. The table is the
+two-point mode (make views, extracted view). The model has MID as a pin too. With MID high, VM is
+reference M's gate (the same gate law at IRM's copy, fitted from the bias's middle copy) plus
+buffer M's offset, each tap is the straight line between the driven nodes on either side of it,
+and the sag is that of a string held at three nodes. The worst lane difference is then 0.058,
+0.056 and 0.078 uA at the three corners. With MID low the model has no term for the leakage into
+VM, and at ff_1v32_105 the transistors' lanes 3 and 4 sit 0.07 uA below the model's.
 
 | Corner | Worst lane difference | Reference gate | Sink gm/ID | Buffer offset | Sink gate current | String |
 |---|---|---|---|---|---|---|
-| tt | 0.018 uA | 0.464 V | 7.0 /V | 3.2 uV | 0.17 nA | 899 kOhm |
-| ss_1v08_m40 | 0.026 uA | 0.496 V | 8.6 /V | 50.0 uV | 0.04 nA | 1307 kOhm |
-| ff_1v32_105 | 0.020 uA | 0.435 V | 5.6 /V | -48.8 uV | 0.92 nA | 562 kOhm |
+| tt | 0.019 uA | 0.464 V | 7.0 /V | 3.2 uV | 0.17 nA | 899 kOhm |
+| ss_1v08_m40 | 0.027 uA | 0.496 V | 8.6 /V | 50.0 uV | 0.04 nA | 1307 kOhm |
+| ff_1v32_105 | 0.072 uA | 0.435 V | 5.6 /V | -49.5 uV | 0.92 nA | 562 kOhm |
 
 The model has no term for the cascodes' share of the threshold profile, which tilts the
 transistors' lanes by 0.033 uA from end to end at 22 mV (run M). Its supply dependence is linear, from the
@@ -317,10 +404,11 @@ samples), because random mismatch is not corrected by interpolation.
 Each lane tap carries three 6.7 pF cap_cmim (66.8 x 66.8 um), so the drawn core holds 24 of them,
 107,094 um2 of MIM. The SG13G2 Layout Rules (Section 6.11, MIM, rule MIM.gR) recommend at most
 174,800 um2 of MIM on a whole chip, and the core alone takes 61% of that. The other drawn
-leaves add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 43 um Cc in each
-buffer and a 36.5 um loop capacitor in each level shift, which brings the macro to 117,919 um2,
-67% of the recommendation. A chip that carries Kurib therefore has 56,881 um2 of MIM left for everything
-else, supply decoupling included, before it exceeds the recommended total. The tap capacitors set
+leaves add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 43 um Cc in each of
+the three buffers and a 36.5 um loop capacitor in each of the three level shifts, which brings
+the macro to 121,100 um2, 69% of the recommendation. VM has no capacitor. A chip that carries
+Kurib therefore has 53,700 um2 of MIM left for everything else, supply decoupling included,
+before it exceeds the recommended total. The tap capacitors set
 the lane noise (Kurib design review, R4) and the string's ripple filtering, so they cannot be cut
 without rerunning those rows.
 
@@ -344,14 +432,15 @@ With the sink main device at gm/ID of about 7 /V, a lane's current moves about 0
 | 3, 4 | 400, 500 | 0.988 | +0.247 | -0.17 |
 
 A 1 mV bow costs 0.24% on the end lanes whatever the linear gradient, so a bow of about 4 mV
-would use up the whole 1% of the gradient row by itself. The string makes a small bow of its own.
+would use up the whole 1% of the gradient row by itself in the two-point mode. The three-point
+mode drives the middle of the row as well, and leaves about a quarter of it (Three-point mode). The string makes a small bow of its own.
 Sink gate leakage (0.92 nA a gate at ff_1v32_105, headroom bench in run S) flows out through the
 string and sags the middle taps, which is why the function row at that corner reads 99.73 uA on
 lanes 0 and 7 and 99.54 uA on lanes 3 and 4 (run S, extracted view). In the model sweep (run M) a bow of +3.9 mV or
 -4.4 mV takes the worst lane to 1%, with or without the 22 mV gradient, and the single-reference
-mirror fares the same. The plot shows a 5 mV bow.
+mirror fares the same. The plot shows a 5 mV bow in both modes.
 
-![Lane currents under a 5 mV bow, model](plots/bow.png)
+![Lane currents under a 5 mV bow in both modes, and the worst lane against the bow, model](plots/bow.png)
 
 ## Plots
 

@@ -292,3 +292,26 @@ round the shift's far side and reaches the pad from the side, 1.2 um above the r
 The macro first copied every cell of each leaf's GDS, including kit PCells that the leaf made but
 never placed, and via cells of its own that no route used. KLayout then found several top cells
 and the picture script stopped. The macro now writes only the top cell and the cells below it.
+
+## Bias: the middle copies loaded the mirror's gate with the mode off
+The middle generator's copies (IRM, IBM, IDM, ISM) were first drawn with their mains on PG, like
+the other copies, and only their cascodes switched off. With MID low each off main still draws
+gate current, about twice its running figure because its drain sits at VDD, and that current
+flows through the 100 kOhm gate filter: 2.3 nA for the 1:1 main at ff_1v32_105, which pulled
+every copy 0.17% low there in the two-point mode, the specification's circuit. The mains now take
+their gate from PGM, an NMOS pass device from PG that opens with MIDEN low, and a long narrow
+PMOS holds PGM at VDD. With MID low the copy error at ff_1v32_105 is 0.140%, as it was before the
+mode (sign-off run of signoff/kurib_bias.toml, extracted bias).
+
+## Headroom bench: the middle copies judged while off
+Once the middle mains moved to PGM, the headroom bench no longer found them among the devices to
+leave out with MID low. It then judged them at their off operating point, and the headroom row
+failed at -45.5 mV in the two-point mode. The bench now leaves out, with MID low, the cascodes on
+VCPM and the mains under them whether their gate is PG or PGM (kurib/headroom.py, with cases in
+tests/test_headroom_middle.py).
+
+## Rule script: no upper metal in the switch
+The rule script reports an error for a rule whose layer a cell does not hold, so that a GDS that
+lost a layer cannot pass. kurib_switch is drawn in Metal1 and Metal2 only, and make rules failed
+on it for M3.e to TM2.bR. Those seven rules are now skipped for that cell alone, and the Makefile
+says why beside the list.
