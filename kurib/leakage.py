@@ -1,5 +1,4 @@
 """Current into a core pin from the rest of the top level, sensed in every wire that reaches it."""
-import re
 
 from kurib import netlist, probe
 
@@ -32,18 +31,9 @@ def sense_pin(text, ports, pin, top="kurib"):
     lines = text.splitlines()
     sources = []
     for number, wire in enumerate(wires):
-        pattern = re.compile(rf"^{re.escape(wire.name)}\s", re.I)
-        hits = [k for k, line in enumerate(lines) if pattern.match(line.strip())]
-        if len(hits) != 1:
-            raise netlist.NetlistError(f"{wire.name} is not on exactly one line")
-        node = f"sense_{number}"
-        words = lines[hits[0]].split()
-        lines[hits[0]] = " ".join(node if word.lower() == net else word for word in words)
+        probe.move_wire_end(lines, wire, net, f"sense_{number}")
         sources.append((f"vsense_{number}", wire.name))
-    ends = [k for k, line in enumerate(lines) if re.match(rf"^\.ends\b(\s+{top}\b)?", line.strip(), re.I)]
-    start = next(k for k, line in enumerate(lines) if re.match(rf"^\.subckt\s+{top}\b", line.strip(), re.I))
-    end = next(k for k in ends if k > start)
-    lines[end:end] = [f"vsense_{k} sense_{k} {net} 0" for k in range(len(wires))]
+    probe.insert_before_end(lines, top, [f"vsense_{k} sense_{k} {net} 0" for k in range(len(wires))])
     return "\n".join(lines) + "\n", sources
 
 

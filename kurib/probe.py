@@ -99,22 +99,30 @@ def insert_probes(text, ports=None, top="kurib", leave_out=()):
     lines = text.splitlines()
     probes, added = [], []
     for number, (instance, load, wire) in enumerate(loops):
-        pattern = re.compile(rf"^{re.escape(wire.name)}\s", re.I)
-        hits = [k for k, line in enumerate(lines) if pattern.match(line.strip())]
-        if len(hits) != 1:
-            raise netlist.NetlistError(f"{wire.name} is not on exactly one line")
         probe = f"probe_{number}"
-        words = lines[hits[0]].split()
-        words = [probe if word.lower() == load else word for word in words]
-        lines[hits[0]] = " ".join(words)
+        move_wire_end(lines, wire, load, probe)
         voltage, current = f"vinject_{number}", f"iinject_{number}"
         added += [f"{voltage} {load} {probe} dc 0 ac 0", f"{current} 0 {probe} dc 0 ac 0"]
         probes.append((instance, load, probe, voltage, current))
+    insert_before_end(lines, top, added)
+    return "\n".join(lines) + "\n", probes
+
+
+def move_wire_end(lines, wire, node, new):
+    """Move the wire instance's end on node to new, in place in the netlist's lines."""
+    pattern = re.compile(rf"^{re.escape(wire.name)}\s", re.I)
+    hits = [k for k, line in enumerate(lines) if pattern.match(line.strip())]
+    if len(hits) != 1:
+        raise netlist.NetlistError(f"{wire.name} is not on exactly one line")
+    lines[hits[0]] = " ".join(new if word.lower() == node else word for word in lines[hits[0]].split())
+
+
+def insert_before_end(lines, top, added):
+    """Put the added lines just before the .ends of subcircuit top."""
     ends = [k for k, line in enumerate(lines) if re.match(rf"^\.ends\b(\s+{top}\b)?", line.strip(), re.I)]
     starts = [k for k, line in enumerate(lines) if re.match(rf"^\.subckt\s+{top}\b", line.strip(), re.I)]
     end = next(k for k in ends if k > starts[0])
     lines[end:end] = added
-    return "\n".join(lines) + "\n", probes
 
 
 SOURCE = re.compile(r"^([vi]\S*)\s+\S+\s+\S+\s+(.*)$", re.I)

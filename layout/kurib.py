@@ -138,10 +138,9 @@ def band_y(wire):
     return BAND[next((a for a, b in MIRRORED.items() if b == wire), wire)]
 
 
-def side_a():
-    """Routes and vias from the channel into the core, shift A and buffer A."""
-    routes, vias = [], []
-
+def recorders(routes, vias):
+    """A route and a via function that append to the given lists; a wide wire's Metal3 to Metal4
+    via gets the 4 x 4 stack."""
     def route(wire, layer, *points, width=None):
         routes.append((wire, layer, width or wire_width(wire), list(points)))
 
@@ -149,6 +148,13 @@ def side_a():
         if stack == "m3_m4" and wire in WIDE:
             stack = "m3_m4_wide"
         vias.append((wire, stack, x, y))
+    return route, via
+
+
+def side_a():
+    """Routes and vias from the channel into the core, shift A and buffer A."""
+    routes, vias = [], []
+    route, via = recorders(routes, vias)
 
     def riser(wire, top):
         x = CHANNEL[wire]
@@ -279,14 +285,7 @@ def bias_side():
 def middle_side():
     """Routes and vias of the middle generator: the bias's right pads, shift M, buffer M and the switch."""
     routes, vias = [], []
-
-    def route(wire, layer, *points, width=None):
-        routes.append((wire, layer, width or wire_width(wire), list(points)))
-
-    def via(wire, stack, x, y):
-        if stack == "m3_m4" and wire in WIDE:
-            stack = "m3_m4_wide"
-        vias.append((wire, stack, x, y))
+    route, via = recorders(routes, vias)
 
     def shift(x, y):
         return SHIFT_M_ORIGIN[0] + x, SHIFT_M_ORIGIN[1] + y
