@@ -266,7 +266,7 @@ model row fails at every corner (10.1 to 15.8 uA in the sign-off run).
 Two more planted faults guard the rest. buffer_b_senses_drain_wire takes buffer B's input from
 the reference current's wire instead of the gate pin, and the sense row fails. taps_swapped joins
 lanes 2 and 3 to each other's taps in the core's schematic, its CDL copy and its layout alike, so
-both LVS runs still match, and the gradient row fails at every corner (1.45 to 2.18%), because
+both LVS runs still match, and the gradient row fails at every corner (1.46 to 2.18%), because
 the gradient bench places each stack by the port it drains and not by where its gate sits on the
 string. A layout fault, reference_gate_on_string_end, is caught by the core's LVS, and another,
 macro_input_on_string_end, draws the buffers' input wires on the string ends' track, which the
