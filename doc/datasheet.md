@@ -169,7 +169,7 @@ Runs:
   signoff/kurib.toml -D mode=three`, MID high, as CI runs it) on a clean clone, which ended
   SIGNOFF PASS.
 - **C**: the sign-off run of the drawn core (`signoff run signoff/kurib_core.toml`, as CI runs it),
-  which ended SIGNOFF PASS (DRC clean, LVS 62 devices and 16 ports matched).
+  which ended SIGNOFF PASS (DRC clean, LVS 64 devices and 19 ports matched).
 - **L**: the sign-off runs of the drawn buffer, bias, level shift and switch (`signoff run
   signoff/kurib_buffer.toml` and likewise, as CI runs them), each of which ended SIGNOFF PASS.
 - **P**: `make plots`, which runs `signoff sim` of the pins and output benches (and the benches
