@@ -10,26 +10,6 @@ class ModeError(ValueError):
     pass
 
 
-def crossing(time, signal, level, rising, after=None):
-    """First time after `after` that the signal passes level in the given direction, linear between points."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ModeError("time and signal must be records of the same length")
-    side = signal >= level if rising else signal <= level
-    start = 0 if after is None else int(np.searchsorted(time, after, side="right"))
-    if start >= time.size:
-        raise ModeError("nothing is recorded after the given time")
-    if side[start]:
-        raise ModeError(f"MID is already {'high' if rising else 'low'} where the search starts")
-    hits = np.flatnonzero(side[start:]) + start
-    if hits.size == 0:
-        raise ModeError(f"MID never {'rises' if rising else 'falls'} through {level:g} V")
-    k = hits[0]
-    fraction = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
-    return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
-
-
 @dataclass
 class ModeChange:
     rise_us: float
@@ -59,8 +39,11 @@ def mode_change(time, currents, mid, vdd, band=0.01):
         raise ModeError("a record holds a value that is not finite")
     if not vdd > 0:
         raise ModeError("the supply must be positive")
-    rise = crossing(time, mid, vdd / 2, rising=True)
-    fall = crossing(time, mid, vdd / 2, rising=False, after=rise)
+    try:
+        rise = settle.crossing(time, mid, vdd / 2)
+        fall = settle.crossing(time, mid, vdd / 2, rising=False, after=rise)
+    except settle.SettleError as error:
+        raise ModeError(f"MID: {error}") from error
 
     before = time <= rise
     at_rise = np.array([np.interp(rise, time, lane) for lane in lanes])

@@ -44,14 +44,19 @@ def settle_time(time, currents, start, band=0.01, final_window=0.05, margin=0.2)
     return settled_at - start
 
 
-def crossing(time, signal, level):
-    """First time the signal rises through level, by linear interpolation."""
+def crossing(time, signal, level, rising=True, after=None):
+    """First time after `after` that the signal passes level, rising or falling, by linear interpolation."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    above = signal >= level
-    if above[0]:
-        raise SettleError("the signal starts above the level")
-    hits = np.flatnonzero(above)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise SettleError("time and signal must be records of the same length")
+    past = signal >= level if rising else signal <= level
+    start = 0 if after is None else int(np.searchsorted(time, after, side="right"))
+    if start >= time.size:
+        raise SettleError("nothing is recorded after the given time")
+    if past[start]:
+        raise SettleError(f"the signal starts {'above' if rising else 'below'} the level")
+    hits = np.flatnonzero(past[start:]) + start
     if hits.size == 0:
         raise SettleError("the signal never reaches the level")
     k = hits[0]

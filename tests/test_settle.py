@@ -58,3 +58,16 @@ def test_garbled_and_missing_data_fail():
         waves.read_wrdata(CASES / "wave_short_row.txt")
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(CASES / "absent.txt")
+
+
+def test_falling_crossing_after_a_rise():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    pulse = [0.0, 1.2, 1.2, 0.0, 0.0]
+    rise = settle.crossing(time, pulse, 0.6)
+    assert rise == pytest.approx(0.5)
+    assert settle.crossing(time, pulse, 0.6, rising=False, after=rise) == pytest.approx(2.5)
+    # a falling search from the start finds the signal already below the level
+    with pytest.raises(settle.SettleError, match="below"):
+        settle.crossing(time, pulse, 0.6, rising=False)
+    with pytest.raises(settle.SettleError):
+        settle.crossing(time, pulse[:4], 0.6)
