@@ -17,7 +17,7 @@ def main():
     bow_mv, gradient_mv = profile.corner_mv("bow_mv"), profile.corner_mv("gradient_mv")
     stacks = gradient.core_stacks(cells, arguments.stacks)
     shifts = profile.bow_shifts(stacks, bow_mv, gradient_mv)
-    body = gradient.lane_body(profile.alter_lines(shifts, gradient.core_path(TOP)))
+    body = gradient.lane_body(gradient.shift_lines(shifts, gradient.core_path(TOP)))
     log = deck.run(folder, "bow", deck.compose("Kurib bow", header, cells, TOP, body))
 
     gradient.print_deviation(log)

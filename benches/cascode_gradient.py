@@ -24,7 +24,7 @@ def main():
     header, cells, folder = deck.signoff_inputs()
     gradient_mv = profile.corner_mv("gradient_mv")
     shifts = profile.cascode_shifts(gradient.core_stacks(cells, arguments.stacks), gradient_mv)
-    body = bench_body(profile.alter_lines(shifts, gradient.core_path(TOP)))
+    body = bench_body(gradient.shift_lines(shifts, gradient.core_path(TOP)))
     log = deck.run(folder, "cascode_gradient", deck.compose("Kurib cascode gradient", header, cells, TOP, body))
 
     gradient.print_deviation(log, LANES)

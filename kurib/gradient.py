@@ -46,8 +46,13 @@ def core_path(top_file, top="kurib"):
 
 
 def alter_lines(stacks, instance_path, gradient):
-    """One alter line per finger, for the core instance at instance_path (e.g. xdut.xcore)."""
-    shifts = netlist.gradient_shifts(stacks, gradient)
+    """One alter line per finger under the linear gradient, for the core instance at instance_path."""
+    return shift_lines(netlist.gradient_shifts(stacks, gradient), instance_path)
+
+
+def shift_lines(shifts, instance_path):
+    """One alter line per finger of a {finger: delvto} table, for the core instance at instance_path
+    (e.g. xdut.xcore)."""
     return [f"alter {netlist.device_parameter(instance_path, finger, 'delvto')} = {value:.9g}"
             for finger, value in sorted(shifts.items())]
 

@@ -271,16 +271,31 @@ def _rhigh_squares(resistor):
         raise NetlistError(f"{resistor.name}: {error}") from error
 
 
-def gradient_shifts(stacks, gradient_mv, row_um=ROW_UM):
-    """delvto in volts for every finger of every stack device: g (x / row - 1/2)."""
+def finger_shifts(stacks, value_at, roles=("main", "cascode")):
+    """delvto in volts for every finger of the named devices of every stack, value_at(x_um) each.
+
+    x_um is the stack's place from the port it drains, so a gate on the wrong node does not carry
+    the profile along with it.
+    """
+    if not stacks:
+        raise NetlistError("no stacks to shift")
     shifts = {}
     for stack in stacks:
-        value = gradient_mv / 1000.0 * (stack.x_um / row_um - 0.5)
-        for finger in stack.main.fingers + stack.cascode.fingers:
-            if finger in shifts:
-                raise NetlistError(f"{finger} belongs to two stacks")
-            shifts[finger] = value
+        value = value_at(stack.x_um)
+        for role in roles:
+            fingers = getattr(stack, role).fingers
+            if not fingers:
+                raise NetlistError(f"the stack on {stack.drain} has no {role} fingers")
+            for finger in fingers:
+                if finger in shifts:
+                    raise NetlistError(f"{finger} belongs to two stacks")
+                shifts[finger] = value
     return shifts
+
+
+def gradient_shifts(stacks, gradient_mv, row_um=ROW_UM):
+    """delvto in volts for every finger of every stack device: g (x / row - 1/2)."""
+    return finger_shifts(stacks, lambda x_um: gradient_mv / 1000.0 * (x_um / row_um - 0.5))
 
 
 def device_parameter(instance_path, finger, parameter):

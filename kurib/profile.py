@@ -8,10 +8,6 @@ from kurib import netlist
 ROW_UM = netlist.ROW_UM
 MIDDLE_UM = netlist.MIDDLE_UM
 
-# Every stack is placed by the port that its cascode drains. Reference M is at 450 um by DM,
-# wherever its gate lands, so that a gate joined to the wrong node does not carry the profile along.
-POSITIONS_UM = netlist.FLOORPLAN_UM
-
 
 class ProfileError(ValueError):
     pass
@@ -37,52 +33,14 @@ def bow_v(x_um, bow_mv, gradient_mv):
     return (bow_mv * curve + gradient_mv * (x_um / ROW_UM - 0.5)) / 1000.0
 
 
-def position_um(stack):
-    """A stack's place in the row, from its drain."""
-    drain = getattr(stack, "drain", None)
-    if drain not in POSITIONS_UM:
-        raise ProfileError(f"a stack drains {drain}, which has no place in the floorplan")
-    return POSITIONS_UM[drain]
-
-
-def _fingers(stack, devices):
-    fingers = []
-    for role in devices:
-        device = getattr(stack, role, None)
-        if device is None or not device.fingers:
-            raise ProfileError(f"the stack on {stack.drain} has no {role} fingers")
-        fingers += device.fingers
-    return fingers
-
-
-def finger_shifts(stacks, value_at, devices=("main", "cascode")):
-    """delvto in volts for every finger of the named devices of every stack, value_at(x_um) each."""
-    if not stacks:
-        raise ProfileError("no stacks to shift")
-    shifts = {}
-    for stack in stacks:
-        value = value_at(position_um(stack))
-        for finger in _fingers(stack, devices):
-            if finger in shifts:
-                raise ProfileError(f"{finger} belongs to two stacks")
-            shifts[finger] = value
-    return shifts
-
-
 def bow_shifts(stacks, bow_mv, gradient_mv):
     """The bowed profile with its linear part on every main and cascode finger."""
-    return finger_shifts(stacks, lambda x: bow_v(x, bow_mv, gradient_mv))
+    return netlist.finger_shifts(stacks, lambda x: bow_v(x, bow_mv, gradient_mv))
 
 
 def cascode_shifts(stacks, gradient_mv):
     """The linear gradient on the cascode fingers alone, the main devices left as they are."""
-    return finger_shifts(stacks, lambda x: bow_v(x, 0.0, gradient_mv), devices=("cascode",))
-
-
-def alter_lines(shifts, instance_path):
-    """One alter line a finger, for the core instance at instance_path (e.g. xdut.xcore)."""
-    return [f"alter {netlist.device_parameter(instance_path, finger, 'delvto')} = {value:.9g}"
-            for finger, value in sorted(shifts.items())]
+    return netlist.finger_shifts(stacks, lambda x: bow_v(x, 0.0, gradient_mv), roles=("cascode",))
 
 
 def deviation_change_pct(base, shifted):

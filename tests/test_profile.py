@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
-from kurib import netlist, profile
+from kurib import gradient, netlist, profile
+
+CASES = Path(__file__).parent / "cases"
 
 
 # bowed profile with its linear part
@@ -33,9 +37,8 @@ def stack(drain, x_um, gate, name):
     return netlist.Stack(main, cascode, drain, x_um, 0.0)
 
 
-def row(middle_x_um=450.0, middle_gate="gm"):
-    stacks = [stack("da", 0.0, "ga", "ra"), stack("db", 900.0, "gb", "rb"),
-              stack("dm", middle_x_um, middle_gate, "rm")]
+def row():
+    stacks = [stack("da", 0.0, "ga", "ra"), stack("db", 900.0, "gb", "rb"), stack("dm", 450.0, "gm", "rm")]
     return stacks + [stack(f"out{k}", 100.0 * (k + 1), f"tap{k}", str(k)) for k in range(8)]
 
 
@@ -49,10 +52,14 @@ def test_bow_shifts_every_finger_by_its_drain():
 
 
 def test_reference_m_is_placed_by_its_drain_not_by_its_gate():
-    # a reference M whose gate landed on lane 3's tap, and a finder that put it at 400 um
-    shifts = profile.bow_shifts(row(middle_x_um=400.0, middle_gate="tap3"), 5.0, 22.0)
-    assert shifts["xmain_rm"] == pytest.approx(0.005)
-    assert shifts["xmain_3"] != pytest.approx(0.005)
+    # an extracted core whose reference M has its gate on lane 3's tap: the finder places it by DM
+    core = netlist.read_file(CASES / "core_extracted_eleven_gate_on_tap3.spice")["kurib_core"]
+    stacks = netlist.find_stacks(core, 11)
+    shifts = profile.bow_shifts(stacks, 5.0, 22.0)
+    middle = next(s for s in stacks if s.drain == "dm")
+    lane3 = next(s for s in stacks if s.drain == "out3")
+    assert all(shifts[f] == pytest.approx(0.005) for f in middle.main.fingers + middle.cascode.fingers)
+    assert shifts[lane3.main.fingers[0]] == pytest.approx(profile.bow_v(400.0, 5.0, 22.0))
 
 
 def test_cascode_shifts_leave_the_main_devices():
@@ -63,31 +70,31 @@ def test_cascode_shifts_leave_the_main_devices():
     assert profile.cascode_shifts(row(), -22.0)["xcas_0"] == pytest.approx(0.022 * (0.5 - 1 / 9))
 
 
-@pytest.mark.parametrize("drain", ["out8", "vm", None])
-def test_stack_with_no_position_fails(drain):
-    stacks = row() + [stack(drain, 450.0, "tap9", "stray")]
-    with pytest.raises(profile.ProfileError, match="no place"):
+@pytest.mark.parametrize("x_um", [-100.0, 1000.0])
+def test_stack_outside_the_row_fails(x_um):
+    stacks = row() + [stack("out8", x_um, "tap9", "stray")]
+    with pytest.raises(profile.ProfileError, match="outside the row"):
         profile.bow_shifts(stacks, 5.0, 0.0)
 
 
 def test_finger_in_two_stacks_fails():
     stacks = row()
     stacks[3].cascode.fingers = ["xcas_ra"]
-    with pytest.raises(profile.ProfileError, match="two stacks"):
+    with pytest.raises(netlist.NetlistError, match="two stacks"):
         profile.bow_shifts(stacks, 5.0, 0.0)
 
 
 def test_no_stacks_or_no_fingers_fails():
-    with pytest.raises(profile.ProfileError):
+    with pytest.raises(netlist.NetlistError, match="no stacks"):
         profile.bow_shifts([], 5.0, 0.0)
     stacks = row()
     stacks[0].main.fingers = []
-    with pytest.raises(profile.ProfileError, match="no main"):
+    with pytest.raises(netlist.NetlistError, match="no main"):
         profile.bow_shifts(stacks, 5.0, 0.0)
 
 
-def test_alter_lines_name_each_finger():
-    lines = profile.alter_lines({"xmain_rm": 0.005}, "xdut.xcore")
+def test_shift_lines_name_each_finger():
+    lines = gradient.shift_lines({"xmain_rm": 0.005}, "xdut.xcore")
     assert lines == ["alter @n.xdut.xcore.xmain_rm.nsg13_lv_nmos[delvto] = 0.005"]
 
 
