@@ -29,7 +29,7 @@ def main():
     idle = set()
     if not middle_on:
         ports = {name: circuit.ports for name, circuit in circuits.items()}
-        top_circuit = netlist.read_subcircuits("\n".join(probe.expand(TOP, [TOP.parent])))["kurib"]
+        top_circuit = netlist.read_subcircuits(probe.top_text(TOP))["kurib"]
         instances = probe.middle_generator(top_circuit, ports)
         instances += [i.name for i in circuits["kurib"].instances if i.model == "kurib_switch"]
         fingers = [f"{core}.{f}" for f in middle.main.fingers + middle.cascode.fingers]

@@ -15,7 +15,7 @@ def main():
     if deck.middle_on(header):
         raise deck.DeckError("the VM leakage is measured with MID low; this run holds MID high")
     ports = {name: circuit.ports for name, circuit in netlist.read_file(cells).items()}
-    text, sources = leakage.sense_pin("\n".join(probe.expand(TOP, [TOP.parent])) + "\n", ports, "vm")
+    text, sources = leakage.sense_pin(probe.top_text(TOP), ports, "vm")
     top = folder / "kurib_sensed.spice"
     top.write_text(text)
 

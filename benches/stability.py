@@ -13,18 +13,13 @@ TOP = deck.ROOT / "cells" / "kurib.spice"
 SWEEP = "ac dec 40 10 1g"
 
 
-def top_text():
-    """The top level with its wire loads put in place, so that the probes can cut a wire."""
-    return "\n".join(probe.expand(TOP, [TOP.parent])) + "\n"
-
-
 def stability_deck(header, cells, top, middle_on):
     """The bench's deck text and its probes, with the probed top level written beside it as top.
 
     With MID low the middle generator is off, so its buffer and shift loops are left out.
     """
     ports = {name: circuit.ports for name, circuit in netlist.read_file(cells).items()}
-    text = top_text()
+    text = probe.top_text(TOP)
     middle = probe.middle_generator(netlist.read_subcircuits(text)["kurib"], ports)
     text, probes = probe.insert_probes(text, ports, leave_out=() if middle_on else middle)
     Path(top).write_text(text)

@@ -140,6 +140,11 @@ def _ac_magnitude(rest):
     return netlist.number(words[k + 1])
 
 
+def top_text(path):
+    """A top-level netlist with the includes beside it (its wire loads) put in place, as one text."""
+    return "\n".join(expand(path, [Path(path).parent])) + "\n"
+
+
 def expand(path, roots):
     """A deck's lines with every .include of a file below one of roots put in its place."""
     path = Path(path)

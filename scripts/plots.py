@@ -330,7 +330,7 @@ def startup_data(folders, supplies):
 
 def loop_data(folders):
     """Buffer loops of the stability runs, which run with MID low, so buffer M's loop is not probed."""
-    text = "\n".join(probe.expand(TOP, [TOP.parent])) + "\n"
+    text = probe.top_text(TOP)
     cells = next(iter(folders.values())) / "cells.spice"
     if not cells.is_file():
         raise PlotError(f"no cell netlist at {cells}")

@@ -151,3 +151,11 @@ def test_alter_of_an_unknown_source_fails():
 def test_missing_deck_fails():
     with pytest.raises(netlist.NetlistError, match="no deck"):
         probe.expand(CASES / "no_such_deck.sp", [CASES])
+
+
+def test_top_text_puts_the_wire_loads_in_place(tmp_path):
+    (tmp_path / "wires.spice").write_text("xwire_a a b Rparasitic r=10\n")
+    (tmp_path / "top.spice").write_text(".subckt top a b\n.include wires.spice\n.ends top\n")
+    assert probe.top_text(tmp_path / "top.spice") == ".subckt top a b\nxwire_a a b Rparasitic r=10\n.ends top\n"
+    with pytest.raises(netlist.NetlistError):
+        probe.top_text(tmp_path / "missing.spice")
