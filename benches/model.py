@@ -129,13 +129,14 @@ def core_run(header, cells, folder, currents, vcas, shifts):
 
 def string_fractions(cells, count):
     """Each lane's position on the string and VM's, from the core netlist, lanes in order."""
-    stacks = gradient.core_stacks(cells, count)
-    by_drain = {stack.drain: stack.string_um / ROW_UM for stack in stacks}
+    core = netlist.read_file(cells).get(gradient.CORE)
+    if core is None:
+        raise model.FitError(f"{cells} holds no {gradient.CORE}")
+    by_drain = {stack.drain: stack.string_um / ROW_UM for stack in netlist.find_stacks(core, count)}
     missing = [f"out{k}" for k in range(LANES) if f"out{k}" not in by_drain]
     if missing:
         raise model.FitError(f"no stack drains {', '.join(missing)}")
-    core = netlist.read_file(cells).get(gradient.CORE)
-    positions = netlist._string_positions(core, ROW_UM)
+    positions = netlist.string_positions(core, ROW_UM)
     if "vm" not in positions:
         raise model.FitError("VM is not a node of the string")
     return [by_drain[f"out{k}"] for k in range(LANES)], positions["vm"] / ROW_UM
@@ -227,8 +228,7 @@ def model_lanes(folder, parameters, gradient_v, vdd, mid_on):
 
 
 def transistor_lanes(header, cells, folder, shift_mv, count):
-    alters = gradient.alter_lines(gradient.core_stacks(cells, count), gradient.core_path(TOP), shift_mv)
-    body = gradient.lane_body(alters)
+    body, _ = gradient.lane_deck(cells, TOP, shift_mv, count=count)
     log = deck.run(folder, "model_transistors", deck.compose("Kurib lanes on transistors", header, cells, TOP, body))
     return [deck.figure(log, f"lane{k}_ua") for k in range(LANES)]
 

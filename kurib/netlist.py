@@ -173,7 +173,7 @@ def find_stacks(core, count):
     for main in mains:
         for net in main.diffusions - {GROUND}:
             by_net.setdefault(net, []).append(main)
-    positions = _string_positions(core, ROW_UM)
+    positions = string_positions(core, ROW_UM)
 
     stacks, used = [], set()
     for cascode in cascodes:
@@ -224,7 +224,7 @@ def _check_equal_widths(stacks, role):
     raise NetlistError(f"{role} devices differ in total width: {usual:g} um in most stacks, {'; '.join(odd)}")
 
 
-def _string_positions(core, row_um):
+def string_positions(core, row_um):
     """Position of every string node by its resistance from VA, scaled to the row."""
     resistors = [i for i in core.instances if i.model == STRING_RESISTOR]
     if not resistors:
