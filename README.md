@@ -252,28 +252,29 @@ doc/plots. With interpolation the worst lane stays at 0.042% from -50 to +50 mV,
 on reference A alone (the single-reference mirror that interpolation replaces) passes 1% at
 3.7 mV. With MID low a bowed threshold profile is not corrected and takes the worst lane to 1% at
 about 4 mV of bow. With MID high a 5 mV bow leaves 0.29% on the model (1.27% with MID low), and
-the worst lane stays within 0.5% up to a bow of about 8 mV. The transistors read 0.32% and 1.33%
-at a 5 mV bow with a 22 mV gradient. From 1.08 to 1.32 V the lane mean moves by 0.051 uA. Ten
-thousand mismatch samples drawn from the kit's mismatch figures give 0.53 to 0.63% sigma/mean per
+the worst lane stays within 0.5% up to a bow of about 8 mV. The transistors, from the bow bench
+that make sweeps runs on the extracted leaves, read 0.32% and 1.33% at a 5 mV bow with a 22 mV
+gradient. From 1.08 to 1.32 V the lane mean moves by 0.051 uA. Ten thousand mismatch samples drawn from the kit's mismatch figures give 0.53 to 0.63% sigma/mean per
 lane, led by the buffers' offset of 0.78 mV sigma, against 0.52 to 0.65% from the 30 transistor
 samples with MID low and the specification's 1.5%.
 
 A planted circuit fault, string_ends_swapped (tests/faults), wires the core's string ends the
 wrong way round at the top level. No block changes, so the model's fitted parameters do not move,
 but under the gradient each tap takes the voltage meant for the mirror-image position, and the
-model row fails at every corner (10.1 to 15.8 uA in the sign-off run).
+model row fails at every corner (10.1 to 15.8 uA in the sign-off run, extracted leaves).
 
 Two more planted faults guard the rest. buffer_b_senses_drain_wire takes buffer B's input from
 the reference current's wire instead of the gate pin, and the sense row fails. taps_swapped joins
 lanes 2 and 3 to each other's taps in the core's schematic, its CDL copy and its layout alike, so
-both LVS runs still match, and the gradient row fails at every corner (1.46 to 2.18%), because
+both LVS runs still match, and the gradient row fails at every corner (1.46 to 2.18% in the
+two-point sign-off run, extracted leaves), because
 the gradient bench places each stack by the port it drains and not by where its gate sits on the
 string. A layout fault, reference_gate_on_string_end, is caught by the core's LVS, and another,
 macro_input_on_string_end, draws the buffers' input wires on the string ends' track, which the
 macro's LVS catches. reference_m_gate_on_tap3 joins reference M's gate to lane 3's tap in the
 core's schematic, CDL copy and layout, so both LVS runs match and the linear rows read almost as
-before, because the gradient is zero at 450 um. The bow row of the three-point run catches it at
-every corner (0.96% at ss_1v08_m40, against 0.5%).
+before, because the gradient is zero at 450 um. The bow row of the three-point sign-off run
+catches it at every corner (0.96% at ss_1v08_m40 against 0.5%, extracted leaves).
 
 ## Results
 

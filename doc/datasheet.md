@@ -283,16 +283,19 @@ and the sag of the sinks' gate current is held at VM as well. Noise and ripple r
 VM has no capacitor and reaches lanes 3 and 4 through half a segment, so buffer M's noise and
 supply gain reach them more strongly than an end buffer's reach lane 0 (9.3 against 6.1
 pA/rtHz at ff_1v32_105, runs T and S). The mode costs 0.177 mA at tt
-(0.568 against 0.391 mA) for IRM, shift M, buffer M and the copies.
+(0.568 against 0.391 mA, runs T and S) for IRM, shift M, buffer M and the copies.
 
-The host may change the mode while the lanes run. When MID rises, buffer M and the switch start at
-once while GM is still coming up from its clamp, and lanes 3 and 4 dip for 1 to 2 us (to 25 uA at
-ss_1v08_m40) before every lane settles within 1% in 11 to 31 us. When MID falls the lanes move
-by at most 4.7% (to 95.3 uA at ff_1v32_105) and settle within 1% in 0.3 us (mode-change bench,
-run T). A front end that cannot take the dip should change the mode with its lanes idle.
+The host may change the mode while the lanes run, but every lane dips when MID rises. Lanes 3
+and 4 fall furthest (to 40 uA at tt, 25 uA at ss_1v08_m40 and 55 uA at ff_1v32_105) and the end
+lanes to 82 to 86 uA, and some lane stays below 90 uA for 4 to 13 us. Every lane is then within
+1% of its final current after 11 to 31 us. Buffer M and the switch start together while GM is
+still rising from its clamp, which is the likely cause, but the dip has not been traced further.
+When MID falls the lanes move by at most 4.7% (to 95.3 uA at ff_1v32_105) and settle within 1%
+in 0.3 us. These figures come from the mode-change bench's waveforms in make views (extracted
+view). A front end that cannot take the dip should change the mode with its lanes idle.
 
 A bowed profile is what the mode is for. The transistors give 1.33% at tt with a 5 mV bow and
-22 mV gradient with MID low, and 0.32% with MID high (run M, bow bench). On the model, a 5 mV bow
+22 mV gradient with MID low, and 0.32% with MID high (bow bench in run M, extracted view). On the model, a 5 mV bow
 leaves 1.27% with MID low and 0.29% with MID high, and with MID high the worst lane stays within
 0.5% up to a bow of about 8 mV either way.
 

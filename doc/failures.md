@@ -297,8 +297,10 @@ and the picture script stopped. The macro now writes only the top cell and the c
 The middle generator's copies (IRM, IBM, IDM, ISM) were first drawn with their mains on PG, like
 the other copies, and only their cascodes switched off. With MID low each off main still draws
 gate current, about twice its running figure because its drain sits at VDD, and that current
-flows through the 100 kOhm gate filter: 2.3 nA for the 1:1 main at ff_1v32_105, which pulled
-every copy 0.17% low there in the two-point mode, the specification's circuit. The mains now take
+flows through the 100 kOhm gate filter: 2.3 nA for the 1:1 main at ff_1v32_105. That pulled
+every copy 0.17% low there in the two-point mode, the specification's circuit, and took the copy
+error to 0.329%, over its 0.3% row (bias_copy bench on the bias's schematic alone at ff_1v32_105,
+with the middle mains put back on PG, against 0.159% as drawn). The mains now take
 their gate from PGM, an NMOS pass device from PG that opens with MIDEN low, and a long narrow
 PMOS holds PGM at VDD. With MID low the copy error at ff_1v32_105 is 0.140%, as it was before the
 mode (sign-off run of signoff/kurib_bias.toml, extracted bias).
