@@ -58,10 +58,11 @@ xload_p stage1 mirror VDD VDD sg13_lv_pmos w=54u l=2.25u ng=6
 xdrive OUT stage1 VDD VDD sg13_lv_pmos w=148.5u l=2.25u ng=16
 
 * compensation
-* 2.8 pF from OUT to the INP cascode source, a node referred to VSS, so supply ripple does not
-* reach OUT through Cc. Set between the unity-gain frequency at ss devices, 105 C, cap wcs
-* (3.0 MHz) and the margins at ss devices with cap bcs.
-xcomp OUT comp cap_cmim w=43u l=43u
+* 3.0 pF from OUT to the INP cascode source, a node referred to VSS, so supply ripple does not
+* reach OUT through Cc. The weak-inversion pair's gm runs as 1/T, so the unity-gain frequency
+* spreads 1.9 to 1 from fast devices cold with cap bcs to ss devices, 1.08 V, 105 C with cap
+* wcs. Cc is set for 60 degrees at the first with room to spare and 3.0 MHz at the second.
+xcomp OUT comp cap_cmim w=45u l=45u
 * PMOS gate capacitor on stage1 lowers the Q of the pole pair of the second-stage loop through
 * Cc, which buys gain margin at some cost in phase margin. It is small because the drive's own
 * gate already loads stage1.

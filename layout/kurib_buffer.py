@@ -22,7 +22,7 @@ CASCODE_Y = 66.9
 PMOS_Y = 82.4
 SMALL_Y = 9.5
 DECAP = (141.0, 40.0)
-CAP = (95.0, 32.5)
+CAP = (95.0, 30.5)
 RESISTOR = (4.5, 2.5)   # left end and upper edge of the rppd body, which lies along +x
 
 TIES_Y = [21.75, 37.2, 52.65, 64.9]
@@ -72,7 +72,7 @@ DEVICES = [
     ("enable_p", "pmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
     ("off_gate", "pmos", {"w": "1u", "l": "0.5u", "ng": 1}),
     ("shift", "rppd", {"w": "0.5u", "l": "150u"}),
-    ("comp", "cmim", {"w": "43u", "l": "43u"}),
+    ("comp", "cmim", {"w": "45u", "l": "45u"}),
     ("via_m1_m3", "via_stack", {"b_layer": "Metal1", "t_layer": "Metal3"}),
     ("via_m3_m4", "via_stack", {"b_layer": "Metal3", "t_layer": "Metal4"}),
     ("via_m2_m5", "via_stack", {"b_layer": "Metal2", "t_layer": "Metal5"}),
@@ -412,7 +412,7 @@ def capacitor(d, comp_y):
     box(d.cell, "Metal5", 92.15, comp_y - 0.4, x, comp_y + 0.4)
     out = LANE["OUT_right"]
     place(d.cell, d.devices["via_m2_tm1"], out, OUT_Y + 0.25)
-    box(d.cell, "TopMetal1", out - 0.82, y + 42.5, out + 0.82, OUT_Y + 0.25)
+    box(d.cell, "TopMetal1", out - 0.82, y + 44.5, out + 0.82, OUT_Y + 0.25)
 
 
 def resistor(d):
