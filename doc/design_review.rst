@@ -344,3 +344,9 @@ is therefore not built. Runs S, T, L and G named in the table are those of the K
        the rail, and the solve of the drawn straps gives 21 uV for the eleven stacks.
      - the core's drc, lvs and rule script; the hand calculation in layout/kurib_core.py;
        scripts/wire_loads.py's solve (make wires-check)
+   * - R34
+     - With fast transistors at -40 C and cap bcs the buffers crossed over at 6.1 MHz and kept
+       59.4 degrees.
+     - medium
+     - Cc from 43 to 45 um.
+     - stability_fast_cold row (runs S and T)

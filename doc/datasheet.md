@@ -175,8 +175,8 @@ Runs:
 - **P**: `make plots`, which runs `signoff sim` of the pins and output benches (and the benches
   behind the plots) at tt, ss_1v08_m40 and ff_1v32_105 on the same circuits as S, and records the
   figures in doc/plots/figures.txt. No row reads the pins bench, so `signoff run` skips it.
-- **X**: `make crossings`, the benches once at the hot crossings and at the passive crossings on
-  the same circuits as S (doc/crossings.txt).
+- **X**: `make crossings`, the benches once at the hot crossings, with fast transistors at -40 C
+  and at the passive crossings on the same circuits as S (doc/crossings.txt).
 - **M**: `make sweeps`, the model's long sweeps, with parameters fitted by the model bench at each
   corner (results in doc/sweeps).
 - **G**: the sign-off run of the drawn macro (`signoff run signoff/kurib_macro.toml`, as CI runs
@@ -204,22 +204,23 @@ output resistance is a straight-line fit over 0.55 to 0.65 V.
 |---|---|---|---|---|---|---|---|
 | Worst lane error from 100 uA | 2 at tt, 5 | 0.23 | 0.17 | 0.54 | % | Extracted | S |
 | Lane current with EN at 0 V | 1 | 0.0071 | 0.00005 | 0.28 | uA | Extracted | S |
-| EN rising to every lane within 1% of final | 500 | 107 | 175 | 58 | us | Extracted | S |
-| Buffer phase margin, worse buffer | at least 60 | 65.4 | 67.0 | 64.0 | deg | Extracted | S |
-| Buffer gain margin, worse buffer | at least 10 (design review) | 11.1 | 11.8 | 10.8 | dB | Extracted | S |
-| Buffer unity-gain frequency | | 4.5 | 5.0 | 4.1 | MHz | Extracted | S |
-| Reference loop phase margin, worse end | at least 60 (design review) | 76.2 | 76.0 | 76.3 | deg | Extracted | S |
+| EN rising to every lane within 1% of final | 500 | 107 | 175 | 59 | us | Extracted | S |
+| Buffer phase margin, worse buffer | at least 60 | 67.9 | 69.4 | 66.6 | deg | Extracted | S |
+| The same, ff devices with bcs passives at -40 C, 1.08 and 1.32 V | at least 60 | | | 62.3, 62.4 | deg | Extracted | S |
+| Buffer gain margin, worse buffer | at least 10 (design review) | 11.5 | 12.2 | 11.1 | dB | Extracted | S |
+| Buffer unity-gain frequency | | 4.2 | 4.6 | 3.8 | MHz | Extracted | S |
+| Reference loop phase margin, worse end | at least 60 (design review) | 76.3 | 76.1 | 76.3 | deg | Extracted | S |
 | Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.061 | 0.035 | 0.154 | % | Extracted | S |
 | The same, whole macro | 1 | 0.061 | 0.035 | 0.154 | % | Macro | G |
 | The same, core alone | 1 | 0.072 | 0.043 | 0.154 | % | Core | C |
 | Buffer systematic input offset in unity gain, input at GA | 300 (design review) | 3.2 | 50.0 | 49.6 | uV | Leaf | L |
 | IRA and IRB against the current drawn from IREF, larger error, worse mode | 0.3 (design review) | 0.139 | 0.151 | 0.225 | % | Leaf | L |
 | Level shift alone, DA less GA | 116 to 155 (design review) | 130.9 | 142.4 | 119.7 | mV | Leaf | L |
-| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.52 to 0.65 | | | % | Extracted | S |
+| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.49 to 0.60 | | | % | Extracted | S |
 | Lane current sigma/mean, 10,000 samples | 1.5 | 0.53 to 0.63 | | | % | Model | M |
 | Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 4.9 | 4.2 | 6.1 | pA/rtHz | Extracted | S |
-| Lane change per volt of 1 MHz VDD ripple | 20 | 1.36 | 1.05 | 1.95 | uA/V | Extracted | S |
-| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.017 | V/V | Extracted | S |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 1.42 | 1.09 | 2.03 | uA/V | Extracted | S |
+| Buffer supply gain at 1 MHz | 0.05 at ff (design review) | | | 0.018 | V/V | Extracted | S |
 | Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % | Extracted | S |
 | Output resistance at 0.6 V, lowest lane | at least 1 (design review) | 1.17 | 1.20 | 1.12 | MOhm | Extracted | S |
 | Output compliance floor | 0.45, 0.35 at -40 C (design review) | 0.315 | 0.264 | 0.382 | V | Extracted | S |
@@ -259,23 +260,25 @@ in both modes.
 |---|---|---|---|---|---|
 | Worst lane error from 100 uA | 2 at tt, 5 | 0.18 | 0.17 | 0.31 | % |
 | EN rising to every lane within 1% of final | 500 | 28 | 48 | 15 | us |
-| Buffer phase margin, worse end buffer | at least 60 | 65.4 | 67.0 | 64.0 | deg |
-| Buffer M phase margin | at least 60 (design review) | 67.2 | 73.5 | 67.7 | deg |
-| Buffer M gain margin | at least 10 (design review) | 12.9 | 21.9 | 13.0 | dB |
-| Buffer M unity-gain frequency | | 3.4 | 1.2 | 3.1 | MHz |
-| Reference loop phase margin, worst of the three | at least 60 (design review) | 76.2 | 75.8 | 76.3 | deg |
+| Buffer phase margin, worse end buffer | at least 60 | 68.0 | 69.4 | 66.6 | deg |
+| The same, ff devices with bcs passives at -40 C, 1.08 and 1.32 V | at least 60 | | | 62.3, 62.5 | deg |
+| Buffer M phase margin | at least 60 (design review) | 69.2 | 74.3 | 69.5 | deg |
+| The same, ff devices with bcs passives at -40 C, 1.08 and 1.32 V | at least 60 | | | 65.0, 64.1 | deg |
+| Buffer M gain margin | at least 10 (design review) | 13.4 | 22.7 | 13.4 | dB |
+| Buffer M unity-gain frequency | | 3.1 | 1.1 | 2.8 | MHz |
+| Reference loop phase margin, worst of the three | at least 60 (design review) | 76.3 | 75.8 | 76.3 | deg |
 | Worst deviation from lane mean, 22 mV gradient | 1 (stretch 0.3) | 0.019 | 0.021 | 0.029 | % |
 | Worst deviation from lane mean, 5 mV bow and 22 mV gradient | 0.5 (design review) | 0.32 | 0.39 | 0.27 | % |
-| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.42 to 0.60 | | | % |
-| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 6.7 | 5.1 | 9.3 | pA/rtHz |
-| Lane change per volt of 1 MHz VDD ripple | 20 | 3.17 | 2.18 | 4.43 | uA/V |
+| Lane current sigma/mean, 30 seeds | 1.5 (aim 0.7) | 0.45 to 0.61 | | | % |
+| Lane current noise at 1 MHz, worst lane | 15 (stretch 10) | 6.7 | 5.0 | 9.3 | pA/rtHz |
+| Lane change per volt of 1 MHz VDD ripple | 20 | 3.28 | 2.19 | 4.57 | uA/V |
 | Lane change from 0.6 V down to 0.4 V output | 1 at ss | | 0.19 | | % |
 | Worst VDS less vdss, every device of the signal path | at least 30 (design review) | 33.8 | 30.9 | 32.5 | mV |
 | Supply current beyond lanes and IREF, EN high | 0.8 at tt | 0.568 | | | mA |
 | IRM against the current drawn from IREF | 0.3 (design review) | 0.142 | 0.152 | 0.233 | % |
 | Model against transistors, worst lane, 22 mV gradient | 1 | 0.058 | 0.056 | 0.078 | uA |
 | MID rising or falling to every lane within 1% of final | 500 (design review) | 19 | 31 | 11 | us |
-| Lowest lane current while MID changes | at least 0 (design review) | 40 | 25 | 55 | uA |
+| Lowest lane current while MID changes | at least 0 (design review) | 40 | 25 | 54 | uA |
 | Highest lane current while MID changes | 110 (design review) | 101.1 | 100.6 | 100.6 | uA |
 
 The linear gradient reads less with MID high, because each half of the string covers half the row
@@ -286,8 +289,8 @@ pA/rtHz at ff_1v32_105, runs T and S). The mode costs 0.177 mA at tt
 (0.568 against 0.391 mA, runs T and S) for IRM, shift M, buffer M and the copies.
 
 The host may change the mode while the lanes run, but every lane dips when MID rises. Lanes 3
-and 4 fall furthest (to 40 uA at tt, 25 uA at ss_1v08_m40 and 55 uA at ff_1v32_105) and the end
-lanes to 82 to 86 uA, and some lane stays below 90 uA for 4 to 13 us. Every lane is then within
+and 4 fall furthest (to 40 uA at tt, 25 uA at ss_1v08_m40 and 54 uA at ff_1v32_105) and the end
+lanes to 82 to 85 uA, and some lane stays below 90 uA for 3 to 12 us. Every lane is then within
 1% of its final current after 11 to 31 us. Buffer M and the switch start together while GM is
 still rising from its clamp, which is the likely cause, but the dip has not been traced further.
 When MID falls the lanes move by at most 4.7% (to 95.3 uA at ff_1v32_105) and settle within 1%
@@ -334,13 +337,18 @@ low-voltage cascodes, and the reference cascode at ff_1v32_105, which sits under
 main runs 43 to 47 mV above vdss because VCAS follows the main's vdss from 0.21 V cold to 0.32 V
 hot, and the reference main's VDS stays within 2.1 mV of the lanes'.
 
-Outside CI the shortest benches were also run at the passive crossings (ss devices with bcs
-passives, ff devices with wcs passives) in run X, in both modes. Every binding row and every row of
-the design review was met there. In the two-point mode the leakage into VM was at most 1.22 nA (ff,
-1.08 V, 105 C), and in the three-point mode the bow row was at most 0.39% (ss devices with bcs
-passives) and buffer M kept at least 68.8 degrees and 12.7 dB. The closest were 61.4 degrees of buffer phase margin and a buffer device
-34.2 mV above vdss at ss devices with bcs passives, and 10.8 dB of buffer gain margin at ff,
-1.08 V, 105 C. The leaves' own rows (buffer offset, copy error, shift window) run at the three
+Outside CI the shortest benches were also run in run X, in both modes, with fast transistors at
+-40 C (bcs passives, 1.32 and 1.08 V) and at the passive crossings (ss devices with bcs passives,
+ff devices with wcs passives). Every binding row and every row of the design review was met
+there. Fast transistors cold are the buffers' hardest point, because the weak-inversion input
+pair's gm is highest there. At ff, 1.08 V, -40 C the end buffers cross over at 5.7 MHz and keep
+62.3 degrees and 10.5 dB, the closest phase and gain margins of any run, and buffer M keeps at
+least 64.1 degrees and 11.6 dB with fast transistors cold. Runs S and T hold that point to
+60 degrees in the stability_fast_cold row (worst buffer 62.3 degrees at 1.08 V and 62.4 at
+1.32 V). In the two-point mode the leakage into VM was at most 1.22 nA (ff, 1.08 V, 105 C), and
+in the three-point mode the bow row was at most 0.41% (ff, 1.08 V, -40 C). The closest headroom
+was a bias device 31.1 mV and a buffer device 34.2 mV above vdss at ss devices with bcs passives.
+The leaves' own rows (buffer offset, copy error, shift window) run at the three
 corners only, in run L. At the crossings the leaves are exercised inside the whole circuit, where
 the shift reads 116.7 mV at ss devices with bcs passives, inside its window but with 0.7 mV to
 spare, while the reference cascode it protects has 255 mV of margin there.
@@ -391,12 +399,12 @@ replaces, with every lane gate on reference A, passes 1% at 3.7 mV of gradient a
 transistors agree within 0.006 uA at 1.08, 1.2 and 1.32 V.
 
 Ten thousand mismatch samples drawn from the kit's mismatch figures give 0.53 to 0.63%
-sigma/mean per lane, against 0.50 to 0.70% from the 30 transistor samples of the sign-off run.
+sigma/mean per lane, against 0.49 to 0.60% from the 30 transistor samples of the sign-off run.
 Every transistor lane lies inside the range that sets of 30 model samples give 95% of the time.
 The buffers' input offset, 0.78 mV sigma each by the sweep's estimate from the first-stage
 devices, dominates, so the end lanes vary most. Note that the worst lane of a single part lies
-more than 1% from its lane mean in 3.2% of the model samples (and in none of the 30 transistor
-samples), because random mismatch is not corrected by interpolation.
+more than 1% from its lane mean in 3.1% of the model samples (and in one of the 30 transistor
+samples, at 1.16%), because random mismatch is not corrected by interpolation.
 
 ![Worst lane deviation against gradient, with and without interpolation](plots/gradient_sweep.png)
 
@@ -407,10 +415,10 @@ samples), because random mismatch is not corrected by interpolation.
 Each lane tap carries three 6.7 pF cap_cmim (66.8 x 66.8 um), so the drawn core holds 24 of them,
 107,094 um2 of MIM. The SG13G2 Layout Rules (Section 6.11, MIM, rule MIM.gR) recommend at most
 174,800 um2 of MIM on a whole chip, and the core alone takes 61% of that. The other drawn
-leaves add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 43 um Cc in each of
+leaves add one more 66.8 um cap_cmim (the IREF gate filter in kurib_bias), a 45 um Cc in each of
 the three buffers and a 36.5 um loop capacitor in each of the three level shifts, which brings
-the macro to 121,100 um2, 69% of the recommendation. VM has no capacitor. A chip that carries
-Kurib therefore has 53,700 um2 of MIM left for everything else, supply decoupling included,
+the macro to 121,600 um2, 70% of the recommendation. VM has no capacitor. A chip that carries
+Kurib therefore has 53,200 um2 of MIM left for everything else, supply decoupling included,
 before it exceeds the recommended total. The tap capacitors set
 the lane noise (Kurib design review, R4) and the string's ripple filtering, so they cannot be cut
 without rerunning those rows.

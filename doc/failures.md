@@ -317,3 +317,28 @@ The rule script reports an error for a rule whose layer a cell does not hold, so
 lost a layer cannot pass. kurib_switch is drawn in Metal1 and Metal2 only, and make rules failed
 on it for M3.e to TM2.bR. Those seven rules are now skipped for that cell alone, and the Makefile
 says why beside the list.
+
+## Buffer: phase margin with fast transistors cold
+The buffers' input pair works in weak inversion, where gm goes as 1/T, so the loop crosses over
+highest with fast transistors at -40 C, and with cap bcs Cc is at its smallest there. Cc (then
+43 um square, 2.8 pF) had been set between the unity-gain frequency at ss devices, 1.08 V, 105 C
+with cap wcs and the margins at ss devices with cap bcs, and neither the three corners nor the
+crossings run put fast transistors cold. At ff, 1.08 V, -40 C the buffers crossed over at
+6.1 MHz (4.0 MHz at ff_1v32_105) and kept 59.36 degrees, and 59.51 degrees at 1.32 V (stability
+bench, extracted leaves), under the specification's 60. The schematic read 60.25 degrees.
+
+A scan of Cc's side on the schematic (whole circuit, worse buffer) set the fix:
+
+| Cc side | ff, 1.08 V, -40 C | ss, 1.08 V, 105 C, unity-gain frequency |
+|---|---|---|
+| 43 um | 60.25 deg | 3.33 MHz |
+| 44 um | 61.72 deg | 3.20 MHz |
+| 45 um | 63.10 deg | 3.07 MHz |
+| 46 um | 64.42 deg | 2.94 MHz |
+
+46 um would put the slowest loop under the design's aim of 3 MHz. Cc is now 45 um (3.0 pF), which
+gives 62.29 degrees at 1.08 V and 62.44 degrees at 1.32 V with fast transistors cold, 10.49 dB of
+gain margin there, and 3.06 MHz at ss devices, 1.08 V, 105 C with cap wcs (extracted leaves; the
+first two from the sign-off run, the last from `signoff sim` of the stability bench). The
+stability_fast_cold row now holds that point in CI, and the crossings run covers fast
+transistors at -40 C at both supplies.

@@ -18,86 +18,88 @@ the macro's own, on the whole macro extracted flat, which has no schematic view.
 | function_typical | at most 2 % | 0.2454 at tt | 0.2284 at tt | 0.209 at tt gradient_mv=0.0 |
 | function | at most 5 % | 0.5638 at ff_1v32_105 | 0.5378 at ff_1v32_105 | 0.456 at ff_1v32_105 gradient_mv=0.0 |
 | function_disabled | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
-| startup | at most 500 us | 175.2 at ss_1v08_m40 | 175.5 at ss_1v08_m40 |  |
-| stability | at least 60 deg | 64.81 at ff_1v32_105 | 63.98 at ff_1v32_105 |  |
+| startup | at most 500 us | 174.3 at ss_1v08_m40 | 175.5 at ss_1v08_m40 |  |
+| stability | at least 60 deg | 67.32 at ff_1v32_105 | 66.57 at ff_1v32_105 |  |
 | gradient | at most 1 % | 0.1541 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
 | gradient_stretch | at most 0.3 % (stretch) | 0.1541 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 | 0.1113 at ff_1v32_105 gradient_mv=-22.0 |
-| mismatch_lane0 | at most 0.015 | 0.006665 at tt, sigma/mean of 30 samples | 0.006496 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane1 | at most 0.015 | 0.00632 at tt, sigma/mean of 30 samples | 0.006372 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane2 | at most 0.015 | 0.005936 at tt, sigma/mean of 30 samples | 0.005166 at tt, sigma/mean of 30 samples | 0.005476 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane3 | at most 0.015 | 0.005817 at tt, sigma/mean of 30 samples | 0.005647 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane4 | at most 0.015 | 0.005855 at tt, sigma/mean of 30 samples | 0.005705 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane5 | at most 0.015 | 0.005885 at tt, sigma/mean of 30 samples | 0.005674 at tt, sigma/mean of 30 samples | 0.005505 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane6 | at most 0.015 | 0.006202 at tt, sigma/mean of 30 samples | 0.006069 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane7 | at most 0.015 | 0.00715 at tt, sigma/mean of 30 samples | 0.006431 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
-| noise | at most 15 pA/rtHz | 6.136 at ff_1v32_105 | 6.121 at ff_1v32_105 |  |
-| noise_stretch | at most 10 pA/rtHz (stretch) | 6.136 at ff_1v32_105 | 6.121 at ff_1v32_105 |  |
-| ripple | at most 20 uA/V | 1.699 at ff_1v32_105 | 1.954 at ff_1v32_105 |  |
+| mismatch_lane0 | at most 0.015 | 0.006665 at tt, sigma/mean of 30 samples | 0.006049 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1 | at most 0.015 | 0.00632 at tt, sigma/mean of 30 samples | 0.005967 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2 | at most 0.015 | 0.005936 at tt, sigma/mean of 30 samples | 0.004888 at tt, sigma/mean of 30 samples | 0.005476 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3 | at most 0.015 | 0.005817 at tt, sigma/mean of 30 samples | 0.00531 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4 | at most 0.015 | 0.005855 at tt, sigma/mean of 30 samples | 0.005054 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5 | at most 0.015 | 0.005885 at tt, sigma/mean of 30 samples | 0.005116 at tt, sigma/mean of 30 samples | 0.005505 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6 | at most 0.015 | 0.006202 at tt, sigma/mean of 30 samples | 0.005678 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7 | at most 0.015 | 0.00715 at tt, sigma/mean of 30 samples | 0.005735 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
+| noise | at most 15 pA/rtHz | 6.134 at ff_1v32_105 | 6.119 at ff_1v32_105 |  |
+| noise_stretch | at most 10 pA/rtHz (stretch) | 6.134 at ff_1v32_105 | 6.119 at ff_1v32_105 |  |
+| ripple | at most 20 uA/V | 1.778 at ff_1v32_105 | 2.035 at ff_1v32_105 |  |
 | compliance | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1898 at ss_1v08_m40 |  |
 | power | at most 0.8 mA | 0.3908 at tt | 0.3909 at tt |  |
 | model | at most 1 uA | 0.0724 at ff_1v32_105 gradient_mv=22.0 | 0.0723 at ff_1v32_105 gradient_mv=22.0 |  |
 | sense | at most 10 uV | 0.006368 at ff_1v32_105 | 0.004588 at ff_1v32_105 |  |
-| buffer_supply | at most 0.05 V/V | 0.01743 at ff_1v32_105 | 0.0173 at ff_1v32_105 |  |
-| buffer_gain_margin | at least 10 dB | 11.08 at ff_1v32_105 | 10.77 at ff_1v32_105 |  |
-| reference_loop | at least 60 deg | 74.11 at ss_1v08_m40 | 76.03 at ss_1v08_m40 |  |
+| buffer_supply | at most 0.05 V/V | 0.01853 at ff_1v32_105 | 0.01838 at ff_1v32_105 |  |
+| buffer_gain_margin | at least 10 dB | 11.45 at ff_1v32_105 | 11.14 at ff_1v32_105 |  |
+| stability_fast_cold | at least 60 deg | 63.1 at ff_1v32_105 temp=-40.0 vdd=1.08 | 62.29 at ff_1v32_105 temp=-40.0 vdd=1.08 |  |
+| reference_loop | at least 60 deg | 74.18 at ss_1v08_m40 | 76.08 at ss_1v08_m40 |  |
 | headroom | at least 30 mV | 30.88 at ss_1v08_m40 | 30.88 at ss_1v08_m40 |  |
 | reference_vds | at most 5 mV | 1.924 at ff_1v32_105 | 1.927 at ff_1v32_105 |  |
 | output_resistance | at least 1 MOhm | 1.118 at ff_1v32_105 | 1.118 at ff_1v32_105 |  |
 | output_floor | at most 0.45 V | 0.3821 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
 | output_floor_budget | at least 0 mV | 67.9 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
-| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.006665 at tt, sigma/mean of 30 samples | 0.006496 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.00632 at tt, sigma/mean of 30 samples | 0.006372 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005936 at tt, sigma/mean of 30 samples | 0.005166 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.005817 at tt, sigma/mean of 30 samples | 0.005647 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.005855 at tt, sigma/mean of 30 samples | 0.005705 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005885 at tt, sigma/mean of 30 samples | 0.005674 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.006202 at tt, sigma/mean of 30 samples | 0.006069 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.00715 at tt, sigma/mean of 30 samples (missed) | 0.006431 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane0 | at most 0.007 (stretch) | 0.006665 at tt, sigma/mean of 30 samples | 0.006049 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1 | at most 0.007 (stretch) | 0.00632 at tt, sigma/mean of 30 samples | 0.005967 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane2 | at most 0.007 (stretch) | 0.005936 at tt, sigma/mean of 30 samples | 0.004888 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3 | at most 0.007 (stretch) | 0.005817 at tt, sigma/mean of 30 samples | 0.00531 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4 | at most 0.007 (stretch) | 0.005855 at tt, sigma/mean of 30 samples | 0.005054 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5 | at most 0.007 (stretch) | 0.005885 at tt, sigma/mean of 30 samples | 0.005116 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6 | at most 0.007 (stretch) | 0.006202 at tt, sigma/mean of 30 samples | 0.005678 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7 | at most 0.007 (stretch) | 0.00715 at tt, sigma/mean of 30 samples (missed) | 0.005735 at tt, sigma/mean of 30 samples |  |
 | vm_leakage | at most 1.5 nA | 1.168 at ff_1v32_105 | 1.169 at ff_1v32_105 |  |
 | function_typical, MID high | at most 2 % | 0.1977 at tt | 0.1765 at tt | 0.1546 at tt gradient_mv=0.0 |
 | function, MID high | at most 5 % | 0.3434 at ff_1v32_105 | 0.3078 at ff_1v32_105 | 0.275 at ff_1v32_105 gradient_mv=0.0 |
 | function_disabled, MID high | at most 1 uA | 0.2776 at ff_1v32_105 | 0.2775 at ff_1v32_105 |  |
-| startup, MID high | at most 500 us | 48.2 at ss_1v08_m40 | 47.54 at ss_1v08_m40 |  |
-| stability, MID high | at least 60 deg | 64.82 at ff_1v32_105 | 63.99 at ff_1v32_105 |  |
+| startup, MID high | at most 500 us | 47.97 at ss_1v08_m40 | 47.61 at ss_1v08_m40 |  |
+| stability, MID high | at least 60 deg | 67.33 at ff_1v32_105 | 66.58 at ff_1v32_105 |  |
 | gradient, MID high | at most 1 % | 0.02877 at ff_1v32_105 gradient_mv=22.0 | 0.02882 at ff_1v32_105 gradient_mv=22.0 | 0.03622 at ff_1v32_105 gradient_mv=-22.0 |
 | gradient_stretch, MID high | at most 0.3 % (stretch) | 0.02877 at ff_1v32_105 gradient_mv=22.0 | 0.02882 at ff_1v32_105 gradient_mv=22.0 | 0.03622 at ff_1v32_105 gradient_mv=-22.0 |
-| mismatch_lane0, MID high | at most 0.015 | 0.00542 at tt, sigma/mean of 30 samples | 0.005969 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane1, MID high | at most 0.015 | 0.004332 at tt, sigma/mean of 30 samples | 0.00531 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane2, MID high | at most 0.015 | 0.004267 at tt, sigma/mean of 30 samples | 0.004185 at tt, sigma/mean of 30 samples | 0.005476 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane3, MID high | at most 0.015 | 0.004771 at tt, sigma/mean of 30 samples | 0.005657 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane4, MID high | at most 0.015 | 0.005117 at tt, sigma/mean of 30 samples | 0.004994 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane5, MID high | at most 0.015 | 0.005214 at tt, sigma/mean of 30 samples | 0.004448 at tt, sigma/mean of 30 samples | 0.005505 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane6, MID high | at most 0.015 | 0.005066 at tt, sigma/mean of 30 samples | 0.005251 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
-| mismatch_lane7, MID high | at most 0.015 | 0.006496 at tt, sigma/mean of 30 samples | 0.005855 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
-| noise, MID high | at most 15 pA/rtHz | 9.34 at ff_1v32_105 | 9.317 at ff_1v32_105 |  |
-| noise_stretch, MID high | at most 10 pA/rtHz (stretch) | 9.34 at ff_1v32_105 | 9.317 at ff_1v32_105 |  |
-| ripple, MID high | at most 20 uA/V | 3.356 at ff_1v32_105 | 4.427 at ff_1v32_105 |  |
+| mismatch_lane0, MID high | at most 0.015 | 0.00542 at tt, sigma/mean of 30 samples | 0.005793 at tt, sigma/mean of 30 samples | 0.006227 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane1, MID high | at most 0.015 | 0.004332 at tt, sigma/mean of 30 samples | 0.005417 at tt, sigma/mean of 30 samples | 0.005781 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane2, MID high | at most 0.015 | 0.004267 at tt, sigma/mean of 30 samples | 0.004858 at tt, sigma/mean of 30 samples | 0.005476 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane3, MID high | at most 0.015 | 0.004771 at tt, sigma/mean of 30 samples | 0.006088 at tt, sigma/mean of 30 samples | 0.005323 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane4, MID high | at most 0.015 | 0.005117 at tt, sigma/mean of 30 samples | 0.005366 at tt, sigma/mean of 30 samples | 0.00529 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane5, MID high | at most 0.015 | 0.005214 at tt, sigma/mean of 30 samples | 0.004463 at tt, sigma/mean of 30 samples | 0.005505 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane6, MID high | at most 0.015 | 0.005066 at tt, sigma/mean of 30 samples | 0.005333 at tt, sigma/mean of 30 samples | 0.005805 at tt, 10,000 samples (make sweeps) |
+| mismatch_lane7, MID high | at most 0.015 | 0.006496 at tt, sigma/mean of 30 samples | 0.005313 at tt, sigma/mean of 30 samples | 0.006335 at tt, 10,000 samples (make sweeps) |
+| noise, MID high | at most 15 pA/rtHz | 9.33 at ff_1v32_105 | 9.307 at ff_1v32_105 |  |
+| noise_stretch, MID high | at most 10 pA/rtHz (stretch) | 9.33 at ff_1v32_105 | 9.307 at ff_1v32_105 |  |
+| ripple, MID high | at most 20 uA/V | 3.506 at ff_1v32_105 | 4.573 at ff_1v32_105 |  |
 | compliance, MID high | at most 1 % | 0.1898 at ss_1v08_m40 | 0.1899 at ss_1v08_m40 |  |
 | power, MID high | at most 0.8 mA | 0.5679 at tt | 0.5679 at tt |  |
 | model, MID high | at most 1 uA | 0.0858 at ff_1v32_105 gradient_mv=22.0 | 0.0779 at ff_1v32_105 gradient_mv=22.0 |  |
-| sense, MID high | at most 10 uV | 0.009557 at ff_1v32_105 | 0.009608 at ff_1v32_105 |  |
-| buffer_supply, MID high | at most 0.05 V/V | 0.01758 at ff_1v32_105 | 0.01606 at ff_1v32_105 |  |
-| buffer_gain_margin, MID high | at least 10 dB | 11.08 at ff_1v32_105 | 10.77 at ff_1v32_105 |  |
+| sense, MID high | at most 10 uV | 0.009557 at ff_1v32_105 | 0.009604 at ff_1v32_105 |  |
+| buffer_supply, MID high | at most 0.05 V/V | 0.0187 at ff_1v32_105 | 0.01707 at ff_1v32_105 |  |
+| buffer_gain_margin, MID high | at least 10 dB | 11.45 at ff_1v32_105 | 11.14 at ff_1v32_105 |  |
+| stability_fast_cold, MID high | at least 60 deg | 63.11 at ff_1v32_105 temp=-40.0 vdd=1.08 | 62.3 at ff_1v32_105 temp=-40.0 vdd=1.08 |  |
 | reference_loop, MID high | at least 60 deg | 72.64 at ss_1v08_m40 | 75.83 at ss_1v08_m40 |  |
 | headroom, MID high | at least 30 mV | 30.9 at ss_1v08_m40 | 30.9 at ss_1v08_m40 |  |
 | reference_vds, MID high | at most 5 mV | 1.74 at ff_1v32_105 | 1.742 at ff_1v32_105 |  |
 | output_resistance, MID high | at least 1 MOhm | 1.12 at ff_1v32_105 | 1.12 at ff_1v32_105 |  |
 | output_floor, MID high | at most 0.45 V | 0.3821 at ff_1v32_105 | 0.3822 at ff_1v32_105 |  |
 | output_floor_budget, MID high | at least 0 mV | 67.9 at ff_1v32_105 | 67.8 at ff_1v32_105 |  |
-| mismatch_stretch_lane0, MID high | at most 0.007 (stretch) | 0.00542 at tt, sigma/mean of 30 samples | 0.005969 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane1, MID high | at most 0.007 (stretch) | 0.004332 at tt, sigma/mean of 30 samples | 0.00531 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane2, MID high | at most 0.007 (stretch) | 0.004267 at tt, sigma/mean of 30 samples | 0.004185 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane3, MID high | at most 0.007 (stretch) | 0.004771 at tt, sigma/mean of 30 samples | 0.005657 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane4, MID high | at most 0.007 (stretch) | 0.005117 at tt, sigma/mean of 30 samples | 0.004994 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane5, MID high | at most 0.007 (stretch) | 0.005214 at tt, sigma/mean of 30 samples | 0.004448 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane6, MID high | at most 0.007 (stretch) | 0.005066 at tt, sigma/mean of 30 samples | 0.005251 at tt, sigma/mean of 30 samples |  |
-| mismatch_stretch_lane7, MID high | at most 0.007 (stretch) | 0.006496 at tt, sigma/mean of 30 samples | 0.005855 at tt, sigma/mean of 30 samples |  |
-| middle_buffer_loop, MID high | at least 60 deg | 67.87 at tt | 67.15 at tt |  |
-| middle_buffer_gain_margin, MID high | at least 10 dB | 13.19 at tt | 12.89 at tt |  |
+| mismatch_stretch_lane0, MID high | at most 0.007 (stretch) | 0.00542 at tt, sigma/mean of 30 samples | 0.005793 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane1, MID high | at most 0.007 (stretch) | 0.004332 at tt, sigma/mean of 30 samples | 0.005417 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane2, MID high | at most 0.007 (stretch) | 0.004267 at tt, sigma/mean of 30 samples | 0.004858 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane3, MID high | at most 0.007 (stretch) | 0.004771 at tt, sigma/mean of 30 samples | 0.006088 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane4, MID high | at most 0.007 (stretch) | 0.005117 at tt, sigma/mean of 30 samples | 0.005366 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane5, MID high | at most 0.007 (stretch) | 0.005214 at tt, sigma/mean of 30 samples | 0.004463 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane6, MID high | at most 0.007 (stretch) | 0.005066 at tt, sigma/mean of 30 samples | 0.005333 at tt, sigma/mean of 30 samples |  |
+| mismatch_stretch_lane7, MID high | at most 0.007 (stretch) | 0.006496 at tt, sigma/mean of 30 samples | 0.005313 at tt, sigma/mean of 30 samples |  |
+| middle_buffer_loop, MID high | at least 60 deg | 69.84 at tt | 69.17 at tt |  |
+| middle_buffer_gain_margin, MID high | at least 10 dB | 13.65 at ff_1v32_105 | 13.36 at tt |  |
 | bow, MID high | at most 0.5 % | 0.3888 at ss_1v08_m40 bow_mv=5.0 gradient_mv=22.0 | 0.3887 at ss_1v08_m40 bow_mv=5.0 gradient_mv=22.0 |  |
-| mode_settle, MID high | at most 500 us | 30.5 at ss_1v08_m40 | 31.09 at ss_1v08_m40 |  |
+| mode_settle, MID high | at most 500 us | 30.06 at ss_1v08_m40 | 30.73 at ss_1v08_m40 |  |
 | mode_lane_max, MID high | at most 110 uA | 101.3 at tt | 101.1 at tt |  |
-| mode_lane_min, MID high | at least 0 uA | 27.32 at ss_1v08_m40 | 25.49 at ss_1v08_m40 |  |
+| mode_lane_min, MID high | at least 0 uA | 26.84 at ss_1v08_m40 | 25.03 at ss_1v08_m40 |  |
 | core_gradient | at most 1 % | 0.154 at ff_1v32_105 gradient_mv=22.0 | 0.1537 at ff_1v32_105 gradient_mv=22.0 |  |
 | buffer_offset | at most 300 uV | 49.95 at ss_1v08_m40 | 49.95 at ss_1v08_m40 |  |
 | copy_error | at most 0.3 % | 0.2539 at ff_1v32_105 | 0.2247 at ff_1v32_105 |  |
